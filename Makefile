@@ -1,0 +1,62 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
+PYTHON ?= python3
+CONFIG := signoff/bonhold.toml
+
+.PHONY: all seq tables patterns seq-tb seq-reset test chain signoff plots clean
+
+all: seq tables
+
+# sequencer: synthesis to the kit's cells, then a SPICE subcircuit
+seq: build/seq/seq.spice build/seq/seq_run.ic
+
+build/seq/seq.json: rtl/seq.sv scripts/synth_seq.ys
+	mkdir -p build/seq
+	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcell.lib
+	TMPDIR=/tmp yosys -q -s scripts/synth_seq.ys -l build/seq/synth.log > /dev/null
+
+build/seq/seq.spice build/seq/seq_run.ic &: build/seq/seq.json scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py build/seq/seq.json $(STDCELL)/spice/sg13g2_stdcell.spice \
+		--spice build/seq/seq.spice --ic build/seq/seq_run.ic
+
+# gm/ID, threshold and switch tables
+tables: build/tables/switch_ron.csv
+
+build/tables/switch_ron.csv: scripts/sizing_tables.py
+	$(PYTHON) scripts/sizing_tables.py --out build/tables
+
+# bench stimuli, committed beside their generator
+patterns:
+	$(PYTHON) scripts/write_patterns.py
+
+# sequencer benches
+build/tb/seq_tb.vvp: rtl/seq.sv tb/seq_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -o $@ rtl/seq.sv tb/seq_tb.sv
+
+build/tb/seq_reset.vvp: rtl/seq.sv tb/seq_reset.sv
+	mkdir -p build/tb
+	iverilog -g2012 -o $@ rtl/seq.sv tb/seq_reset.sv
+
+seq-tb: build/tb/seq_tb.vvp
+	vvp -n $<
+
+seq-reset: build/tb/seq_reset.vvp
+	vvp -n $<
+
+test: seq
+	$(PYTHON) -m pytest -q tests
+
+# the chain at typical
+chain: seq
+	signoff sim $(CONFIG) chain_step chain_seq --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+plots: seq
+	$(PYTHON) scripts/plot_chain.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+chain_seq: 32 pseudo-random codes through the whole chain
+.include ../cells/bonhold.spice
+.include chain_fixture.spice
+.include patterns/chain_seq.spice
+.include ../build/seq/seq_run.ic
+
+vpd pd_src 0 0
+rpd pd_src pd 100
+
+.tran 0.1n 905n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata chain.txt v(clk) v(vout) v(xdut.ug) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(vrefh) v(vrefl) v(pd)
+.endc
+.end

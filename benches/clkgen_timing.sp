@@ -1,0 +1,177 @@
+clkgen non-overlap timing into sdh_network
+
+.include ../cells/clkgen.spice
+.include ../cells/sdh_network.spice
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* clock 20 MHz, rising edges at 5 ns + k*50 ns
+vclk CLKS 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 24.8n 50n)
+rclk CLKS CLK 100
+* unity gain falls 0.3 ns after the edges at 55 ns and 305 ns, rises 1 ns after power-down
+vug UGS_SRC 0 pwl(0 {vdd} 55.2n {vdd} 55.4n 0 168n 0 168.2n {vdd} 305.2n {vdd} 305.4n 0)
+rug UGS_SRC UG 100
+* power-down released 3 ns into phase 2, asserted 12 ns into phase 1 and released 10 ns into phase 2
+vpd PDS 0 pwl(0 {vdd} 3n {vdd} 3.2n 0 167n 0 167.2n {vdd} 240n {vdd} 240.2n 0)
+rpd PDS PD 100
+
+x1 CLK UG PD SA SAB SAEB HA HAB SB SBB SBEB HB HBB UGS UGSB VDD VSS clkgen
+
+* analog side on bench sources
+vlads LADS 0 0.6
+rlad LADS VLAD 3k
+vcms VCMS 0 0.8
+rcm VCMS VCM 2
+vrefls REFS 0 0.4
+rrefl REFS VREFL 2
+vouts OUTS 0 0.6
+rout OUTS VOUT 200
+cload VOUT 0 0.5p
+vinns INNS 0 0.8
+rinn INNS INN 10k
+x2 VLAD VCM INN VOUT VREFL PD SA SAB SAEB HA HAB SB SBB SBEB HB HBB UGS UGSB VDD VSS sdh_network
+
+.control
+set num_threads=1
+save clk ug pd sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd x1.ckn
+* uic because the operating point does not converge at ss_cold. The deck starts in power-down,
+* where every node settles within the first 3 ns.
+tran 0.01n 360n uic
+let vsup = v(vdd)[0]
+let half = vsup/2
+let pmos_on = 0.3
+
+set gap = 1000
+set lead = 1000
+set e2h = -1000
+set e2e = -1000
+
+* A hold gate counts as closed once its PMOS gate is down to 0.3 V and its NMOS gate is at half supply.
+
+* clock rising: phase 2 group ends, phase 1 group begins
+foreach te 105 155 355
+  unlet tck e1 e2 e3 e4 e5 n1 n2 n3 n4 n5 h1 tug
+  let t0 = $te*1e-9 - 1e-9
+  meas tran tck when v(clk)=$&half rise=1 from=$&t0
+  meas tran e1 when v(sb)=$&half fall=1 from=$&tck
+  meas tran e2 when v(sbb)=$&half rise=1 from=$&tck
+  meas tran e3 when v(sbeb)=$&half rise=1 from=$&tck
+  meas tran e4 when v(ha)=$&half fall=1 from=$&tck
+  meas tran e5 when v(hab)=$&half rise=1 from=$&tck
+  meas tran n1 when v(sa)=$&half rise=1 from=$&tck
+  meas tran n2 when v(sab)=$&half fall=1 from=$&tck
+  meas tran n3 when v(saeb)=$&half fall=1 from=$&tck
+  meas tran n4 when v(hb)=$&half rise=1 from=$&tck
+  meas tran n5 when v(hbb)=$&half fall=1 from=$&tck
+  meas tran h1 when v(hbb)=$&pmos_on fall=1 from=$&tck
+  let tlast = max(max(max(e1,e2),max(e3,e4)),e5)
+  let tfirst = min(min(min(n1,n2),min(n3,n4)),n5)
+  let g = (tfirst-tlast)*1e9
+  let l = (min(e1,e2)-e3)*1e9
+  let eh = (max(h1,n4)-tck)*1e9
+  let ee = (e3-tck)*1e9
+  if g < $gap
+    set gap = $&g
+  end
+  if l < $lead
+    set lead = $&l
+  end
+  if eh > $e2h
+    set e2h = $&eh
+  end
+  if ee > $e2e
+    set e2e = $&ee
+  end
+end
+
+* clock falling: phase 1 group ends, phase 2 group begins
+foreach te 80 130 330
+  unlet tck e1 e2 e3 e4 e5 n1 n2 n3 n4 n5 h1 tug
+  let t0 = $te*1e-9 - 1e-9
+  meas tran tck when v(clk)=$&half fall=1 from=$&t0
+  meas tran e1 when v(sa)=$&half fall=1 from=$&tck
+  meas tran e2 when v(sab)=$&half rise=1 from=$&tck
+  meas tran e3 when v(saeb)=$&half rise=1 from=$&tck
+  meas tran e4 when v(hb)=$&half fall=1 from=$&tck
+  meas tran e5 when v(hbb)=$&half rise=1 from=$&tck
+  meas tran n1 when v(sb)=$&half rise=1 from=$&tck
+  meas tran n2 when v(sbb)=$&half fall=1 from=$&tck
+  meas tran n3 when v(sbeb)=$&half fall=1 from=$&tck
+  meas tran n4 when v(ha)=$&half rise=1 from=$&tck
+  meas tran n5 when v(hab)=$&half fall=1 from=$&tck
+  meas tran h1 when v(hab)=$&pmos_on fall=1 from=$&tck
+  let tlast = max(max(max(e1,e2),max(e3,e4)),e5)
+  let tfirst = min(min(min(n1,n2),min(n3,n4)),n5)
+  let g = (tfirst-tlast)*1e9
+  let l = (min(e1,e2)-e3)*1e9
+  let eh = (max(h1,n4)-tck)*1e9
+  let ee = (e3-tck)*1e9
+  if g < $gap
+    set gap = $&g
+  end
+  if l < $lead
+    set lead = $&l
+  end
+  if eh > $e2h
+    set e2h = $&eh
+  end
+  if ee > $e2e
+    set e2e = $&ee
+  end
+end
+
+* unity gain released: the switch and the extra sample of branch B end before the hold of branch B
+set uggap = 1000
+foreach te 55 305
+  unlet tug e1 e2 e3 e4 e5 n1 n2
+  let t0 = $te*1e-9
+  meas tran tug when v(ug)=$&half fall=1 from=$&t0
+  meas tran e1 when v(ugs)=$&half fall=1 from=$&tug
+  meas tran e2 when v(ugsb)=$&half rise=1 from=$&tug
+  meas tran e3 when v(sb)=$&half fall=1 from=$&tug
+  meas tran e4 when v(sbb)=$&half rise=1 from=$&tug
+  meas tran e5 when v(sbeb)=$&half rise=1 from=$&tug
+  meas tran n1 when v(hb)=$&half rise=1 from=$&tug
+  meas tran n2 when v(hbb)=$&half fall=1 from=$&tug
+  let tfirst = min(n1,n2)
+  let ugd = (tfirst-max(e1,e2))*1e9
+  let g = (tfirst-max(max(e3,e4),e5))*1e9
+  let l = (min(e3,e4)-e5)*1e9
+  if ugd < $uggap
+    set uggap = $&ugd
+  end
+  if g < $gap
+    set gap = $&g
+  end
+  if l < $lead
+    set lead = $&l
+  end
+end
+
+* power-down: every drive open and the clock stopped at the first gate
+meas tran on_max max v(sa) from=172n to=238n
+meas tran on_max2 max v(sb) from=172n to=238n
+meas tran on_max3 max v(ha) from=172n to=238n
+meas tran on_max4 max v(hb) from=172n to=238n
+meas tran on_max5 max v(ugs) from=172n to=238n
+meas tran off_min min v(sab) from=172n to=238n
+meas tran off_min2 min v(saeb) from=172n to=238n
+meas tran off_min3 min v(hab) from=172n to=238n
+meas tran off_min4 min v(sbb) from=172n to=238n
+meas tran off_min5 min v(sbeb) from=172n to=238n
+meas tran off_min6 min v(hbb) from=172n to=238n
+meas tran off_min7 min v(ugsb) from=172n to=238n
+meas tran ck_min min v(x1.ckn) from=172n to=238n
+let on_worst = max(max(max(on_max,on_max2),max(on_max3,on_max4)),on_max5)
+let off_worst = min(min(min(off_min,off_min2),min(off_min3,off_min4)),min(min(off_min5,off_min6),min(off_min7,ck_min)))
+let pd_ok = (on_worst lt 0.1*vsup) * (off_worst gt 0.9*vsup)
+
+let gap_ns = $gap
+let early_lead_ns = $lead
+let edge_to_hold_ns = $e2h
+let edge_to_early_ns = $e2e
+let ug_gap_ns = $uggap
+print gap_ns edge_to_hold_ns early_lead_ns edge_to_early_ns ug_gap_ns pd_ok
+.endc
+.end

@@ -1,0 +1,103 @@
+.subckt clkgen CLK UG PD SA SAB SAEB HA HAB SB SBB SBEB HB HBB UGS UGSB VDD VSS
+
+* input gating, CLK stops in the first gate in power-down
+* early path (copy for the code delay): CLK > clkgen_nand2 1u/1u (XCKN) > clkgen_inv 0.5u/1u (XCKP, falling edge only) > clkgen_nand2 1u/1u (XA1, XA2 is clkgen_nand3 1.5u/1u) > clkgen_nand2 1.5u/1.5u (XSAEP) > clkgen_inv 3u/6u (XSAEB) > SAEB, about 80 fF
+XPDB PD PDB VDD VSS clkgen_inv wn=0.5u wp=1u $ static in every mode
+XCKN CLK PDB CKN VDD VSS clkgen_nand2 wn=1u wp=1u $ early path
+XCKP CKN CKP VDD VSS clkgen_inv wn=0.5u wp=1u $ early path
+
+* phase 1 core
+XA1 CKP Q2 A1N VDD VSS clkgen_nand2 wn=1u wp=1u $ early path, kept at unit size so the copy is cheap
+XE1 A1N E1 VDD VSS clkgen_inv wn=2u wp=4u $ drives XHBB
+XL11 A1N L11 VDD VSS clkgen_inv wn=0.5u wp=1u $ four stages of lead for SA behind SAEB, 70 ps at ff_hot
+XL12 L11 L12 VDD VSS clkgen_inv wn=0.5u wp=1u
+XL13 L12 L13 VDD VSS clkgen_inv wn=0.5u wp=1u
+XL14 L13 L1N VDD VSS clkgen_inv wn=0.5u wp=1u
+XK11 L1N K11 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u $ gap chain, L set for 0.31 ns at ff_hot
+XK12 K11 K12 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XK13 K12 K13 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XK14 K13 Q1 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+
+* phase 2 core
+XA2 CKN Q1 PDB A2N VDD VSS clkgen_nand3 wn=1.5u wp=1u $ CKN idles high in power-down, so PDB is needed here
+XE2 A2N E2 VDD VSS clkgen_inv wn=2u wp=4u $ drives XHAB
+XL21 A2N L21 VDD VSS clkgen_inv wn=0.5u wp=1u $ lead for SB, as XL11
+XL22 L21 L22 VDD VSS clkgen_inv wn=0.5u wp=1u
+XL23 L22 L23 VDD VSS clkgen_inv wn=0.5u wp=1u
+XL24 L23 L2N VDD VSS clkgen_inv wn=0.5u wp=1u
+XK21 L2N K21 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u $ gap chain, as XK11
+XK22 K21 K22 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XK23 K22 K23 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XK24 K23 Q2 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+
+* unity gain
+XHOFF HA HB HOFF VDD VSS clkgen_nor2 wn=0.5u wp=2u $ UGS waits for both holds to open
+XUN UG PDB HOFF UN VDD VSS clkgen_nand3 wn=1.5u wp=1u
+XU1 UN U1 VDD VSS clkgen_inv wn=0.5u wp=1u $ same lead as the phases when UG falls
+XU2 U1 U2 VDD VSS clkgen_inv wn=0.5u wp=1u
+XU3 U2 U3 VDD VSS clkgen_inv wn=0.5u wp=1u
+XU4 U3 ULN VDD VSS clkgen_inv wn=0.5u wp=1u
+XUD1 UGS UD1 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u $ same gap as the phases
+XUD2 UD1 UD2 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XUD3 UD2 UD3 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XUD4 UD3 UD VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XHEN UG UD HEN VDD VSS clkgen_nor2 wn=0.5u wp=2u $ holds wait for UGS to open
+
+* drivers, phase 1 group
+XSAEP A1N UN SAEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ early path, fanout 3 into XSAEB
+XSAEB SAEP SAEB VDD VSS clkgen_inv wn=3u wp=6u $ 36u VCM switch plus wire, about 85 fF
+XSA A1N L1N ULN SA VDD VSS clkgen_nand3 wn=2.5u wp=2u $ closes on A1N, opens on L1N, light bootstrap and N switch load
+XSAB SA SAB VDD VSS clkgen_inv wn=1u wp=2u $ bootstrap off input only
+XHBB E1 HEN HBB VDD VSS clkgen_nand2 wn=14u wp=10u $ INN switch and hold gate PMOS, about 0.3 pF
+XHB HBB HB VDD VSS clkgen_inv wn=4u wp=8u $ hold gate NMOS, 30u at L = 0.35u
+
+* drivers, phase 2 group
+XSBEP A2N UN SBEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ mirror of XSAEP
+XSBEB SBEP SBEB VDD VSS clkgen_inv wn=3u wp=6u $ mirror of XSAEB
+XSB A2N L2N ULN SB VDD VSS clkgen_nand3 wn=2.5u wp=2u $ mirror of XSA
+XSBB SB SBB VDD VSS clkgen_inv wn=1u wp=2u
+XHAB E2 HEN HAB VDD VSS clkgen_nand2 wn=14u wp=10u $ mirror of XHBB
+XHA HAB HA VDD VSS clkgen_inv wn=4u wp=8u
+
+* drivers, unity gain
+XUGS ULN UGS VDD VSS clkgen_inv wn=1u wp=2u $ 4u NMOS and XUGSB
+XUGSB UGS UGSB VDD VSS clkgen_inv wn=3u wp=6u $ 24u unity-gain PMOS
+
+* wire loads
+XCW1 SAEB VSS cparasitic c=10f
+XCW2 SBEB VSS cparasitic c=10f
+XCW3 HAB VSS cparasitic c=10f
+XCW4 HBB VSS cparasitic c=10f
+XCW5 SA VSS cparasitic c=5f
+XCW6 SB VSS cparasitic c=5f
+XCW7 HA VSS cparasitic c=5f
+XCW8 HB VSS cparasitic c=5f
+.ends clkgen
+
+.subckt clkgen_inv A Y VDD VSS wn=0.5u wp=1u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l={l} ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clkgen_inv
+
+.subckt clkgen_nand2 A B Y VDD VSS wn=1u wp=1u
+XMN1 Y A X VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN2 X B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP1 Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP2 Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clkgen_nand2
+
+.subckt clkgen_nand3 A B C Y VDD VSS wn=1.5u wp=1u
+XMN1 Y A X1 VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN2 X1 B X2 VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN3 X2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP1 Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP2 Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP3 Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clkgen_nand3
+
+.subckt clkgen_nor2 A B Y VDD VSS wn=0.5u wp=2u
+XMN1 Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN2 Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP1 X A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP2 Y B X VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clkgen_nor2

@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan of bonhold was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand (thresholds from the kit's process data, mismatch from the model files, a numeric solve of the R-2R network) and ran no simulation. A second reading of the plan against the specification added case S1. Every finding below has a test or run, and its state is the result of the first transistor-level cut (schematic, runs named in the table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - At ss_cold (1.08 V, -20 C) short NMOS and PMOS both lose their gate drive between 0.47 and 0.6 V, so a transmission gate sized at typical rises to several kOhm in mid-range.
+     - Blocks pm_hold, settle, inl
+     - Ladder-side sampling switches are bootstrapped NMOS. The VOUT-side hold gates are plain gates of NMOS 30u/0.35u and PMOS 70u/0.15u, sized at ss_cold for the 500 ohm hold loop. The step pattern has mid-range steps.
+     - sdh_static at every corner (rows sw_hold_ron, sw_tau_samp, sw_unity_ron); switch_ron.csv; chain_step with codes 48 and 112; loop at VOUT = 0.55 V.
+     - sw_hold_ron met (492 ohm at ss_cold). sw_tau_samp missed by 2 % at ss_cold and ss_hot (pending).
+   * - R2
+     - NMOS and PMOS leg switches matched at typical diverge at the corners and give 0.5 to 1.7 LSB of INL from the switches alone.
+     - Blocks inl
+     - Leg switches scale by two from leg to leg with a termination dummy equal to the LSB leg, so every ladder node sees equal resistance on both sides. The NMOS length of 0.3 um comes from vth_length.csv.
+     - r2r_dc at every corner (rows ladder_switch_inl, ladder_msb_match); model.inl_lsb once the model exists.
+     - Met at every corner (0.21 LSB and 3.8 ohm at ss_hot). The model is not built yet.
+   * - R3
+     - A code change right after a CLK edge races the end of sampling, and settle_lsb cannot see the error.
+     - Blocks function rows, model_agree
+     - Every bit passes a copy of the clock generator's path from CLK to the early phase, plus at least 0.5 ns.
+     - chain_step launches D 0.1 ns after one edge and 5 ns after the other and swaps halfway; r2r_delay (row code_delay_margin).
+     - Met at every corner (margin 0.58 ns at ff_hot).
+   * - R4
+     - The settling budget left out the VOUT node's own load, the second pole and the clock generator's delay at ss_hot.
+     - Risks settle
+     - Effective load counted, beta of at least 0.65, loop designed for 66 degrees at ss_hot, CLK edge to hold at most 1.7 ns at every corner.
+     - loop at every corner; chain_step prints settle_ns beside settle_lsb; clkgen_timing (row clk_edge_to_hold).
+     - Open: settle is missed at ss_hot (pending). The plain hold gates add about 0.3 pF on VOUT beyond the budget.
+   * - R5
+     - The PMOS source and cascode above the output share only 0.28 V at VOUT = 0.8 V and 1.08 V.
+     - Risks inl
+     - Both PMOS devices near weak inversion with a low-voltage cascode bias, and gain-boosted output cascodes.
+     - ota_gain at every corner (rows ota_gain_mid, ota_gain_top); level_err_mv at code 255.
+     - Met. The gain at 0.8 V and ss_hot is close to its 54 dB limit.
+   * - R6
+     - In a static hold C and Cx are open at DC, so the loop bench has no operating point.
+     - Blocks pm_hold
+     - A bench-only DC path sets INN and VOUT through a servo. It is 10 MOhm, not 1 TOhm, because the INN switch gates leak about 0.2 nA; its pole is four decades below the crossing. The deck fails when INN or VOUT is off by more than 1 mV.
+     - The operating-point check in loop at every corner; tests/cases/loop_no_dc_path.sp must fail it (tests/test_loop_case.py).
+     - Fixed.
+   * - R7
+     - Chain benches had no defined sequencer start, and PD entry in mid-phase, re-wake and the first hold after unity gain had no bench.
+     - Risks settle, function rows, offset, f20, wake
+     - Chain benches start the sequencer in its run state by initial conditions and fail unless READY = 1 and UG = 0 throughout. The wake bench changes the code on the last UG edge, asserts PD 5 ns into a hold and wakes twice.
+     - scripts/measure.py run-state check in chain_step, chain_seq and midscale; wake at every corner.
+     - Fixed. The single chain run from PD high at typical is not built yet (pending).
+   * - R8
+     - Power-down left the bias pin without a DC path and the clock running.
+     - Risks wake, misses pd_current
+     - IBIAS is shunted to VSS in power-down and CLK stops in the first gate of the clock generator. The sequencer's counter is still clocked in power-down (held in reset).
+     - wake fails unless its operating point at PD high converged and the sequencer outputs sit at a rail at t = 0; ipd_ua over whole CLK periods at ff_hot.
+     - Partly fixed. Clock gating of the counter flops is not built yet (pending).
+   * - R9
+     - Whole-chain runs, mismatch samples, corners and faults could exceed the CI time.
+     - Risks the 30-minute aim
+     - Chain benches start in the run state, midscale is 0.3 us, faults are aimed at short benches.
+     - doc/cpu_time.rst.
+     - Measured.
+   * - S1
+     - Settling and phase margin are signed off on schematics, and no configuration checks a layout.
+     - Blocks settle and pm_hold at release
+     - A configuration of kind analog for ota and sdh_network with DRC and LVS, and chain_step and loop on their extracted netlists.
+     - The analog configuration, once the two cells are drawn.
+     - Not built yet (pending).

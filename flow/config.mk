@@ -1,0 +1,17 @@
+export DESIGN_NAME = seq
+export DESIGN_NICKNAME = seq
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(BONHOLD_ROOT)/rtl/seq.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(BONHOLD_ROOT)/flow/seq.sdc
+
+export CORNERS = slow fast
+export DIE_AREA = 0 0 140 140
+export CORE_AREA = 20 20 120 120
+export PLACE_DENSITY = 0.5
+export HOLD_SLACK_MARGIN = 0.1
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export USE_FILL = 1
+export OR_SEED = 7

@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+LSB_SPAN = 256
+SETTLE_FROM = 12e-9
+HOLD_END = 24.5e-9
+CODE_AT = 15e-9
+FIRST_SLOT = 3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """{column: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()).split(".")[-1] for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        for name, word in zip(names, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {word!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is {word}")
+            columns[name].append(value)
+    time = columns.get("time")
+    if time is None or any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: no rising time column")
+    return columns
+
+
+def column(wave, name):
+    if name not in wave:
+        raise MeasureError(f"the waveform has no column {name} (it has {', '.join(wave)})")
+    return wave[name]
+
+
+def value_at(time, values, at):
+    """Linear interpolation of values at the time at."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at * 1e9:.3f} ns lies outside the run ({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[low]
+    share = (at - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(time, values, level):
+    """Times at which values cross level, either way, by linear interpolation."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before * after < 0 or (after == 0 and before != 0):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def clock_edges(wave, vdd):
+    edges = crossings(column(wave, "time"), column(wave, "clk"), vdd / 2)
+    if len(edges) < FIRST_SLOT + 2:
+        raise MeasureError(f"CLK crossed mid-supply {len(edges)} times; the run holds too few samples")
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    if max(periods) > 1.1 * min(periods):
+        raise MeasureError("CLK edges are not evenly spaced")
+    return edges
+
+
+def code_at(wave, at, vdd):
+    time, code = column(wave, "time"), 0
+    for bit in range(8):
+        level = value_at(time, column(wave, f"d{bit}"), at)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasureError(f"D{bit} is {level:.3f} V at {at * 1e9:.2f} ns, not at a rail")
+        code |= (level > vdd / 2) << bit
+    return code
+
+
+def ideal_level(wave, code, at):
+    time = column(wave, "time")
+    low, high = value_at(time, column(wave, "vrefl"), at), value_at(time, column(wave, "vrefh"), at)
+    return low + code / LSB_SPAN * (high - low)
+
+
+def check_run_state(wave, vdd, start=0.0):
+    """The sequencer must sit in its run state (READY high, UG low) from start to the end."""
+    time = column(wave, "time")
+    for name, high in (("ready", True), ("ug", False)):
+        for at, level in zip(time, column(wave, name)):
+            if at >= start and (level > vdd / 2) != high:
+                raise MeasureError(f"{name.upper()} is {level:.3f} V at {at * 1e9:.2f} ns: the sequencer left its run state")
+
+
+def holds(wave, vdd):
+    """(edge, code held after it) for each whole hold after the first valid one."""
+    edges = clock_edges(wave, vdd)
+    time = column(wave, "time")
+    found = []
+    for slot in range(FIRST_SLOT, len(edges)):
+        if edges[slot] + HOLD_END > time[-1]:
+            break
+        found.append((edges[slot], code_at(wave, edges[slot - 1] + CODE_AT, vdd)))
+    if not found:
+        raise MeasureError("no whole hold in the run")
+    return found
+
+
+def settling(wave, vdd):
+    """settle_lsb (worst deviation from the hold's last level, 12 ns on), settle_ns (last time outside 0.5 LSB)."""
+    time, vout = column(wave, "time"), column(wave, "vout")
+    worst_lsb, worst_ns = 0.0, 0.0
+    for edge, code in holds(wave, vdd):
+        final = value_at(time, vout, edge + HOLD_END)
+        lsb = (ideal_level(wave, LSB_SPAN, edge) - ideal_level(wave, 0, edge)) / LSB_SPAN
+        inside = [(at, abs(level - final) / lsb) for at, level in zip(time, vout) if edge <= at <= edge + HOLD_END]
+        worst_lsb = max(worst_lsb, max(error for at, error in inside if at >= edge + SETTLE_FROM))
+        outside = [at for at, error in inside if error > 0.5]
+        worst_ns = max(worst_ns, (max(outside) - edge) * 1e9 if outside else 0.0)
+    return worst_lsb, worst_ns
+
+
+def level_error(wave, vdd):
+    """Worst held level against the ideal level of the code it holds, in mV."""
+    time, vout = column(wave, "time"), column(wave, "vout")
+    return max(abs(value_at(time, vout, edge + HOLD_END) - ideal_level(wave, code, edge)) for edge, code in holds(wave, vdd)) * 1e3
+
+
+def whole_periods(wave, vdd):
+    """Start and end of the longest run of whole CLK periods after the first valid hold."""
+    edges = clock_edges(wave, vdd)[FIRST_SLOT:]
+    count = (len(edges) - 1) // 2
+    if count < 1:
+        raise MeasureError("the run holds no whole CLK period after the first valid hold")
+    return edges[0], edges[2 * count]
+
+
+def average(wave, name, start, end, steps=2000):
+    time, values = column(wave, "time"), column(wave, name)
+    return sum(value_at(time, values, start + (index + 0.5) * (end - start) / steps) for index in range(steps)) / steps
+
+
+def component(wave, name, frequency, start, end, steps=4000):
+    """Amplitude of the sine at frequency in the record from start to end (whole periods)."""
+    time, values = column(wave, "time"), column(wave, name)
+    real = imaginary = 0.0
+    for index in range(steps):
+        at = start + (index + 0.5) * (end - start) / steps
+        level = value_at(time, values, at)
+        real += level * math.cos(2 * math.pi * frequency * at)
+        imaginary += level * math.sin(2 * math.pi * frequency * at)
+    return 2 * math.hypot(real, imaginary) / steps
+
+
+def midscale(wave, vdd):
+    start, end = whole_periods(wave, vdd)
+    code = code_at(wave, start, vdd)
+    offset = average(wave, "vout", start, end) - ideal_level(wave, code, start)
+    return offset * 1e3, component(wave, "vout", clock_frequency(wave, vdd), start, end) * 1e3
+
+
+def clock_frequency(wave, vdd):
+    edges = clock_edges(wave, vdd)
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 2
+
+
+def wake(wave, vdd, lsb_volts):
+    """Worst time from PD falling to READY high with VOUT within 1 LSB of its settled value, in us.
+
+    VOUT is judged at the end of each hold, as settle is, so the edge transients inside a hold do not count.
+    The settled value is the level of the last whole hold before the wake ends."""
+    time, pd, ready, vout = (column(wave, name) for name in ("time", "pd", "ready", "vout"))
+    edges = clock_edges(wave, vdd)
+    changes = crossings(time, pd, vdd / 2)
+    releases = [at for at in changes if value_at(time, pd, min(at + 1e-9, time[-1])) < vdd / 2]
+    entries = [at for at in changes if value_at(time, pd, min(at + 1e-9, time[-1])) > vdd / 2]
+    if len(releases) < 2:
+        raise MeasureError(f"PD was released {len(releases)} times; the bench wakes twice")
+    worst = 0.0
+    for release in releases:
+        end = min([at for at in entries if at > release] + [time[-1]])
+        ends = [edge + HOLD_END for edge in edges if edge > release and edge + HOLD_END < end]
+        if len(ends) < 2:
+            raise MeasureError(f"the wake from {release * 1e9:.1f} ns holds fewer than two whole samples")
+        settled = value_at(time, vout, ends[-1])
+        first = len(ends) - 1
+        while first > 0 and abs(value_at(time, vout, ends[first - 1]) - settled) <= lsb_volts:
+            first -= 1
+        if first == len(ends) - 1:
+            raise MeasureError(f"VOUT is not settled at the end of the wake from {release * 1e9:.1f} ns")
+        start = ends[first] - HOLD_END
+        outside = [at for at, level in zip(time, vout) if start <= at <= ends[first] and abs(level - settled) > lsb_volts]
+        valid = max(outside) if outside else start
+        rise = [at for at in crossings(time, ready, vdd / 2) if release < at < end and value_at(time, ready, min(at + 1e-9, end)) > vdd / 2]
+        if not rise:
+            raise MeasureError(f"READY never rose after the release at {release * 1e9:.1f} ns")
+        if any(level < vdd / 2 for at, level in zip(time, ready) if rise[0] + 1e-9 < at < end):
+            raise MeasureError(f"READY fell again before the wake from {release * 1e9:.1f} ns ended")
+        worst = max(worst, max(rise[0], valid) - release)
+    return worst * 1e6
+
+
+def check_power_down_start(wave, vdd, log_text):
+    """The wake bench starts from a converged operating point at PD high, with the sequencer's outputs at a rail."""
+    if "Transient op" in log_text:
+        raise MeasureError("the operating point at PD high did not converge: ngspice fell back to a transient one")
+    for name in ("ug", "ready"):
+        level = column(wave, name)[0]
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasureError(f"{name.upper()} is {level:.3f} V at t = 0, not at a rail")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("step", "seq", "midscale", "wake"):
+        raise MeasureError("usage: measure.py step|seq|midscale|wake")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    wave = read_wrdata(folder / "chain.txt")
+    kind = argv[1]
+    if kind in ("step", "seq", "midscale"):
+        check_run_state(wave, vdd)
+    if kind == "step":
+        settle_lsb, settle_ns = settling(wave, vdd)
+        print(f"settle_lsb = {settle_lsb:.6g}")
+        print(f"settle_ns = {settle_ns:.6g}")
+        print(f"level_err_mv = {level_error(wave, vdd):.6g}")
+    elif kind == "seq":
+        print(f"held_err_mv = {level_error(wave, vdd):.6g}")
+    elif kind == "midscale":
+        offset, f20 = midscale(wave, vdd)
+        print(f"offset_mv = {offset:.6g}")
+        print(f"f20_mv = {f20:.6g}")
+    else:
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log} is missing, so the operating point can't be checked")
+        check_power_down_start(wave, vdd, log.read_text(errors="replace"))
+        print(f"wake_us = {wake(wave, vdd, 0.4 / LSB_SPAN):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        sys.exit(1)

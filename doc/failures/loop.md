@@ -1,0 +1,13 @@
+# Loop bench failures
+
+## A 1 TOhm operating-point path
+
+The loop bench first set its operating point through 1 TOhm resistors. The gates of the 40u INN switches leak about 0.2 nA at tt, so INN could not be held and every copy sat with VOUT near the rail (op_vout_mv of 759). The resistors are now 10 MOhm. Their pole is near 20 kHz, four decades below the crossing, and the servo on vx still brings VOUT within 1 mV of each level.
+
+## Copies sharing bench nets
+
+The eight copies of the loop (voltage and current injection at three hold levels and in unity gain) first shared the 100 ohm gate drives and the 2 ohm VCM source. The current injected in one copy then reached the others, which moved the crossing. Every copy now has its own source impedances, and only ideal sources, which are AC grounds, are shared.
+
+## Bootstrapped hold switches
+
+A bootstrapped switch holds its boosted gate only on the charge of its capacitor, so in the static hold of the loop bench it was nearly off and the AC analysis measured an open loop. The VOUT-side hold switches are now plain transmission gates. The sampling switches on the ladder side stay bootstrapped, since they are outside the hold loop.
