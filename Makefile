@@ -46,6 +46,7 @@ seq-reset: build/tb/seq_reset.vvp
 	vvp -n $<
 
 test: seq
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 # the chain at typical
@@ -55,7 +56,8 @@ chain: seq
 signoff: all
 	signoff run $(CONFIG)
 
-plots: seq
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.11.2
 	$(PYTHON) scripts/plot_chain.py
 
 clean:

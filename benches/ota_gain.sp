@@ -70,24 +70,39 @@ let total = -i(vdd) - i(vbias)
 let differential = v(inp) - v(inn)
 
 let g40 = 1e99
+let g45 = 1e99
+let g50 = 1e99
 let g55 = 1e99
 let g60 = 1e99
+let g65 = 1e99
+let g70 = 1e99
+let g75 = 1e99
 let g80 = 1e99
 let vos = 1e99
 let idd = 1e99
 meas dc g40 find slope when v(out)=0.40 rise=1
+meas dc g45 find slope when v(out)=0.45 rise=1
+meas dc g50 find slope when v(out)=0.50 rise=1
 meas dc g55 find slope when v(out)=0.55 rise=1
 meas dc g60 find slope when v(out)=0.60 rise=1
+meas dc g65 find slope when v(out)=0.65 rise=1
+meas dc g70 find slope when v(out)=0.70 rise=1
+meas dc g75 find slope when v(out)=0.75 rise=1
 meas dc g80 find slope when v(out)=0.80 rise=1
 meas dc vos find differential when v(out)=0.60 rise=1
 meas dc idd find total when v(out)=0.60 rise=1
-let found = vector(6)
+let found = vector(11)
 let found[0] = g40
-let found[1] = g55
-let found[2] = g60
-let found[3] = g80
-let found[4] = vos
-let found[5] = idd
+let found[1] = g45
+let found[2] = g50
+let found[3] = g55
+let found[4] = g60
+let found[5] = g65
+let found[6] = g70
+let found[7] = g75
+let found[8] = g80
+let found[9] = vos
+let found[10] = idd
 if vecmax(found) > 1e98
   echo "Error: a gain measure found no crossing"
   set failed = 1
@@ -95,18 +110,29 @@ end
 
 if $failed = 0
   let gain_0v40_db = db(g40)
+  let gain_0v45_db = db(g45)
+  let gain_0v50_db = db(g50)
   let gain_0v55_db = db(g55)
   let gain_0v60_db = db(g60)
+  let gain_0v65_db = db(g65)
+  let gain_0v70_db = db(g70)
+  let gain_0v75_db = db(g75)
   let gain_0v80_db = db(g80)
-  let gains = vector(4)
+  let gains = vector(9)
   let gains[0] = gain_0v40_db
-  let gains[1] = gain_0v55_db
-  let gains[2] = gain_0v60_db
-  let gains[3] = gain_0v80_db
+  let gains[1] = gain_0v45_db
+  let gains[2] = gain_0v50_db
+  let gains[3] = gain_0v55_db
+  let gains[4] = gain_0v60_db
+  let gains[5] = gain_0v65_db
+  let gains[6] = gain_0v70_db
+  let gains[7] = gain_0v75_db
+  let gains[8] = gain_0v80_db
   let gain_min_db = vecmin(gains)
   let vos_mv = 1e3*vos
   let idd_ma = 1e3*idd
-  print gain_0v40_db gain_0v55_db gain_0v60_db gain_0v80_db gain_min_db vos_mv idd_ma
+  print gain_0v40_db gain_0v45_db gain_0v50_db gain_0v55_db gain_0v60_db gain_0v65_db gain_0v70_db gain_0v75_db gain_0v80_db
+  print gain_min_db vos_mv idd_ma
 end
 .endc
 .end

@@ -84,15 +84,36 @@ end
 let rn_d7_ohm = rn[7]
 let rp_d7_ohm = rp[7]
 let drn_d7_ohm = abs(rn[7] - rp[7])
-let drn_d6_ohm = abs(rn[6] - rp[6])
-let drn_d5_ohm = abs(rn[5] - rp[5])
-let drn_d4_ohm = abs(rn[4] - rp[4])
 let rn_d6_ohm = rn[6]
 let rp_d6_ohm = rp[6]
+let drn_d6_ohm = abs(rn[6] - rp[6])
+let rn_d5_ohm = rn[5]
+let rp_d5_ohm = rp[5]
+let drn_d5_ohm = abs(rn[5] - rp[5])
+let rn_d4_ohm = rn[4]
+let rp_d4_ohm = rp[4]
+let drn_d4_ohm = abs(rn[4] - rp[4])
+let rn_d3_ohm = rn[3]
+let rp_d3_ohm = rp[3]
+let drn_d3_ohm = abs(rn[3] - rp[3])
+let rn_d2_ohm = rn[2]
+let rp_d2_ohm = rp[2]
+let drn_d2_ohm = abs(rn[2] - rp[2])
+let rn_d1_ohm = rn[1]
+let rp_d1_ohm = rp[1]
+let drn_d1_ohm = abs(rn[1] - rp[1])
 let rn_d0_ohm = rn[0]
 let rp_d0_ohm = rp[0]
+let drn_d0_ohm = abs(rn[0] - rp[0])
 print inl_sw_lsb dnl_lsb vlad_err_mv lsb_uv
-print rn_d7_ohm rp_d7_ohm drn_d7_ohm rn_d6_ohm rp_d6_ohm drn_d6_ohm drn_d5_ohm drn_d4_ohm rn_d0_ohm rp_d0_ohm
+print rn_d7_ohm rp_d7_ohm drn_d7_ohm
+print rn_d6_ohm rp_d6_ohm drn_d6_ohm
+print rn_d5_ohm rp_d5_ohm drn_d5_ohm
+print rn_d4_ohm rp_d4_ohm drn_d4_ohm
+print rn_d3_ohm rp_d3_ohm drn_d3_ohm
+print rn_d2_ohm rp_d2_ohm drn_d2_ohm
+print rn_d1_ohm rp_d1_ohm drn_d1_ohm
+print rn_d0_ohm rp_d0_ohm drn_d0_ohm
 
 * power-down holds every leg on VREFL
 let supply = v(vdd)[0]

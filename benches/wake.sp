@@ -28,6 +28,10 @@ rpd pd_src pd 100
 
 .tran 0.1n 2205n
 
+* the plates and INN float in power-down, so the operating point at ss_cold needs a 1 TOhm shunt on
+* every node and gmin stepping from the start
+.option rshunt=1e12 noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -60,13 +60,13 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Risks wake, misses pd_current
      - IBIAS is shunted to VSS in power-down and CLK stops in the first gate of the clock generator. The sequencer's counter is still clocked in power-down (held in reset).
      - wake fails unless its operating point at PD high converged and the sequencer outputs sit at a rail at t = 0; ipd_ua over whole CLK periods at ff_hot.
-     - Partly fixed. Clock gating of the counter flops is not built yet (pending).
+     - Partly fixed. ipd_ua is 7.8 uA at ff_hot against the 5 uA stretch row. Clock gating of the counter flops is not built yet (pending).
    * - R9
      - Whole-chain runs, mismatch samples, corners and faults could exceed the CI time.
      - Risks the 30-minute aim
      - Chain benches start in the run state, midscale is 0.3 us, faults are aimed at short benches.
      - doc/cpu_time.rst.
-     - Measured.
+     - Measured (doc/cpu_time.rst). The whole sign-off run is timed in CI.
    * - S1
      - Settling and phase margin are signed off on schematics, and no configuration checks a layout.
      - Blocks settle and pm_hold at release

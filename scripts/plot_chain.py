@@ -27,7 +27,7 @@ def main():
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("VOUT (V)")
     axes.set_title("chain_seq at tt, schematic: 32 pseudo-random codes")
-    axes.set_ylim(0.38, 0.82)
+    axes.set_ylim(0.35, 0.9)
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -1,0 +1,52 @@
+CPU time of the benches
+=======================
+
+Each figure is the user CPU time of one ``signoff sim signoff/bonhold.toml BENCH --corner tt`` run on the schematic, taken with ``/usr/bin/time`` while other simulations shared the 8-core machine, so a run alone is somewhat faster. Every ngspice run uses one thread. The block benches marked (block) were timed the same way during block design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at tt (s)
+     - Runs in ``signoff run``
+   * - chain_step
+     - 445
+     - 4 corners, and none of the faults
+   * - chain_seq
+     - 327
+     - tt
+   * - midscale (one sample)
+     - 140
+     - 30 mismatch samples at tt
+   * - wake
+     - 564
+     - 4 corners
+   * - loop
+     - 43
+     - 4 corners
+   * - clkgen_timing (block)
+     - 61
+     - 4 corners, and 4 more for the fault clkgen_late_early_phase
+   * - sdh_static (block)
+     - 10
+     - 4 corners
+   * - ota_gain (block)
+     - 4
+     - 4 corners
+   * - ota_ac (block)
+     - 15
+     - 4 corners
+   * - r2r_dc (block)
+     - 18
+     - 4 corners
+   * - r2r_delay (block)
+     - 19
+     - 4 corners
+   * - seq_tb, seq_reset
+     - below 1
+     - once, and seq_tb again for the fault seq_one_stage_sync
+   * - seq_flow
+     - 60
+     - once
+
+The whole ``signoff run signoff/bonhold.toml`` in CI is timed by .ci/run and printed at its end.
