@@ -21,3 +21,6 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 clk pd vrefh vrefl vcm ibias ready vout vdd 0 bonho
 * loads
 xload vout 0 cap_cmim w=18.26u l=18.26u
 xready ready 0 cparasitic c=5f
+
+* at ss_cold the first Newton attempt at the operating point can fail and fall back to a transient one
+.option noopiter itl1=1000
