@@ -13,7 +13,7 @@ bonhold is an 8-bit, 40 MS/s voltage DAC hard macro for IHP SG13G2 that drives o
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE of every analog block, the sequencer as the kit's standard-cell transistor netlists, junction areas and estimated wire loads), run with `signoff sim signoff/bonhold.toml BENCH --corner ...` in this tree. No layout exists yet, and the model is not built yet.
+Every figure below is from the schematic (hand-written SPICE of every analog block, the sequencer as the kit's standard-cell transistor netlists, junction areas and estimated wire loads), taken from the sign-off run of .ci/run on a clean clone (`signoff run signoff/bonhold.toml`, verdict SIGNOFF OPEN with every miss in signoff/pending). No layout exists yet, and the model is not built yet.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -25,8 +25,8 @@ Every figure below is from the schematic (hand-written SPICE of every analog blo
 | pm_unity, unity-gain phase margin | at least 45 deg | 60.1 deg | 60.1 deg at tt | loop |
 | wake, release to READY and VOUT within 1 LSB | at most 1.5 us | 0.76 us | 0.76 us at ss_hot | wake |
 | offset, mean and 3 sigma over 30 samples | within 10 mV | -6.2 to +5.8 mV | (tt only) | midscale |
-| f20, 20 MHz component, 30 samples | at most 3 mV (stretch 1 mV) | 2.54 mV worst sample | (tt only) | midscale |
-| pd_current, stretch | at most 5 uA at ff_hot | 2.7 uA | 7.8 uA at ff_hot (stretch, missed) | wake |
+| f20, 20 MHz component, 30 samples | at most 3 mV (stretch 1 mV) | 2.53 mV worst sample | (tt only) | midscale |
+| pd_current, stretch | at most 5 uA at ff_hot | (ff_hot only) | 7.8 uA at ff_hot (stretch, missed) | wake |
 | inl, model | at most 0.75 LSB | not built yet | | model |
 | model_agree | at most 0.8 mV | not built yet | | ramp16 |
 | sequencer bench failures | 0 | 0 | | seq_tb |
