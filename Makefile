@@ -2,9 +2,11 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_CELLS := ota sdh_network
 CONFIG := signoff/bonhold.toml
 
-.PHONY: all seq tables patterns seq-tb seq-reset test chain signoff plots clean
+.PHONY: all seq tables layout layout-png patterns seq-tb seq-reset test chain signoff plots clean
 
 all: seq tables
 
@@ -19,6 +21,17 @@ build/seq/seq.json: rtl/seq.sv scripts/synth_seq.ys
 build/seq/seq.spice build/seq/seq_run.ic &: build/seq/seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py build/seq/seq.json $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--spice build/seq/seq.spice --ic build/seq/seq_run.ic
+
+# drawn core: one gdstk script a cell, GDS in build/layout
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/devices.py
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
+# layout pictures, committed beside their generator
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/picture.py $(LAYOUT_CELLS:%=build/layout/%.gds) --out doc
 
 # gm/ID, threshold and switch tables
 tables: build/tables/switch_ron.csv
