@@ -7,7 +7,7 @@ chain_step: full-scale and mid-range steps, D launched early and late
 vpd pd_src 0 0
 rpd pd_src pd 100
 
-.tran 0.1n 905n
+.tran 0.1n 1105n
 
 .control
 set num_threads=1

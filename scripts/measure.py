@@ -140,6 +140,79 @@ def settling(wave, vdd):
     return worst_lsb, worst_ns
 
 
+def held_levels(wave, vdd):
+    """(branch, previous code, code, held level, edge) of each whole hold; the held level is VOUT's mean over the settle window."""
+    time, clk = column(wave, "time"), column(wave, "clk")
+    edges = clock_edges(wave, vdd)
+    found = []
+    for edge, code in holds(wave, vdd):
+        slot = edges.index(edge)
+        previous = code_at(wave, edges[slot - 2] + CODE_AT, vdd)
+        branch = "B" if value_at(time, clk, edge + 1e-9) > vdd / 2 else "A"
+        level = average(wave, "vout", edge + SETTLE_FROM, edge + HOLD_END, steps=250)
+        found.append((branch, previous, code, level, edge))
+    return found
+
+
+def memory(wave, vdd):
+    """Largest difference in LSB between held levels of one code in one branch, reached from different previous codes."""
+    levels = held_levels(wave, vdd)
+    lsb = (ideal_level(wave, LSB_SPAN, levels[0][4]) - ideal_level(wave, 0, levels[0][4])) / LSB_SPAN
+    pairs = [abs(first[3] - second[3]) for first in levels for second in levels
+             if first[0] == second[0] and first[2] == second[2] and first[1] != second[1]]
+    if not pairs:
+        raise MeasureError("no code is held twice in one branch after different previous codes")
+    return max(pairs) / lsb
+
+
+def branch_step(wave, vdd):
+    """Largest difference in mV between the branches' held levels for the same code and previous code."""
+    levels = held_levels(wave, vdd)
+    pairs = [abs(first[3] - second[3]) for first in levels for second in levels
+             if first[0] == "A" and second[0] == "B" and first[1:3] == second[1:3]]
+    if not pairs:
+        raise MeasureError("no step is held in both branches")
+    return max(pairs) * 1e3
+
+
+def overshoot(wave, vdd, smallest=16, largest=128):
+    """Worst overshoot in % of the mid-range steps, past the held level, once VOUT is half way."""
+    time, vout = column(wave, "time"), column(wave, "vout")
+    levels = held_levels(wave, vdd)
+    worst = None
+    for before, after in zip(levels, levels[1:]):
+        if after[1] != before[2] or not smallest <= abs(after[2] - after[1]) <= largest:
+            continue
+        start, final, edge = before[3], after[3], after[4]
+        step = final - start
+        window = [(at, (level - start) / step) for at, level in zip(time, vout) if edge <= at <= edge + HOLD_END]
+        half = next((index for index, (at, share) in enumerate(window) if share >= 0.5), None)
+        if half is None:
+            raise MeasureError(f"VOUT never reached half of the step at {edge * 1e9:.2f} ns")
+        peak = max(share for at, share in window[half:])
+        worst = max(worst or 0.0, (peak - 1) * 100)
+    if worst is None:
+        raise MeasureError(f"the run holds no step of {smallest} to {largest} codes")
+    return worst
+
+
+def glitch(wave, vdd):
+    """glitch_mv, the largest deviation of VOUT from each sample's held level, and glitch_area_mv, the mean of VOUT
+    less the held level over whole samples."""
+    time, vout = column(wave, "time"), column(wave, "vout")
+    edges = clock_edges(wave, vdd)
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    peak, area, span = 0.0, 0.0, 0.0
+    for branch, previous, code, level, edge in held_levels(wave, vdd):
+        if code != previous:
+            raise MeasureError(f"the code changes at {edge * 1e9:.2f} ns, so the glitch is not at a constant code")
+        end = min(edge + period, time[-1])
+        peak = max([peak] + [abs(value - level) for at, value in zip(time, vout) if edge <= at < end])
+        area += (average(wave, "vout", edge, end) - level) * (end - edge)
+        span += end - edge
+    return peak * 1e3, area / span * 1e3
+
+
 def level_error(wave, vdd):
     """Worst held level against the ideal level of the code it holds, in mV."""
     time, vout = column(wave, "time"), column(wave, "vout")
@@ -173,9 +246,10 @@ def component(wave, name, frequency, start, end, steps=4000):
 
 
 def midscale(wave, vdd):
+    """Offset of the held level from the ideal level of the code, and the 20 MHz component over whole periods, in mV."""
     start, end = whole_periods(wave, vdd)
-    code = code_at(wave, start, vdd)
-    offset = average(wave, "vout", start, end) - ideal_level(wave, code, start)
+    levels = held_levels(wave, vdd)
+    offset = sum(level - ideal_level(wave, code, edge) for branch, previous, code, level, edge in levels) / len(levels)
     return offset * 1e3, component(wave, "vout", clock_frequency(wave, vdd), start, end) * 1e3
 
 
@@ -244,12 +318,18 @@ def main(argv):
         print(f"settle_lsb = {settle_lsb:.6g}")
         print(f"settle_ns = {settle_ns:.6g}")
         print(f"level_err_mv = {level_error(wave, vdd):.6g}")
+        print(f"memory_lsb = {memory(wave, vdd):.6g}")
+        print(f"branch_mv = {branch_step(wave, vdd):.6g}")
+        print(f"overshoot_pct = {overshoot(wave, vdd):.6g}")
     elif kind == "seq":
         print(f"held_err_mv = {level_error(wave, vdd):.6g}")
     elif kind == "midscale":
         offset, f20 = midscale(wave, vdd)
         print(f"offset_mv = {offset:.6g}")
         print(f"f20_mv = {f20:.6g}")
+        peak, area = glitch(wave, vdd)
+        print(f"glitch_mv = {peak:.6g}")
+        print(f"glitch_area_mv = {area:.6g}")
     else:
         log = folder / "run.log"
         if not log.is_file():

@@ -6,7 +6,8 @@ FIRST_EDGE = 5e-9
 EDGE = 0.2e-9
 SOURCE_OHMS = 100
 
-STEP_CODES = [0, 255, 0, 255, 255, 0, 255, 0, 48, 112, 48, 112, 112, 48, 112, 48]
+# every full-scale and mid-range step and every same-code pair at both parities, so in both branches
+STEP_CODES = [0, 255, 255, 0, 0, 0, 255, 255, 0, 0, 48, 112, 112, 48, 48, 48, 112, 112, 48, 48]
 
 
 def lfsr_codes(count, state=0xA5):

@@ -17,7 +17,7 @@ def level(code):
     return 0.4 + code * 0.4 / 256
 
 
-def chain_wave(codes, tau=1e-9, offset=0.0, errors=None, ready=None, extra=None):
+def chain_wave(codes, tau=1e-9, offset=0.0, errors=None, ready=None, extra=None, response=None):
     """A chain whose VOUT settles exponentially to each held code's level plus an offset (and a per-hold error)."""
     slots = len(codes) + 2
     end = FIRST_EDGE + slots * SLOT
@@ -38,7 +38,8 @@ def chain_wave(codes, tau=1e-9, offset=0.0, errors=None, ready=None, extra=None)
         target = level(codes[min(held, len(codes) - 1)]) + offset + errors.get(slot, 0.0)
         start = level(codes[min(previous, len(codes) - 1)]) + offset + errors.get(slot - 1, 0.0)
         since = at - (FIRST_EDGE + slot * SLOT)
-        value = target + (start - target) * math.exp(-since / tau) if slot >= 0 else start
+        remaining = response(since) if response else math.exp(-since / tau)
+        value = target + (start - target) * remaining if slot >= 0 else start
         if extra:
             value += extra(at)
         wave["vout"].append(value)
@@ -193,3 +194,96 @@ def test_main_fails_without_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         measure.main(["measure.py", "seq"])
+
+
+STEPS = [128, 128] + [0, 255, 255, 0, 0, 0, 255, 255, 0, 0, 48, 112, 112, 48, 48, 48, 112, 112, 48, 48] * 2 + [128, 128]
+
+
+def step_errors(error):
+    """errors of chain_wave, by slot, from error(branch, previous code, code) in volts."""
+    last = len(STEPS) - 1
+    return {slot: error("B" if slot % 2 == 0 else "A", STEPS[min(slot - 2, last)], STEPS[min(slot - 1, last)]) for slot in range(2, len(STEPS) + 3)}
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_memory_takes_the_worst_code_in_either_order(first, second):
+    shifts = {(0, 255): first, (48, 112): second}
+    wave = chain_wave(STEPS, tau=0.2e-9, errors=step_errors(lambda branch, previous, code: shifts.get((previous, code), 0.0)))
+    assert measure.memory(wave, VDD) == pytest.approx(3e-3 / 1.5625e-3, abs=0.01)
+    assert measure.branch_step(wave, VDD) < 0.01
+
+
+def test_branch_step_is_not_memory():
+    # a branch held 0.8 mV high has no memory of the previous code
+    wave = chain_wave(STEPS, tau=0.2e-9, errors=step_errors(lambda branch, previous, code: 0.8e-3 if branch == "A" else 0.0))
+    assert measure.branch_step(wave, VDD) == pytest.approx(0.8, abs=0.01)
+    assert measure.memory(wave, VDD) < 0.01
+
+
+def test_held_levels_name_branch_and_previous_code():
+    wave = chain_wave(STEPS, tau=0.2e-9)
+    levels = measure.held_levels(wave, VDD)
+    # the first valid hold follows the falling edge at 80.1 ns and holds the first code of the pattern
+    assert [level[:3] for level in levels[:3]] == [("A", 128, 0), ("B", 0, 255), ("A", 255, 255)]
+    assert levels[1][3] == pytest.approx(level(255), abs=1e-5)
+
+
+def test_memory_needs_same_code_pairs():
+    wave = chain_wave([128, 128, 0, 255, 10, 200, 30, 250, 90], tau=0.2e-9)
+    with pytest.raises(measure.MeasureError, match="previous codes"):
+        measure.memory(wave, VDD)
+
+
+def underdamped(damping, omega):
+    """Share of a step still to go in a second-order response."""
+    damped = omega * math.sqrt(1 - damping ** 2)
+    return lambda since: math.exp(-damping * omega * since) * (math.cos(damped * since) + damping / math.sqrt(1 - damping ** 2) * math.sin(damped * since))
+
+
+@pytest.mark.parametrize("damping, expected", [(0.6, 9.48), (0.4, 25.4)])
+def test_overshoot_of_a_second_order_step(damping, expected):
+    wave = chain_wave(STEPS, response=underdamped(damping, 2e9))
+    assert measure.overshoot(wave, VDD) == pytest.approx(expected, abs=0.3)
+
+
+def test_overshoot_of_a_first_order_step_is_none():
+    wave = chain_wave(STEPS, tau=1e-9)
+    assert measure.overshoot(wave, VDD) < 0.05
+
+
+def test_overshoot_needs_a_mid_range_step():
+    wave = chain_wave([128, 128, 0, 255, 0, 255, 0, 255], tau=0.2e-9)
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.overshoot(wave, VDD)
+
+
+def spike(height):
+    """A triangle of the given height, 1 ns wide, starting 0.5 ns after every CLK edge."""
+    def shape(at):
+        since = (at - FIRST_EDGE - 0.5e-9) % SLOT
+        return height * (1 - abs(since - 0.5e-9) / 0.5e-9) if since < 1e-9 else 0.0
+    return shape
+
+
+@pytest.mark.parametrize("height", [20e-3, -20e-3])
+def test_glitch_peak_and_area(height):
+    wave = chain_wave([128] * 12, offset=2e-3, extra=spike(height))
+    peak, area = measure.glitch(wave, VDD)
+    assert peak == pytest.approx(20, abs=0.3)
+    # 20 mV over half of 1 ns in a 25 ns sample
+    assert area == pytest.approx(height * 1e3 * 0.5e-9 / 25e-9, abs=0.02)
+    offset, f20 = measure.midscale(wave, VDD)
+    assert offset == pytest.approx(2.0, abs=0.02)
+
+
+def test_offset_is_the_held_level_not_the_period_mean():
+    # a glitch whose area cancels the held error must not hide it
+    wave = chain_wave([128] * 12, offset=3e-3, extra=spike(-150e-3))
+    offset, f20 = measure.midscale(wave, VDD)
+    assert offset == pytest.approx(3.0, abs=0.02)
+
+
+def test_glitch_needs_a_constant_code():
+    wave = chain_wave([128, 128, 0, 255, 0, 255], tau=0.2e-9)
+    with pytest.raises(measure.MeasureError, match="constant code"):
+        measure.glitch(wave, VDD)

@@ -34,3 +34,10 @@ def test_lfsr_is_fixed_and_spans_the_range():
     assert codes[:3] == [0xA5, 0x4A, 0x95]
     assert len(set(codes)) == 32
     assert min(codes) < 64 and max(codes) > 192
+
+
+def test_step_pattern_has_same_code_pairs_in_both_branches():
+    codes = write_patterns.STEP_CODES
+    pairs = {(slot % 2, codes[slot]) for slot in range(1, len(codes)) if codes[slot] == codes[slot - 1]}
+    assert pairs == {(parity, code) for parity in (0, 1) for code in (0, 255, 48, 112)}
+    assert len(codes) % 2 == 0
