@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := ota sdh_network
 CONFIG := signoff/bonhold.toml
 
-.PHONY: all seq tables layout layout-png patterns seq-tb seq-reset test chain signoff plots clean
+.PHONY: all seq tables layout layout-png crossings patterns seq-tb seq-reset test chain signoff plots clean
 
 all: seq tables
 
@@ -68,6 +68,13 @@ chain: seq
 
 signoff: all
 	signoff run $(CONFIG)
+
+# crossings of the ranges, outside CI: each block's shortest bench, and chain_seq slow and cold
+CROSSINGS := ss_cold,fast_hot_low,slow_bcs,fast_wcs
+
+crossings: all
+	signoff sim benches/crossings.toml r2r_dc ota_gain sdh_static clkgen_timing --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim benches/crossings.toml chain_seq --corner ss_cold --out build/crossings/chain_seq
 
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.11.2
