@@ -47,12 +47,12 @@ XCW y vss cparasitic c=10f
 
 * leg switch pair, fingers = 1 or even, each finger one LSB unit
 .subckt r2r_dac_leg in out vrefh vrefl vss fingers=1
-XMN out in vrefl vss sg13_lv_nmos w={fingers*1.73u} l=0.3u ng={fingers} $ l=0.3u has vth 0.39 V at ss_cold, 0.50 V at 0.13u (vth_length.csv), and the flattest Rn/Rp; 1.73u puts Rn at 0.73 Rp at tt
-+ as={fingers == 1 ? 1.73u*0.34u : 1.73u*(0.68u + (fingers-2)*0.19u)} ad={fingers == 1 ? 1.73u*0.34u : fingers*1.73u*0.19u}
-+ ps={fingers == 1 ? 2*(1.73u+0.34u) : 4*(1.73u+0.34u) + (fingers-2)*(1.73u+0.38u)} pd={fingers == 1 ? 2*(1.73u+0.34u) : fingers*(1.73u+0.38u)}
-XMP out in vrefh vrefh sg13_lv_pmos w={fingers*2.2u} l=0.13u ng={fingers} $ 2.2u gives the MSB 13.6 ohm at tt (r2r_dc); well on VREFH, so Rp does not follow VDD
-+ as={fingers == 1 ? 2.2u*0.34u : 2.2u*(0.68u + (fingers-2)*0.19u)} ad={fingers == 1 ? 2.2u*0.34u : fingers*2.2u*0.19u}
-+ ps={fingers == 1 ? 2*(2.2u+0.34u) : 4*(2.2u+0.34u) + (fingers-2)*(2.2u+0.38u)} pd={fingers == 1 ? 2*(2.2u+0.34u) : fingers*(2.2u+0.38u)}
+XMN out in vrefl vss sg13_lv_nmos w={fingers*2.3u} l=0.3u ng={fingers} $ l=0.3u has vth 0.39 V at ss_cold, 0.50 V at 0.13u (vth_length.csv), and the flattest Rn/Rp; 2.3u puts Rn at 0.62 Rp at tt, so tt and ff at 1.08 V (a crossing) share the worst switch INL
++ as={fingers == 1 ? 2.3u*0.34u : 2.3u*(0.68u + (fingers-2)*0.19u)} ad={fingers == 1 ? 2.3u*0.34u : fingers*2.3u*0.19u}
++ ps={fingers == 1 ? 2*(2.3u+0.34u) : 4*(2.3u+0.34u) + (fingers-2)*(2.3u+0.38u)} pd={fingers == 1 ? 2*(2.3u+0.34u) : fingers*(2.3u+0.38u)}
+XMP out in vrefh vrefh sg13_lv_pmos w={fingers*2.53u} l=0.13u ng={fingers} $ 2.53u gives the MSB 11.9 ohm at tt (r2r_dc); well on VREFH, so Rp does not follow VDD
++ as={fingers == 1 ? 2.53u*0.34u : 2.53u*(0.68u + (fingers-2)*0.19u)} ad={fingers == 1 ? 2.53u*0.34u : fingers*2.53u*0.19u}
++ ps={fingers == 1 ? 2*(2.53u+0.34u) : 4*(2.53u+0.34u) + (fingers-2)*(2.53u+0.38u)} pd={fingers == 1 ? 2*(2.53u+0.34u) : fingers*(2.53u+0.38u)}
 .ends r2r_dac_leg
 
 .subckt r2r_dac D0 D1 D2 D3 D4 D5 D6 D7 PD VREFH VREFL VLAD VDD VSS
