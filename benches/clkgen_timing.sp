@@ -34,24 +34,29 @@ x2 VLAD VCM INN VOUT VREFL PD SA SAB SAEB HA HAB SB SBB SBEB HB HBB UGS UGSB VDD
 
 .control
 set num_threads=1
-save clk ug pd sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd x1.ckn
+save clk ug pd sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd x1.ckn x2.xha.g x2.la x2.xhb.g x2.lb
 * uic because the operating point does not converge at ss_cold. The deck starts in power-down,
 * where every node settles within the first 3 ns.
 tran 0.01n 360n uic
 let vsup = v(vdd)[0]
 let half = vsup/2
 let pmos_on = 0.3
+let boost_a = v(x2.xha.g)-v(x2.la)
+let boost_b = v(x2.xhb.g)-v(x2.lb)
 
 set gap = 1000
 set lead = 1000
 set e2h = -1000
 set e2e = -1000
+set vcmlead = 1000
 
-* A hold gate counts as closed once its PMOS gate is down to 0.3 V and its NMOS gate is at half supply.
+* A hold counts as closed once the gate of its INN switch is down to 0.3 V and the boosted gate of its
+* VOUT switch stands half the supply above the plate. The VCM lead is taken from the VCM switch of the
+* ending sample to the first other drive of the edge that crosses half the supply.
 
 * clock rising: phase 2 group ends, phase 1 group begins
 foreach te 105 155 355
-  unlet tck e1 e2 e3 e4 e5 n1 n2 n3 n4 n5 h1 tug
+  unlet tck e1 e2 e3 e4 e5 n1 n2 n3 n4 n5 h1 h2 tug
   let t0 = $te*1e-9 - 1e-9
   meas tran tck when v(clk)=$&half rise=1 from=$&t0
   meas tran e1 when v(sb)=$&half fall=1 from=$&tck
@@ -65,12 +70,18 @@ foreach te 105 155 355
   meas tran n4 when v(hb)=$&half rise=1 from=$&tck
   meas tran n5 when v(hbb)=$&half fall=1 from=$&tck
   meas tran h1 when v(hbb)=$&pmos_on fall=1 from=$&tck
+  meas tran h2 when boost_b=$&half rise=1 from=$&tck
   let tlast = max(max(max(e1,e2),max(e3,e4)),e5)
   let tfirst = min(min(min(n1,n2),min(n3,n4)),n5)
   let g = (tfirst-tlast)*1e9
   let l = (min(e1,e2)-e3)*1e9
-  let eh = (max(h1,n4)-tck)*1e9
+  let eh = (max(max(h1,n4),h2)-tck)*1e9
   let ee = (e3-tck)*1e9
+  let tother = min(min(min(e1,e2),min(e4,e5)),tfirst)
+  let vl = (tother-e3)*1e9
+  if vl < $vcmlead
+    set vcmlead = $&vl
+  end
   if g < $gap
     set gap = $&g
   end
@@ -87,7 +98,7 @@ end
 
 * clock falling: phase 1 group ends, phase 2 group begins
 foreach te 80 130 330
-  unlet tck e1 e2 e3 e4 e5 n1 n2 n3 n4 n5 h1 tug
+  unlet tck e1 e2 e3 e4 e5 n1 n2 n3 n4 n5 h1 h2 tug
   let t0 = $te*1e-9 - 1e-9
   meas tran tck when v(clk)=$&half fall=1 from=$&t0
   meas tran e1 when v(sa)=$&half fall=1 from=$&tck
@@ -101,12 +112,18 @@ foreach te 80 130 330
   meas tran n4 when v(ha)=$&half rise=1 from=$&tck
   meas tran n5 when v(hab)=$&half fall=1 from=$&tck
   meas tran h1 when v(hab)=$&pmos_on fall=1 from=$&tck
+  meas tran h2 when boost_a=$&half rise=1 from=$&tck
   let tlast = max(max(max(e1,e2),max(e3,e4)),e5)
   let tfirst = min(min(min(n1,n2),min(n3,n4)),n5)
   let g = (tfirst-tlast)*1e9
   let l = (min(e1,e2)-e3)*1e9
-  let eh = (max(h1,n4)-tck)*1e9
+  let eh = (max(max(h1,n4),h2)-tck)*1e9
   let ee = (e3-tck)*1e9
+  let tother = min(min(min(e1,e2),min(e4,e5)),tfirst)
+  let vl = (tother-e3)*1e9
+  if vl < $vcmlead
+    set vcmlead = $&vl
+  end
   if g < $gap
     set gap = $&g
   end
@@ -172,6 +189,7 @@ let early_lead_ns = $lead
 let edge_to_hold_ns = $e2h
 let edge_to_early_ns = $e2e
 let ug_gap_ns = $uggap
-print gap_ns edge_to_hold_ns early_lead_ns edge_to_early_ns ug_gap_ns pd_ok
+let vcm_lead_ns = $vcmlead
+print gap_ns edge_to_hold_ns early_lead_ns vcm_lead_ns edge_to_early_ns ug_gap_ns pd_ok
 .endc
 .end

@@ -1,14 +1,14 @@
 .subckt clkgen CLK UG PD SA SAB SAEB HA HAB SB SBB SBEB HB HBB UGS UGSB VDD VSS
 
 * input gating, CLK stops in the first gate in power-down
-* early path (copy for the code delay): CLK > clkgen_nand2 1u/1u (XCKN) > clkgen_inv 0.5u/1u (XCKP, falling edge only) > clkgen_nand2 1u/1u (XA1, XA2 is clkgen_nand3 1.5u/1u) > clkgen_nand2 1.5u/1.5u (XSAEP) > clkgen_inv 3u/6u (XSAEB) > SAEB, about 80 fF
+* early path (copy for the code delay): CLK > clkgen_nand2 2u/2u (XCKN) > clkgen_inv 1u/2u (XCKP, falling edge only) > clkgen_nand2 2u/2u (XA1, XA2 is clkgen_nand3 3u/2u) > clkgen_nand2 1.5u/1.5u (XSAEP) > clkgen_inv 3u/6u (XSAEB) > SAEB, about 70 fF
 XPDB PD PDB VDD VSS clkgen_inv wn=0.5u wp=1u $ static in every mode
-XCKN CLK PDB CKN VDD VSS clkgen_nand2 wn=1u wp=1u $ early path
-XCKP CKN CKP VDD VSS clkgen_inv wn=0.5u wp=1u $ early path
+XCKN CLK PDB CKN VDD VSS clkgen_nand2 wn=2u wp=2u $ early path
+XCKP CKN CKP VDD VSS clkgen_inv wn=1u wp=2u $ early path
 
 * phase 1 core
-XA1 CKP Q2 A1N VDD VSS clkgen_nand2 wn=1u wp=1u $ early path, kept at unit size so the copy is cheap
-XE1 A1N E1 VDD VSS clkgen_inv wn=2u wp=4u $ drives XHBB
+XA1 CKP Q2 A1N VDD VSS clkgen_nand2 wn=2u wp=2u $ early path, fanout of about 8
+XE1 A1N L12 E1 VDD VSS clkgen_nand2 wn=4u wp=6u $ closes the hold on A1N and opens it two stages later, behind SAEB
 XL11 A1N L11 VDD VSS clkgen_inv wn=0.5u wp=1u $ four stages of lead for SA behind SAEB, 70 ps at ff_hot
 XL12 L11 L12 VDD VSS clkgen_inv wn=0.5u wp=1u
 XL13 L12 L13 VDD VSS clkgen_inv wn=0.5u wp=1u
@@ -19,8 +19,8 @@ XK13 K12 K13 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
 XK14 K13 Q1 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
 
 * phase 2 core
-XA2 CKN Q1 PDB A2N VDD VSS clkgen_nand3 wn=1.5u wp=1u $ CKN idles high in power-down, so PDB is needed here
-XE2 A2N E2 VDD VSS clkgen_inv wn=2u wp=4u $ drives XHAB
+XA2 CKN Q1 PDB A2N VDD VSS clkgen_nand3 wn=3u wp=2u $ CKN idles high in power-down, so PDB is needed here
+XE2 A2N L22 E2 VDD VSS clkgen_nand2 wn=4u wp=6u $ as XE1
 XL21 A2N L21 VDD VSS clkgen_inv wn=0.5u wp=1u $ lead for SB, as XL11
 XL22 L21 L22 VDD VSS clkgen_inv wn=0.5u wp=1u
 XL23 L22 L23 VDD VSS clkgen_inv wn=0.5u wp=1u
@@ -45,11 +45,11 @@ XHEN UG UD HEN VDD VSS clkgen_nor2 wn=0.5u wp=2u $ holds wait for UGS to open
 
 * drivers, phase 1 group
 XSAEP A1N UN SAEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ early path, fanout 3 into XSAEB
-XSAEB SAEP SAEB VDD VSS clkgen_inv wn=3u wp=6u $ 36u VCM switch plus wire, about 85 fF
+XSAEB SAEP SAEB VDD VSS clkgen_inv wn=3u wp=6u $ 28u VCM switch plus wire, about 70 fF
 XSA A1N L1N ULN SA VDD VSS clkgen_nand3 wn=2.5u wp=2u $ closes on A1N, opens on L1N, light bootstrap and N switch load
 XSAB SA SAB VDD VSS clkgen_inv wn=1u wp=2u $ bootstrap off input only
-XHBB E1 HEN HBB VDD VSS clkgen_nand2 wn=14u wp=10u $ INN switch and hold gate PMOS, about 0.3 pF
-XHB HBB HB VDD VSS clkgen_inv wn=4u wp=8u $ hold gate NMOS, 30u at L = 0.35u
+XHBB E1 HEN HBB VDD VSS clkgen_nand2 wn=14u wp=10u $ 32u INN switch, bootstrap off input and XHB
+XHB HBB HB VDD VSS clkgen_inv wn=2u wp=4u $ bootstrap on input only
 
 * drivers, phase 2 group
 XSBEP A2N UN SBEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ mirror of XSAEP
@@ -57,7 +57,7 @@ XSBEB SBEP SBEB VDD VSS clkgen_inv wn=3u wp=6u $ mirror of XSAEB
 XSB A2N L2N ULN SB VDD VSS clkgen_nand3 wn=2.5u wp=2u $ mirror of XSA
 XSBB SB SBB VDD VSS clkgen_inv wn=1u wp=2u
 XHAB E2 HEN HAB VDD VSS clkgen_nand2 wn=14u wp=10u $ mirror of XHBB
-XHA HAB HA VDD VSS clkgen_inv wn=4u wp=8u
+XHA HAB HA VDD VSS clkgen_inv wn=2u wp=4u
 
 * drivers, unity gain
 XUGS ULN UGS VDD VSS clkgen_inv wn=1u wp=2u $ 4u NMOS and XUGSB

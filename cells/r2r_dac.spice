@@ -30,18 +30,18 @@ XMP vdd a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 * of its inner nodes, so that the code delay follows the early phase over corners.
 * y is the inverse of d, and high in power-down.
 .subckt r2r_dac_early d pdb y vdd vss
-x1 d pdb n1 vdd vss r2r_dac_nand2 wn=1u wp=1u $ XCKN
-x2 n1 n2 vdd vss r2r_dac_inv wn=0.5u wp=1u $ XCKP
-x3 n2 vdd n3 vdd vss r2r_dac_nand2 wn=1u wp=1u $ XA1
+x1 d pdb n1 vdd vss r2r_dac_nand2 wn=2u wp=2u $ XCKN
+x2 n1 n2 vdd vss r2r_dac_inv wn=1u wp=2u $ XCKP
+x3 n2 vdd n3 vdd vss r2r_dac_nand2 wn=2u wp=2u $ XA1
 x4 n3 vdd n4 vdd vss r2r_dac_nand2 wn=1.5u wp=1.5u $ XSAEP
 x5 n4 y vdd vss r2r_dac_inv wn=3u wp=6u $ XSAEB
 
 * loads
-xl1 n1 vdd vss r2r_dac_load wn=1.5u wp=1u $ XA2 input
-xl3a n3 vdd vss r2r_dac_load wn=2u wp=4u $ XE1
+xl1 n1 vdd vss r2r_dac_load wn=3u wp=2u $ XA2 input
+xl3a n3 vdd vss r2r_dac_load wn=4u wp=6u $ XE1
 xl3b n3 vdd vss r2r_dac_load wn=0.5u wp=1u $ XL11
 xl3c n3 vdd vss r2r_dac_load wn=2.5u wp=2u $ XSA input
-XMY vdd y vdd vdd sg13_lv_pmos w=36u l=0.13u ng=8 as=8.19p ad=6.84p ps=48.64u pd=39.04u $ gate of the 36u VCM switch (sdh_network XMEA)
+XMY vdd y vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ gate of the VCM switch (sdh_network XMEA)
 XCW y vss cparasitic c=10f
 .ends r2r_dac_early
 
