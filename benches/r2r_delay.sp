@@ -33,8 +33,8 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 pd vrefh vrefl vlad vdd 0 r2r_dac
 vug ug_src 0 0
 rug ug_src ug 100
 xclkgen clk ug pd_clkgen sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd 0 clkgen
-xmea vcm saeb vcm vdd sg13_lv_pmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
-xmeb vcm sbeb vcm vdd sg13_lv_pmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
+xmea vcm saeb vcm vdd sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u
+xmeb vcm sbeb vcm vdd sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u
 
 * sampling branch: transmission gate of about 0.5 kOhm into 0.5 pF
 xsn vlad vdd top 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

@@ -49,7 +49,7 @@ XSAEB SAEP SAEB VDD VSS clkgen_inv wn=3u wp=6u $ 28u VCM switch plus wire, about
 XSA A1N L1N ULN SA VDD VSS clkgen_nand3 wn=2.5u wp=2u $ closes on A1N, opens on L1N, light bootstrap and N switch load
 XSAB SA SAB VDD VSS clkgen_inv wn=1u wp=2u $ bootstrap off input only
 XHBB E1 HEN HBB VDD VSS clkgen_nand2 wn=14u wp=10u $ 32u INN switch, bootstrap off input and XHB
-XHB HBB HB VDD VSS clkgen_inv wn=2u wp=4u $ bootstrap on input only
+XHB HBB HB VDD VSS clkgen_inv wn=4u wp=8u $ bootstrap on input and the 16u INN dummy
 
 * drivers, phase 2 group
 XSBEP A2N UN SBEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ mirror of XSAEP
@@ -57,7 +57,7 @@ XSBEB SBEP SBEB VDD VSS clkgen_inv wn=3u wp=6u $ mirror of XSAEB
 XSB A2N L2N ULN SB VDD VSS clkgen_nand3 wn=2.5u wp=2u $ mirror of XSA
 XSBB SB SBB VDD VSS clkgen_inv wn=1u wp=2u
 XHAB E2 HEN HAB VDD VSS clkgen_nand2 wn=14u wp=10u $ mirror of XHBB
-XHA HAB HA VDD VSS clkgen_inv wn=2u wp=4u
+XHA HAB HA VDD VSS clkgen_inv wn=4u wp=8u
 
 * drivers, unity gain
 XUGS ULN UGS VDD VSS clkgen_inv wn=1u wp=2u $ 4u NMOS and XUGSB

@@ -41,7 +41,7 @@ xl1 n1 vdd vss r2r_dac_load wn=3u wp=2u $ XA2 input
 xl3a n3 vdd vss r2r_dac_load wn=4u wp=6u $ XE1
 xl3b n3 vdd vss r2r_dac_load wn=0.5u wp=1u $ XL11
 xl3c n3 vdd vss r2r_dac_load wn=2.5u wp=2u $ XSA input
-XMY vdd y vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ gate of the VCM switch (sdh_network XMEA)
+XMY vdd y vdd vdd sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u $ gate of the VCM switch (sdh_network XMEA)
 XCW y vss cparasitic c=10f
 .ends r2r_dac_early
 

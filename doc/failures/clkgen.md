@@ -19,3 +19,15 @@ The combined clkgen and sdh_network deck did not find an operating point at ss_c
 ## Hold drivers for transmission gates
 
 With plain transmission gates in the hold loop, HAB and HBB drive the INN switch and the hold gate PMOS, about 0.3 pF, and HA and HB drive a 30 um NMOS of L = 0.35 um. XHAB and XHBB grew to 14 um and 10 um, and XHA and XHB to 4 um and 8 um. clkgen_timing now takes a hold as closed when its PMOS gate has fallen to 0.3 V and its NMOS gate has reached half the supply. It gives a gap of 0.31 ns at ff_hot and an edge to hold of 1.51 ns at ss_hot and 1.46 ns at ss_cold (schematic). The early path kept its gates and sizes.
+
+## Hold opening with the VCM switch
+
+The hold drives (XHAB, XHBB) started from the early tap A1N or A2N, the same node as the VCM switch of the ending sample, so the ending hold opened while that switch was still closing and put a kick into the sample that depended on the previous code (doc/failures/chain.md). XE1 and XE2 are now NAND gates of the early tap and the second stage of the lead chain (L12, L22). A hold still closes on the early tap and now opens two stages later, behind SAEB. clkgen_timing prints vcm_lead_ns, the lead of the VCM switch opening over the first other drive of the same edge that crosses half the supply.
+
+## Hold closing with bootstrapped hold switches
+
+clkgen_timing now takes a hold as closed once its INN switch gate is down to 0.3 V and the boosted gate of its VOUT-side switch stands half the supply above the plate. The bootstrap adds about 0.15 ns behind HB, and with the extra stage the first cut of this path gave an edge to hold of 1.76 ns at ss_hot. A1N and A2N drive a fanout of about eight, and their unit NAND gates took 0.19 ns to fall at ss_hot. XCKN, XCKP, XA1 and XA2 were doubled, the code-delay copy in r2r_dac with them. A wider PMOS in XE1 only loaded A1N further (1.84 ns), so XE1 and XE2 stay at 4u/6u. The hold bootstrap has a larger XMT and XMK than the sampling switch.
+
+| corner | gap_ns | edge_to_hold_ns | early_lead_ns | vcm_lead_ns |
+|---|---|---|---|---|
+| first cut | 0.31 at ff_hot | 1.51 at ss_hot | | 0 by design |

@@ -11,3 +11,7 @@ The eight copies of the loop (voltage and current injection at three hold levels
 ## Bootstrapped hold switches
 
 A bootstrapped switch holds its boosted gate only on the charge of its capacitor, so in the static hold of the loop bench it was nearly off and the AC analysis measured an open loop. The VOUT-side hold switches are now plain transmission gates. The sampling switches on the ladder side stay bootstrapped, since they are outside the hold loop.
+
+## Bootstrap charge stood for by a source
+
+The hold switches are bootstrapped again, because the transmission gates that the bench could measure loaded VOUT with about 0.3 pF and kicked it at every edge. In each holding copy the loop deck puts a DC source across the bootstrap capacitor of XHA, at 0.74 of the supply, the lowest boost over the corners (boost_hold_min_v of sdh_static, ff_hot, schematic). The source reaches the capacitor through its flattened node names (for example xv1.xcore.xsdh.xha.top), because signoff places the cells ahead of the deck and ngspice keeps the first definition of a subcircuit, so a bench copy of the switch would be ignored. The case tests/cases/loop_no_dc_path.sp keeps these sources and lacks only the DC path, and still fails its operating-point check.

@@ -21,3 +21,25 @@ The first gate of this kind had an NMOS of 32 um in 4 um fingers and a PMOS of 6
 A closed gate with an open one in the other branch puts about 0.26 to 0.35 pF on VOUT over 0.4 to 0.8 V, against about 25 fF for the two bootstrapped switches (an AC analysis of the gate devices alone, schematic). A wider XMIA would let the gate shrink, but by a hand estimate from the device sweeps it adds about as much capacitance on INN as it takes off VOUT, and the lower feedback factor cancels the gain. XMIA stays at 40 um.
 
 The open gate of the sampling branch adds about 80 fF to the plate, and the sampling time constant rose from 1.89 to 2.05 ns at ss_cold and 2.04 ns at ss_hot (sdh_static, schematic), above the 2 ns limit. This is still open. By the device sweeps, neither a 56 um XMIA with a smaller gate nor another finger layout wins back more than about 30 ps.
+
+## Hold switches bootstrapped again
+
+The transmission gates were a concession to the loop bench, and they cost the circuit more than the bench gained. They loaded VOUT with about 0.3 pF and the ladder plate with about 80 fF, and their gate charge kicked VOUT, INN and the plates at every edge. XHA and XHB are now bootstrapped NMOS switches (sdh_network_hold), with IN on the plate so that the bootstrap kick lands on the plate. The loop bench stands for the charge of the bootstrap capacitor by a bench-only source (doc/failures/loop.md).
+
+The main device has the 10 um of the sampling switch, with its shared middle diffusion on the plate. With a 32 um XMIA the hold loop is 465 ohm at ss_cold and 429 ohm at ss_hot (sdh_static, schematic). XMT and XMK are larger than in the sampling switch because the closing of the hold sets edge_to_hold (doc/failures/clkgen.md). The larger G node lowers the boost to about 0.76 of the supply at ss_cold.
+
+## Sampling time constant against the ladder's own resistance
+
+sdh_static drove the plate from a fixed 3 kOhm resistor. With the ladder's rppd units (two strings of two units, the ladder's 2R beside 2R) the time constant follows the corner, and with 0.45 pF sampling capacitors and bootstrapped hold switches it came out at 2.10 ns at ss_cold and 2.14 ns at ss_hot (sdh_static, schematic). The sampling capacitors are now four 0.1 pF units, the same unit as Cx and Cy, which gives 1.92 ns at ss_cold and 1.95 ns at ss_hot.
+
+## Operating point of sdh_static
+
+With every switch open at t = 0 the plates, the amplifier plates and N had no DC path, and the operating point was found only by the transient fallback. The deck now starts with both sampling branches closed, which ties every one of these nodes, and opens them at 0.5 ns. The first closing of branch A moved from 2 ns to 15 ns, so each bootstrap capacitor is charged from the rail before its switch closes again. The measurement windows start at 20 ns and did not move.
+
+## Kick of the INN switches in the gap
+
+In the non-overlap gap VOUT is held only by Cx in series with Cy, about 67 fF, so charge put on INN there moves VOUT by a large step. The opening of XMIA raised INN by about 70 mV and VOUT fell by about 60 mV before the new hold closed (midscale at tt, schematic, inner nodes saved). XDA and XDB are PMOS dummies on INN driven by HA and HB, so each turns on as its INN switch turns off. At 16 um they took the glitch from 78 to 28 mV at tt. At 24 um the glitch was 20.7 mV at tt, 30 mV at ff_hot and 35 mV at ss_cold, where the dummy overcompensates. 20 um is kept. Dummies on the amplifier plates as well shifted the held level by 47 mV and took the glitch only to 21 mV, so they were dropped.
+
+## Held-level offset over the corners
+
+The balance of XMEA against XMIA was set on the held level. With 16 um dummies the offset was 7.6 mV at tt, 5.0 mV at ss_cold and 10.9 mV at ff_hot with a 28 um XMEA, and -1.2, -2.3 and +0.6 mV with 36 um (midscale, schematic, no mismatch). The dummy width does not move it. The spread of about 2.8 mV between ss_cold and ff_hot does not come from the OTA, whose input offset moves by only 0.6 mV in the other direction (ota_gain), but from how the opening charge of XMEA divides between VCM and the plate, which depends on the edge rate. One width cannot hold all four corners within 1 mV, so XMEA is set between ss_cold and ff_hot.
