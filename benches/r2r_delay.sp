@@ -72,9 +72,11 @@ meas tran t_saeb_open when v(saeb)=$&mid rise=1 from=29.9n
 meas tran t_d_rise when v(d7)=$&mid rise=1
 meas tran t_d_fall when v(d7)=$&mid fall=1
 
-* VLAD leaving its old level by 0.5 LSB
-let leave_up = low_start + half
-let leave_down = high_end - half
+* VLAD leaving its old level by 2 LSB. The VCM switch opening kicks the 2 ohm VCM source, and through the
+* sampling capacitor VLAD, by about 0.6 LSB at ff_hot, which a 0.5 LSB threshold took for the code. The
+* code edge passes from 0.5 to 2 LSB in about 25 ps.
+let leave_up = low_start + 4 * half
+let leave_down = high_end - 4 * half
 meas tran t_leave_rise when v(vlad)=$&leave_up rise=1 from=5n
 meas tran t_leave_fall when v(vlad)=$&leave_down fall=1 from=30n
 

@@ -7,3 +7,18 @@ The first whole-chain run (chain_seq at tt, schematic, bootstrapped hold switche
 ## Held level depends on the previous code
 
 With plain hold gates, chain_seq at tt (schematic) holds rising steps 3 to 5.6 mV high and falling steps 0.2 to 2 mV high, while the bootstrapped hold switches had given a flat 13 mV on every code. Saved inner nodes show why: the large hold gate of the ending branch (70u PMOS, 30u NMOS) opens at the same time as the VCM switch of the ending sample, and its channel charge kicks VOUT, INN, the ladder plate and VLAD by 20 to 90 mV while the amplifier plate is being isolated. The plate then leaves the sample slightly off VCM, by an amount that depends on the levels before and after the edge. The function rows are met (5.6 mV at tt, 8.2 mV at ff_hot), so this cut keeps the gates. The fix is to open the VCM switch before the other switches of the ending phase move, or to return to bootstrapped hold switches once the loop bench can measure them.
+
+## Held level after the edge-order and hold-switch repair
+
+The VCM switch of the ending sample now opens before every other drive of its edge (clkgen_timing, vcm_lead_ns), the hold switches are bootstrapped, and dummies on INN cancel the kick of the INN switches in the gap (doc/failures/sdh_network.md). The figures below are from the schematic with no mismatch sample. The first cut is the transmission-gate version, run with the same measurement.
+
+| figure | first cut, tt | repaired, tt | repaired, worst corner |
+|---|---|---|---|
+| midscale glitch_mv | 64.5 | 18.2 | 37.1 at ff_hot |
+| midscale offset_mv (held level) | 3.06 | -0.15 | +1.75 at ff_hot |
+| chain_step memory_lsb | 3.81 | 0.30 | 0.36 at ss_hot |
+| chain_step level_err_mv | 6.42 | 0.31 | 2.0 at ff_hot |
+| chain_step settle_lsb | 0.126 | 0.106 | 0.418 at ss_hot |
+| chain_seq held_err_mv | 5.57 | 0.38 | (tt only) |
+
+The remaining glitch follows the closing of the new hold. The sampling switch of the ending branch drags its floating plate pair down by about 0.2 V as it opens, and the closing INN switch drags it by as much again, so the OTA must slew the plate back to VOUT through the hold switch. The held level is flat from about 8 ns after each edge at every corner.

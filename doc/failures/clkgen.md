@@ -28,6 +28,17 @@ The hold drives (XHAB, XHBB) started from the early tap A1N or A2N, the same nod
 
 clkgen_timing now takes a hold as closed once its INN switch gate is down to 0.3 V and the boosted gate of its VOUT-side switch stands half the supply above the plate. The bootstrap adds about 0.15 ns behind HB, and with the extra stage the first cut of this path gave an edge to hold of 1.76 ns at ss_hot. A1N and A2N drive a fanout of about eight, and their unit NAND gates took 0.19 ns to fall at ss_hot. XCKN, XCKP, XA1 and XA2 were doubled, the code-delay copy in r2r_dac with them. A wider PMOS in XE1 only loaded A1N further (1.84 ns), so XE1 and XE2 stay at 4u/6u. The hold bootstrap has a larger XMT and XMK than the sampling switch.
 
+The figures of the repaired clock generator with the bootstrapped hold switches (clkgen_timing, schematic) are:
+
 | corner | gap_ns | edge_to_hold_ns | early_lead_ns | vcm_lead_ns |
 |---|---|---|---|---|
-| first cut | 0.31 at ff_hot | 1.51 at ss_hot | | 0 by design |
+| tt | 0.350 | 1.076 | 0.142 | 0.145 |
+| ss_cold | 0.461 | 1.605 | 0.220 | 0.229 |
+| ss_hot | 0.533 | 1.655 | 0.216 | 0.226 |
+| ff_hot | 0.303 | 0.820 | 0.101 | 0.102 |
+
+The gap at ff_hot and the edge to hold at ss_hot are close to their limits together, because both run through the same gap chain.
+
+## Code-delay figure taken by the VCM kick
+
+With the 35 um VCM switches the opening edge kicks the 2 ohm VCM source, and through the sampling capacitor VLAD, by about 0.9 mV at ff_hot. r2r_delay took that kick for the code leaving its level by 0.5 LSB and printed a margin of -0.21 ns, while the leg drives moved about 1 ns later. The bench now takes the code as arrived at 2 LSB, which the code edge passes about 25 ps after 0.5 LSB.

@@ -42,4 +42,13 @@ In the non-overlap gap VOUT is held only by Cx in series with Cy, about 67 fF, s
 
 ## Held-level offset over the corners
 
-The balance of XMEA against XMIA was set on the held level. With 16 um dummies the offset was 7.6 mV at tt, 5.0 mV at ss_cold and 10.9 mV at ff_hot with a 28 um XMEA, and -1.2, -2.3 and +0.6 mV with 36 um (midscale, schematic, no mismatch). The dummy width does not move it. The spread of about 2.8 mV between ss_cold and ff_hot does not come from the OTA, whose input offset moves by only 0.6 mV in the other direction (ota_gain), but from how the opening charge of XMEA divides between VCM and the plate, which depends on the edge rate. One width cannot hold all four corners within 1 mV, so XMEA is set between ss_cold and ff_hot.
+The balance of XMEA against XMIA was set on the held level. With 16 um dummies the offset was 7.6 mV at tt, 5.0 mV at ss_cold and 10.9 mV at ff_hot with a 28 um XMEA, and -1.2, -2.3 and +0.6 mV with 36 um (midscale, schematic, no mismatch). The dummy width does not move it. The spread of about 2.8 mV between ss_cold and ff_hot does not come from the OTA, whose input offset moves by only 0.6 mV in the other direction (ota_gain), but from how the opening charge of XMEA divides between VCM and the plate, which depends on the edge rate. One width cannot hold all four corners within 1 mV, so XMEA is set between ss_cold and ff_hot. With 35 um and 20 um dummies the held-level offset is:
+
+| corner | offset_mv | glitch_mv |
+|---|---|---|
+| tt | -0.15 | 18.2 |
+| ss_cold | -1.42 | 22.0 |
+| ss_hot | +1.10 | 12.5 |
+| ff_hot | +1.75 | 37.1 |
+
+The 1 mV aim for the nominal offset is missed at three corners and the 10 mV glitch row at tt. Both wait on a balance that tracks the corners, for example a VCM switch whose opening edge is shaped so that its charge divides the same way at every corner.
