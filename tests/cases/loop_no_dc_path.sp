@@ -77,14 +77,14 @@ xi4 xi4 vx4 vdd 0 loop_unity iinj=1
 
 * The bootstrapped hold switch keeps its gate boosted only on the charge of its capacitor, which a DC
 * operating point loses. In the bench only, a source across that capacitor in each holding branch stands
-* for the charge by its DC voltage: 0.74 of the supply, the lowest boost_hold_min_v of sdh_static over
+* for the charge by its DC voltage: 0.70 of the supply, the lowest boost_hold_min_v of sdh_static over
 * the corners (ff_hot). These sources reach the capacitor by its hierarchical node names.
-vboost_v1 xv1.xcore.xsdh.xha.top xv1.xcore.xsdh.xha.bot {0.74*vdd}
-vboost_i1 xi1.xcore.xsdh.xha.top xi1.xcore.xsdh.xha.bot {0.74*vdd}
-vboost_v2 xv2.xcore.xsdh.xha.top xv2.xcore.xsdh.xha.bot {0.74*vdd}
-vboost_i2 xi2.xcore.xsdh.xha.top xi2.xcore.xsdh.xha.bot {0.74*vdd}
-vboost_v3 xv3.xcore.xsdh.xha.top xv3.xcore.xsdh.xha.bot {0.74*vdd}
-vboost_i3 xi3.xcore.xsdh.xha.top xi3.xcore.xsdh.xha.bot {0.74*vdd}
+vboost_v1 xv1.xcore.xsdh.xha.top xv1.xcore.xsdh.xha.bot {0.70*vdd}
+vboost_i1 xi1.xcore.xsdh.xha.top xi1.xcore.xsdh.xha.bot {0.70*vdd}
+vboost_v2 xv2.xcore.xsdh.xha.top xv2.xcore.xsdh.xha.bot {0.70*vdd}
+vboost_i2 xi2.xcore.xsdh.xha.top xi2.xcore.xsdh.xha.bot {0.70*vdd}
+vboost_v3 xv3.xcore.xsdh.xha.top xv3.xcore.xsdh.xha.bot {0.70*vdd}
+vboost_i3 xi3.xcore.xsdh.xha.top xi3.xcore.xsdh.xha.bot {0.70*vdd}
 
 * the operating point at ss_cold needs more Newton iterations than the default, or it falls back to a
 * transient one and lands on a different state at each call

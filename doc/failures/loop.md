@@ -14,4 +14,15 @@ A bootstrapped switch holds its boosted gate only on the charge of its capacitor
 
 ## Bootstrap charge stood for by a source
 
-The hold switches are bootstrapped again, because the transmission gates that the bench could measure loaded VOUT with about 0.3 pF and kicked it at every edge. In each holding copy the loop deck puts a DC source across the bootstrap capacitor of XHA, at 0.74 of the supply, the lowest boost over the corners (boost_hold_min_v of sdh_static, ff_hot, schematic). The source reaches the capacitor through its flattened node names (for example xv1.xcore.xsdh.xha.top), because signoff places the cells ahead of the deck and ngspice keeps the first definition of a subcircuit, so a bench copy of the switch would be ignored. The case tests/cases/loop_no_dc_path.sp keeps these sources and lacks only the DC path, and still fails its operating-point check.
+The hold switches are bootstrapped again, because the transmission gates that the bench could measure loaded VOUT with about 0.3 pF and kicked it at every edge. In each holding copy the loop deck puts a DC source across the bootstrap capacitor of XHA, at 0.70 of the supply, the lowest boost over the corners (boost_hold_min_v of sdh_static, ff_hot, schematic). The source reaches the capacitor through its flattened node names (for example xv1.xcore.xsdh.xha.top), because signoff places the cells ahead of the deck and ngspice keeps the first definition of a subcircuit, so a bench copy of the switch would be ignored. The case tests/cases/loop_no_dc_path.sp keeps these sources and lacks only the DC path, and still fails its operating-point check.
+
+With the bootstrapped hold switches the loop bench gives (schematic):
+
+| corner | pm_hold_deg | pm_unity_deg | chain_step overshoot_pct |
+|---|---|---|---|
+| tt | 73.0 | 59.1 | 1.24 |
+| ss_cold | 71.2 | 59.9 | 1.83 |
+| ss_hot | 74.0 | 67.4 | 1.08 |
+| ff_hot | 74.2 | 60.0 | 1.42 |
+
+The overshoot of the mid-range step stays far below the 9 % of a 60 degree loop at every corner, so the source across the bootstrap capacitor does not hide a low margin.

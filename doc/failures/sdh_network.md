@@ -52,3 +52,12 @@ The balance of XMEA against XMIA was set on the held level. With 16 um dummies t
 | ff_hot | +1.75 | 37.1 |
 
 The 1 mV aim for the nominal offset is missed at three corners and the 10 mV glitch row at tt. Both wait on a balance that tracks the corners, for example a VCM switch whose opening edge is shaped so that its charge divides the same way at every corner.
+
+The switch figures of the repaired network (sdh_static, schematic) are:
+
+| corner | ron_hold_max_ohm | tau_samp_ns | ron_ug_ohm | boost_hold_min_v |
+|---|---|---|---|---|
+| tt | 306 | 1.56 | 208 | 0.889 |
+| ss_cold | 465 | 1.90 | 275 | 0.816 |
+| ss_hot | 429 | 1.93 | 253 | 0.818 |
+| ff_hot | 243 | 1.30 | 150 | 0.922 |
