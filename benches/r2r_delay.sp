@@ -33,8 +33,8 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 pd vrefh vrefl vlad vdd 0 r2r_dac
 vug ug_src 0 0
 rug ug_src ug 100
 xclkgen clk ug pd_clkgen sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd 0 clkgen
-xmea vcm saeb vcm vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xmeb vcm sbeb vcm vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmea vcm saeb vcm vdd sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u
+xmeb vcm sbeb vcm vdd sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u
 
 * sampling branch: transmission gate of about 0.5 kOhm into 0.5 pF
 xsn vlad vdd top 0 sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
@@ -72,9 +72,11 @@ meas tran t_saeb_open when v(saeb)=$&mid rise=1 from=29.9n
 meas tran t_d_rise when v(d7)=$&mid rise=1
 meas tran t_d_fall when v(d7)=$&mid fall=1
 
-* VLAD leaving its old level by 0.5 LSB
-let leave_up = low_start + half
-let leave_down = high_end - half
+* VLAD leaving its old level by 2 LSB. The VCM switch opening kicks the 2 ohm VCM source, and through the
+* sampling capacitor VLAD, by about 0.6 LSB at ff_hot, which a 0.5 LSB threshold took for the code. The
+* code edge passes from 0.5 to 2 LSB in about 25 ps.
+let leave_up = low_start + 4 * half
+let leave_down = high_end - 4 * half
 meas tran t_leave_rise when v(vlad)=$&leave_up rise=1 from=5n
 meas tran t_leave_fall when v(vlad)=$&leave_down fall=1 from=30n
 
