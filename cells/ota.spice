@@ -32,24 +32,24 @@ XMSP1 VDD F1 LP1 VSS sg13_lv_nmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMSP2 VDD F2 LP2 VSS sg13_lv_nmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as MSP1
 XMSPI1 LP1 IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA follower load
 XMSPI2 LP2 IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as MSPI1
-XMAP1 DP LP1 TP VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 4 uA a side, gm/ID 18
-XMAP2 GP LP2 TP VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as MAP1
-XMAPT TP VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 8 uA booster tail
-XMLP1 DP DP VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for gain, its pole still above the booster crossing
-XMLP2 GP DP VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as MLP1
-XCCP GP VDD cap_cmim w=7.3u l=7.3u $ 80 fF, booster crossing below its mirror pole
+XMAP1 DP LP1 TP VDD sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u $ 6 uA a side, gm/ID 17
+XMAP2 GP LP2 TP VDD sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u $ same as MAP1
+XMAPT TP VBP VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 12 uA booster tail, same L as MP1 so that it tracks
+XMLP1 DP DP VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ long for the gain at VOUT = 0.8 V, mirror pole near 150 MHz
+XMLP2 GP DP VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ same as MLP1
+XCCP GP VDD cap_cmim w=5.16u l=5.16u $ 40 fF, booster crossing near 75 MHz at ss_hot, below the mirror pole
 
 * nmos booster, holds S2 at S1
-XMSN1 VSS S1 LN1 VDD sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ level shift up by about 0.45 V
-XMSN2 VSS S2 LN2 VDD sg13_lv_pmos w=2u l=0.18u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as MSN1
-XMSNI1 LN1 VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA follower bias
-XMSNI2 LN2 VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as MSNI1
-XMAN1 DN LN1 TN VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 4.5 uA a side, gm/ID 21, long for gain
-XMAN2 GN LN2 TN VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as MAN1
-XMANT TN IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA booster tail
-XMLN1 DN DN VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror load
-XMLN2 GN DN VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as MLN1
-XCCN GN VSS cap_cmim w=7.3u l=7.3u $ 80 fF, same damping as CCP
+XMSN1 VSS S1 LN1 VDD sg13_lv_pmos w=8u l=0.18u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ level shift up by about 0.5 V
+XMSN2 VSS S2 LN2 VDD sg13_lv_pmos w=8u l=0.18u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as MSN1
+XMSNI1 LN1 VBP VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 10 uA follower bias, fast LN node
+XMSNI2 LN2 VBP VDD VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as MSNI1
+XMAN1 DN LN1 TN VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 10 uA a side, gm/ID 16
+XMAN2 GN LN2 TN VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as MAN1
+XMANT TN IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA booster tail
+XMLN1 DN DN VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ mirror load, pole near 450 MHz
+XMLN2 GN DN VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ same as MLN1
+XCCN GN VSS cap_cmim w=8.94u l=8.94u $ 120 fF, booster crossing 95 MHz at ss_hot
 
 * power-down
 XMIP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter, minimum
