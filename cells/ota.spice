@@ -57,20 +57,4 @@ XMIN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMSH IBIAS PD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ takes the 20 uA with under 10 mV on the pin
 XMUP VBP PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns every pmos source off
 
-* wire loads until the block is drawn
-XCW1 INP VSS cparasitic c=3f
-XCW2 INN VSS cparasitic c=3f
-XCW3 OUT VSS cparasitic c=5f
-XCW4 TAIL VSS cparasitic c=3f
-XCW5 F1 VSS cparasitic c=5f
-XCW6 F2 VSS cparasitic c=5f
-XCW7 X VSS cparasitic c=3f
-XCW8 S1 VSS cparasitic c=2f
-XCW9 S2 VSS cparasitic c=2f
-XCW10 GP VSS cparasitic c=2f
-XCW11 GN VSS cparasitic c=2f
-XCW12 IBIAS VSS cparasitic c=5f
-XCW13 VBP VSS cparasitic c=5f
-XCW14 VBPC VSS cparasitic c=3f
-XCW15 VBNC VSS cparasitic c=3f
 .ends

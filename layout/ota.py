@@ -1,0 +1,300 @@
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+import devices as dv
+
+SCHEMATIC = Path(__file__).absolute().parent.parent / "cells" / "ota.spice"
+
+TRACK = 0.6            # Metal2 track pitch in both bands
+GAP = 0.6              # between the pads of neighbouring devices
+GROUP = 1.6            # between groups of devices
+CLEAR = 0.75           # from a stub to the via of a join on another net
+
+# Rows from left to right; the left end faces sdh_network. A group is a list of units, each a device
+# name with the number of units it is split into, so that matched devices interleave. "D" is a dummy.
+NMOS_ROW = [
+    ["D", ("XM1", 2), ("XM2", 2), ("XM2", 2), ("XM1", 2), "D"],
+    [("XMT", 1), "D"],
+    [("XMN1", 2), ("XMN2", 2), ("XMN2", 2), ("XMN1", 2), "D"],
+    [("XMN3", 2), ("XMN4", 2), ("XMN4", 2), ("XMN3", 2), "D"],
+    [("XMSP1", 1), ("XMSP2", 1), ("XMSPI1", 1), ("XMSPI2", 1), ("XMLP1", 1), ("XMLP2", 1)],
+    [("XMAN1", 2), ("XMAN2", 2), ("XMAN2", 2), ("XMAN1", 2), ("XMANT", 1)],
+    [("XMB1", 1), ("XMB2", 1), ("XMNB1", 1), ("XMNB2", 1), ("XMIN", 1), ("XMSH", 1), "D"],
+    [("XRP", 1), ("XRN", 1)],
+]
+PMOS_ROW = [
+    ["D"] + [(name, 6) for name in "XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1".split()] + ["D"],
+    [("XMP3", 2), ("XMP4", 2), ("XMP4", 2), ("XMP3", 2), "D"],
+    [("XMPB1", 1), ("XMPB3", 1), ("XMPB2", 1), ("XMPB4", 1)],
+    [("XMAP1", 2), ("XMAP2", 2), ("XMAP2", 2), ("XMAP1", 2), ("XMAPT", 1)],
+    [("XMSN1", 2), ("XMSN2", 2), ("XMSN2", 2), ("XMSN1", 2)],
+    [("XMSNI1", 2), ("XMSNI2", 2), ("XMSNI2", 2), ("XMSNI1", 2)],
+    [("XMLN1", 1), ("XMLN2", 1), ("XMIP", 1), ("XMUP", 1), "D"],
+]
+PORTS = ["INN", "OUT", "INP", "IBIAS", "PD", "VDD", "VSS"]
+
+
+def schematic():
+    """Devices of the schematic: name to (kind, nets, parameters)."""
+    found = {}
+    for line in SCHEMATIC.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        models = [field for field in fields if "=" not in field and field.startswith(("sg13", "cap_", "rppd"))]
+        if not models:
+            continue
+        model = models[0]
+        index = fields.index(model)
+        values = {}
+        for field in fields[index + 1:]:
+            key, value = field.split("=")
+            values[key] = value
+        found[fields[0]] = (model, fields[1:index], values)
+    return found
+
+
+def microns(value):
+    return float(re.sub(r"u$", "", value))
+
+
+class Band:
+    """Metal2 tracks of one band; each net keeps a track, and nets whose spans do not meet share one."""
+
+    def __init__(self):
+        self.spans = {}
+        self.drops = []
+
+    def use(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def assign(self, bottom, order=1):
+        rows = []
+        self.row = {}
+        for net, (low, high) in sorted(self.spans.items(), key=lambda item: item[1][0]):
+            for index, right in enumerate(rows):
+                if right < low - 1.2:
+                    rows[index] = high
+                    self.row[net] = index
+                    break
+            else:
+                rows.append(high)
+                self.row[net] = len(rows) - 1
+        self.count = len(rows)
+        self.y = {net: round(bottom + order * TRACK * index, 3) for net, index in self.row.items()}
+        return self.count
+
+
+def main(filename):
+    parts = schematic()
+    top = gdstk.Cell("ota")
+
+    def units(name, count):
+        model, nets, values = parts[name]
+        w, l, ng = microns(values["w"]), microns(values["l"]), int(values.get("ng", 1))
+        return model, nets, round(w / count, 3), l, ng // count
+
+    def height(entry):
+        if entry == "D" or entry[0].startswith("XR"):
+            return 0
+        _, _, w, _, ng = units(*entry)
+        return w / ng
+
+    # every device of the schematic is drawn whole
+    drawn = {}
+    for group in NMOS_ROW + PMOS_ROW:
+        for entry in group:
+            if entry != "D":
+                drawn[entry[0]] = drawn.get(entry[0], 0) + 1 / entry[1]
+    for name, (model, _, _) in parts.items():
+        if model != "cap_cmim" and abs(drawn.get(name, 0) - 1) > 1e-6:
+            raise SystemExit(f"{name} drawn {drawn.get(name, 0)} times")
+
+    nmos_height = max(height(entry) for group in NMOS_ROW for entry in group)
+    pmos_height = max(height(entry) for group in PMOS_ROW for entry in group)
+
+    # vertical plan: tie, nmos row, band of the nmos row, band of the pmos row, pmos row, well tie
+    tie_y = 0.0
+    nmos_y = tie_y + 1.0 + 0.9
+    band_n = Band()
+    band_p = Band()
+    pads = []  # (row, net, pad rectangle)
+
+    def place_row(row, kind, y, dummy_width, dummy_length):
+        x = 2.0
+        for group in row:
+            for entry in group:
+                if entry == "D":
+                    found = dv.mos(top, kind, x + 0.65, y, dummy_width, dummy_length, 1)
+                    rail = "VSS" if kind == "nmos" else "VDD"
+                    for key in "gsd":
+                        pads.append((kind, rail, found[key]))
+                    x += found["width"] + 1.3 + GAP
+                    continue
+                model, nets, w, l, ng = units(*entry)
+                if model == "rppd":
+                    x = resistor(x, y, nets, w, l)
+                    continue
+                found = dv.mos(top, kind, x + 0.65, y, w, l, ng)
+                for key, net in zip("dgs", nets[:3]):
+                    pads.append((kind, net, found[key]))
+                x += found["width"] + 1.3 + GAP
+            x += GROUP
+        return x
+
+    def resistor(x, y, nets, w, l):
+        device = dv.pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
+        x0 = x + 0.9
+        dv.place(top, device, x0, y + w, rotation=270)
+        for net, end in ((nets[0], x0 - 0.43), (nets[1], x0 + l + 0.13)):
+            pad = (end, y + 0.02, end + 0.3, y + w - 0.02)
+            dv.via(top, *pad, "Metal1", "Metal3")
+            pads.append(("nmos", net, pad))
+        return x0 + l + 0.43 + 0.9 + GAP
+
+    nmos_end = place_row(NMOS_ROW, "nmos", nmos_y, 2.0, 0.5)
+    for kind, net, pad in pads:
+        band_n.use(net, (pad[0] + pad[2]) / 2)
+    nmos_pads = list(pads)
+    nmos_top = nmos_y + nmos_height + 1.05
+    band_n_bottom = nmos_top + 0.6
+    band_n.spans.setdefault("VSS", (0.5, 0.5))
+    for net in PORTS:
+        if net in band_n.spans:
+            band_n.use(net, 0.0)
+
+    # the pmos row is placed in its own pass to learn its pads, then the bands are sized
+    pads.clear()
+    probe = gdstk.Cell("probe")
+    saved = top
+    top = probe
+    pmos_end = place_row(PMOS_ROW, "pmos", 0.0, 2.0, 0.3)
+    pmos_spans = [(net, (pad[0] + pad[2]) / 2) for kind, net, pad in pads]
+    top = saved
+    pads.clear()
+    for net, x in pmos_spans:
+        band_p.use(net, x)
+    for net in PORTS:
+        if net in band_p.spans and net not in band_n.spans:
+            band_p.use(net, 0.0)
+
+    # shared nets: one join each, on Metal4, where no stub passes
+    shared = sorted(set(band_n.spans) & set(band_p.spans))
+    stubs_n = [(pad[0] + pad[2]) / 2 for _, _, pad in nmos_pads] + [1.25]
+    stubs_p = [x for _, x in pmos_spans] + [1.25]
+    taken = []
+    joins = {}
+    for net in shared:
+        low = max(band_n.spans[net][0], band_p.spans[net][0])
+        high = min(band_n.spans[net][1], band_p.spans[net][1])
+        centre = (low + high) / 2 if low <= high else (band_n.spans[net][0] + band_p.spans[net][0]) / 2
+        candidates = sorted((round(0.5 + 0.05 * i, 3) for i in range(int(max(nmos_end, pmos_end) / 0.05))),
+                            key=lambda x: abs(x - centre))
+        for x in candidates:
+            if all(abs(x - s) >= CLEAR for s in stubs_n + stubs_p) and all(abs(x - t) >= 0.9 for t in taken):
+                joins[net] = x
+                taken.append(x)
+                band_n.use(net, x)
+                band_p.use(net, x)
+                break
+        else:
+            raise SystemExit(f"no free column for {net}")
+
+    # capacitors right of the rows, on their own tracks
+    cap_x = max(nmos_end, pmos_end) + 2.0
+    caps = [name for name, (model, _, _) in parts.items() if model == "cap_cmim"]
+    cap_plan = []
+    x = cap_x
+    for name in caps:
+        _, nets, values = parts[name]
+        side = microns(values["w"])
+        cap_plan.append((name, nets, side, x))
+        band_n.use(nets[0], x + side + 1.5)
+        band_n.use(nets[1], x + 1.0)
+        x += side + 4.5
+
+    count_n = band_n.assign(band_n_bottom)
+    band_n_top = band_n_bottom + TRACK * (count_n - 1)
+    band_p_bottom = band_n_top + 1.2
+    count_p = band_p.assign(band_p_bottom)
+    band_p_top = band_p_bottom + TRACK * (count_p - 1)
+    pmos_y = band_p_top + 0.6 + 0.48 + 0.3
+
+    # the pmos row for real
+    pmos_end = place_row(PMOS_ROW, "pmos", pmos_y, 2.0, 0.3)
+    pmos_pads = list(pads)
+
+    # stubs on Metal3 from each pad to its track
+    def stub(pad, y):
+        x = (pad[0] + pad[2]) / 2
+        dv.rect(top, "Metal3", x - 0.15, min(pad[1], y - 0.15), x + 0.15, max(pad[3], y + 0.15))
+        dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal3")
+
+    for _, net, pad in nmos_pads:
+        stub(pad, band_n.y[net])
+    for _, net, pad in pmos_pads:
+        stub(pad, band_p.y[net])
+
+    # tracks
+    for band in (band_n, band_p):
+        for net, (low, high) in band.spans.items():
+            y = band.y[net]
+            dv.rect(top, "Metal2", low - 0.25, y - 0.15, high + 0.25, y + 0.15)
+
+    # joins between the bands
+    for net, x in joins.items():
+        low, high = band_n.y[net], band_p.y[net]
+        dv.rect(top, "Metal4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+        for y in (low, high):
+            dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal4")
+
+    # substrate tie under the nmos row, well and its tie over the pmos row
+    right = max(nmos_end, pmos_end)
+    dv.ptap(top, 1.0, tie_y, round(nmos_end - 1.0, 2), 1.0)
+    for x in (1.25, ):
+        dv.via(top, x - 0.25, tie_y + 0.25, x + 0.25, tie_y + 0.75, "Metal1", "Metal3")
+        dv.rect(top, "Metal3", x - 0.15, tie_y + 0.25, x + 0.15, band_n.y["VSS"])
+        dv.via(top, x - 0.25, band_n.y["VSS"] - 0.15, x + 0.25, band_n.y["VSS"] + 0.15, "Metal2", "Metal3")
+    band_n.use("VSS", 1.25)
+    pmos_top = pmos_y + pmos_height + 1.05
+    tap_y = pmos_top + 0.6
+    dv.ntap(top, 1.0, tap_y, round(pmos_end - 1.0, 2), 1.0)
+    dv.rect(top, "NWell", 0.6, pmos_y - 0.7, pmos_end + 0.4, tap_y + 1.4)
+    x = 1.25
+    dv.via(top, x - 0.25, tap_y + 0.25, x + 0.25, tap_y + 0.75, "Metal1", "Metal3")
+    dv.rect(top, "Metal3", x - 0.15, band_p.y["VDD"], x + 0.15, tap_y + 0.75)
+    dv.via(top, x - 0.25, band_p.y["VDD"] - 0.15, x + 0.25, band_p.y["VDD"] + 0.15, "Metal2", "Metal3")
+    low, high = band_p.spans["VDD"]
+    dv.rect(top, "Metal2", min(low, 1.0) - 0.25, band_p.y["VDD"] - 0.15, high + 0.25, band_p.y["VDD"] + 0.15)
+
+    # capacitors: bottom plate on Metal5 down to its track, top plate through an island on the right
+    for name, nets, side, x in cap_plan:
+        y = band_n_bottom
+        device = dv.pcell("cmim", w=f"{side}u", l=f"{side}u")
+        dv.place(top, device, x, y)
+        bottom_y = band_n.y[nets[1]]
+        dv.rect(top, "Metal5", x - 0.6, min(y - 0.6, bottom_y - 0.3), x + 0.6, max(y, bottom_y + 0.3))
+        dv.via(top, x - 0.25, bottom_y - 0.15, x + 0.25, bottom_y + 0.15, "Metal2", "Metal5")
+        island = x + side + 1.0
+        dv.rect(top, "TopMetal1", x + side - 1.0, y + 1.0, island + 1.7, y + 2.7)
+        dv.via(top, island, y + 1.0, island + 1.7, y + 2.7, "Metal5", "TopMetal1")
+        top_y = band_n.y[nets[0]]
+        dv.rect(top, "Metal5", island + 0.55, min(top_y - 0.15, y + 1.0), island + 0.85, max(top_y + 0.15, y + 2.7))
+        dv.via(top, island + 0.45, top_y - 0.15, island + 0.95, top_y + 0.15, "Metal2", "Metal5")
+
+    # ports on the left ends of their tracks
+    for net in PORTS:
+        band = band_n if net in band_n.y else band_p
+        y = band.y[net]
+        low = band.spans[net][0]
+        dv.label(top, "Metal2", low - 0.25, y - 0.15, low + 0.35, y + 0.15, net)
+
+    dv.write(top, filename)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
