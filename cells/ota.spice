@@ -32,12 +32,12 @@ XMSP1 VDD F1 LP1 VSS sg13_lv_nmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMSP2 VDD F2 LP2 VSS sg13_lv_nmos w=4u l=1.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as MSP1
 XMSPI1 LP1 IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA follower load
 XMSPI2 LP2 IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as MSPI1
-XMAP1 DP LP1 TP VDD sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u $ 6 uA a side, gm/ID 17
-XMAP2 GP LP2 TP VDD sg13_lv_pmos w=11u l=0.5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u $ same as MAP1
-XMAPT TP VBP VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 12 uA booster tail, same L as MP1 so that it tracks
-XMLP1 DP DP VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ long for the gain at VOUT = 0.8 V, mirror pole near 150 MHz
-XMLP2 GP DP VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ same as MLP1
-XCCP GP VDD cap_cmim w=5.16u l=5.16u $ 40 fF, booster crossing near 75 MHz at ss_hot, below the mirror pole
+XMAP1 DP LP1 TP VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 9 uA a side, gm/ID 15, short for a fast LP node
+XMAP2 GP LP2 TP VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as MAP1
+XMAPT TP VBP VDD VDD sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 18 uA booster tail, same L as MP1 so that it tracks
+XMLP1 DP DP VSS VSS sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ long for the gain at VOUT = 0.8 V, narrow so that the mirror pole stays near 300 MHz
+XMLP2 GP DP VSS VSS sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ same as MLP1
+XCCP GP VDD cap_cmim w=6.32u l=6.32u $ 60 fF, booster crossing near 85 MHz at ss_hot, a third of the unity-gain crossing
 
 * nmos booster, holds S2 at S1
 XMSN1 VSS S1 LN1 VDD sg13_lv_pmos w=8u l=0.18u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ level shift up by about 0.5 V

@@ -23,8 +23,8 @@ NMOS_ROW = [
     [("XMSP1", 1), ("XMSP2", 1), ("XMSPI1", 1), ("XMSPI2", 1), ("XMLP1", 1), ("XMLP2", 1)],
     [("XMAN1", 2), ("XMAN2", 2), ("XMAN2", 2), ("XMAN1", 2), ("XMANT", 1)],
     [("XMB1", 1), ("XMB2", 1), ("XMNB1", 1), ("XMNB2", 1), ("XMIN", 1), ("XMSH", 1), "D"],
-    [("XRP", 1), ("XRN", 1)],
 ]
+RESISTORS = ["XRP", "XRN"]
 PMOS_ROW = [
     ["D"] + [(name, 6) for name in "XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1".split()] + ["D"],
     [("XMP3", 2), ("XMP4", 2), ("XMP4", 2), ("XMP3", 2), "D"],
@@ -110,6 +110,8 @@ def main(filename):
         for entry in group:
             if entry != "D":
                 drawn[entry[0]] = drawn.get(entry[0], 0) + 1 / entry[1]
+    for name in RESISTORS:
+        drawn[name] = 1
     for name, (model, _, _) in parts.items():
         if model != "cap_cmim" and abs(drawn.get(name, 0) - 1) > 1e-6:
             raise SystemExit(f"{name} drawn {drawn.get(name, 0)} times")
@@ -136,25 +138,12 @@ def main(filename):
                     x += found["width"] + 1.3 + GAP
                     continue
                 model, nets, w, l, ng = units(*entry)
-                if model == "rppd":
-                    x = resistor(x, y, nets, w, l)
-                    continue
                 found = dv.mos(top, kind, x + 0.65, y, w, l, ng)
                 for key, net in zip("dgs", nets[:3]):
                     pads.append((kind, net, found[key]))
                 x += found["width"] + 1.3 + GAP
             x += GROUP
         return x
-
-    def resistor(x, y, nets, w, l):
-        device = dv.pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
-        x0 = x + 0.9
-        dv.place(top, device, x0, y + w, rotation=270)
-        for net, end in ((nets[0], x0 - 0.43), (nets[1], x0 + l + 0.13)):
-            pad = (end, y + 0.02, end + 0.3, y + w - 0.02)
-            dv.via(top, *pad, "Metal1", "Metal3")
-            pads.append(("nmos", net, pad))
-        return x0 + l + 0.43 + 0.9 + GAP
 
     nmos_end = place_row(NMOS_ROW, "nmos", nmos_y, 2.0, 0.5)
     for kind, net, pad in pads:
@@ -182,12 +171,33 @@ def main(filename):
         if net in band_p.spans and net not in band_n.spans:
             band_p.use(net, 0.0)
 
+    # resistors in a row of their own under the substrate tie, each end risen on Metal4 to its track
+    # where no stub or join passes
+    resistor_y = tie_y - 2.0
+    resistor_plan = []
+    x = 2.0
+    ends = []
+    for name in RESISTORS:
+        _, nets, values = parts[name]
+        w, l = microns(values["w"]), microns(values["l"])
+        resistor_plan.append((w, l, x))
+        ends += [(nets[0], x - 0.43), (nets[1], x + l + 0.13)]
+        x = round(x + l + 2.0, 3)
+    columns = [round(-1.0 - 0.9 * index, 3) for index in range(len(ends))]
+    for (net, _), column in zip(ends, columns):
+        band_n.use(net, column)
+
     # shared nets: one join each, on Metal4, where no stub passes
     shared = sorted(set(band_n.spans) & set(band_p.spans))
     stubs_n = [(pad[0] + pad[2]) / 2 for _, _, pad in nmos_pads] + [1.25]
     stubs_p = [x for _, x in pmos_spans] + [1.25]
     taken = []
     joins = {}
+
+    def free(x):
+        return (all(abs(x - s) >= CLEAR for s in stubs_n + stubs_p)
+                and all(abs(x - t) >= 0.9 for t in taken))
+
     for net in shared:
         low = max(band_n.spans[net][0], band_p.spans[net][0])
         high = min(band_n.spans[net][1], band_p.spans[net][1])
@@ -204,18 +214,31 @@ def main(filename):
         else:
             raise SystemExit(f"no free column for {net}")
 
-    # capacitors right of the rows, on their own tracks
-    cap_x = max(nmos_end, pmos_end) + 2.0
+    # capacitors over the bands, near the devices of their top plate, joined to the tracks where no
+    # stub or join passes
     caps = [name for name, (model, _, _) in parts.items() if model == "cap_cmim"]
     cap_plan = []
-    x = cap_x
+    spans = []
     for name in caps:
         _, nets, values = parts[name]
         side = microns(values["w"])
+        users = [(pad[0] + pad[2]) / 2 for _, net, pad in nmos_pads if net == nets[0]]
+        users += [x for net, x in pmos_spans if net == nets[0]]
+        centre = sum(users) / len(users) - side / 2
+        for step in range(4000):
+            x = round(centre + (step // 2) * 0.05 * (1 if step % 2 else -1), 3)
+            xb, xt = x, x + side + 1.7
+            extent = (x - 1.1, x + side + 3.2)
+            if (x > 2.0 and free(xb) and free(xt)
+                    and all(extent[1] < low or extent[0] > high for low, high in spans)):
+                break
+        else:
+            raise SystemExit(f"no place for {name}")
+        spans.append(extent)
+        taken.extend([xb, xt])
         cap_plan.append((name, nets, side, x))
-        band_n.use(nets[0], x + side + 1.5)
-        band_n.use(nets[1], x + 1.0)
-        x += side + 4.5
+        band_n.use(nets[0], xt)
+        band_n.use(nets[1], xb)
 
     count_n = band_n.assign(band_n_bottom)
     band_n_top = band_n_bottom + TRACK * (count_n - 1)
@@ -271,6 +294,20 @@ def main(filename):
     low, high = band_p.spans["VDD"]
     dv.rect(top, "Metal2", min(low, 1.0) - 0.25, band_p.y["VDD"] - 0.15, high + 0.25, band_p.y["VDD"] + 0.15)
 
+    for w, l, x in resistor_plan:
+        device = dv.pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
+        dv.place(top, device, x, resistor_y + w, rotation=270)
+    for index, ((net, end), column) in enumerate(zip(ends, columns)):
+        lane = resistor_y - 0.5 - 0.6 * index
+        dv.via(top, end, resistor_y + 0.02, end + 0.3, resistor_y + 0.98, "Metal1", "Metal3")
+        dv.rect(top, "Metal3", end, lane - 0.15, end + 0.3, resistor_y + 0.5)
+        dv.via(top, end - 0.1, lane - 0.15, end + 0.4, lane + 0.15, "Metal2", "Metal3")
+        dv.rect(top, "Metal2", column - 0.25, lane - 0.15, end + 0.4, lane + 0.15)
+        dv.via(top, column - 0.25, lane - 0.15, column + 0.25, lane + 0.15, "Metal2", "Metal4")
+        y = band_n.y[net]
+        dv.rect(top, "Metal4", column - 0.15, lane, column + 0.15, y)
+        dv.via(top, column - 0.25, y - 0.15, column + 0.25, y + 0.15, "Metal2", "Metal4")
+
     # capacitors: bottom plate on Metal5 down to its track, top plate through an island on the right
     for name, nets, side, x in cap_plan:
         y = band_n_bottom
@@ -283,8 +320,9 @@ def main(filename):
         dv.rect(top, "TopMetal1", x + side - 1.0, y + 1.0, island + 1.7, y + 2.7)
         dv.via(top, island, y + 1.0, island + 1.7, y + 2.7, "Metal5", "TopMetal1")
         top_y = band_n.y[nets[0]]
-        dv.rect(top, "Metal5", island + 0.55, min(top_y - 0.15, y + 1.0), island + 0.85, max(top_y + 0.15, y + 2.7))
-        dv.via(top, island + 0.45, top_y - 0.15, island + 0.95, top_y + 0.15, "Metal2", "Metal5")
+        column = island + 0.7
+        dv.rect(top, "Metal5", column - 0.15, min(top_y - 0.15, y + 1.0), column + 0.15, max(top_y + 0.15, y + 2.7))
+        dv.via(top, column - 0.25, top_y - 0.15, column + 0.25, top_y + 0.15, "Metal2", "Metal5")
 
     # ports on the left ends of their tracks
     for net in PORTS:

@@ -33,3 +33,9 @@ With 1 TOhm from VOUT to INN and from INN to the setting source, the gate curren
 ## Offset above its allocation
 
 A mismatch run of ota_gain at typical (30 samples) gives a standard deviation of 1.85 mV, so 5.5 mV at three sigma against an allocation of 4.5 mV. The input pair and the PMOS current sources contribute about 1.2 mV each, the latter mostly through the kit's 2 nm length mismatch at L = 0.3 um, which does not scale with area. The NMOS mirror adds 0.6 mV and the PMOS booster 0.3 mV. Lengthening the current sources to 0.5 um gained only 0.1 mV and cost 2 to 3 degrees of margin and 2 dB of gain at VOUT = 0.8 V at ss_hot, so it was not taken. Enlarging the booster's level shifters from 0.6 to 6 um2 removed 0.5 mV of its share.
+
+## Slow boosters left a settling tail
+
+With 80 fF on each booster output, the pmos booster crossed its own loop at 33 MHz and the nmos booster at 56 MHz at ss_hot (Tian's method on the hold configuration), both below the 126 MHz crossing of the hold loop. Each full-scale step left the booster outputs GP and GN settling with time constants of about 5 ns after the main settling had ended, and VOUT followed by about 0.5 LSB from 10 to 25 ns after each edge. The ota_step bench (OTA alone in the hold configuration, with bootstrapped hold switches and about 1.05 pF of effective load) showed that the tail scaled with the booster capacitors: 160 fF gave a plain slow doublet of 1.7 LSB at 6 ns that decayed with a time constant of about 8 ns. A step of 8 LSB showed no tail, because the doublet scales with the change of the booster output levels (about 22 mV on GP across the output range).
+
+The boosters now run at 6 uA a side (pmos booster, 40 fF) and 10 uA a side (nmos booster, 120 fF) with shorter devices, and cross at about 75 and 95 MHz at ss_hot, so their doublets have time constants of about 2 ns and are gone before the settle window opens at 12 ns. The booster output can't be made faster still: booster crossings near the 250 MHz crossing of the unity-gain loop cost up to 15 degrees of pm_unity, and a short mirror in the pmos booster left ota_gain_top at 51.6 dB at ss_hot. The pmos booster mirror keeps L = 2 um for the gain at VOUT = 0.8 V, and its 40 fF puts the booster crossing below the mirror pole; with 20 fF or less the booster rang and settle grew to 0.53 LSB in ota_step.
