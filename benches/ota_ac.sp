@@ -63,10 +63,10 @@ xui ui vcm_src high_src pd_src vdd 0 ota_ac_unity iinj=1
 
 * power-down copy on its own supply, powered down from 5 ns to 100 ns. In power-down every node of
 * xpd.xota except VDD, VSS, PD, PDB, IBIAS and VBP is held only by leakage, so an operating point taken
-* in power-down is singular and ngspice finds it only by its transient fallback. PD therefore rises after
-* the operating point. Held from t = 0 instead, with the leakage-set levels of that fallback, restart_ns
-* reads 3.4 to 5.3 ns longer at the four corners, far inside its 400 ns, and ipd_ua (not a row here) reads the
-* leakage alone rather than the decay of the floating nodes.
+* in power-down is nearly singular and at ss_cold ngspice found it only by its transient fallback. PD
+* therefore rises after the operating point, and the floating nodes start from their powered levels. With
+* PD held from t = 0 instead, restart_ns read 3.4 to 5.3 ns longer at the four corners, far inside its
+* 400 ns, and ipd_ua (not a row here) read the leakage alone rather than the decay of those nodes.
 vddp vddp 0 {vdd}
 vpdp pdp_src 0 pwl(0 0 5n 0 5.2n {vdd} 100n {vdd} 100.2n 0)
 xpd pdx vcm_src high_src pdp_src vddp 0 ota_ac_unity
