@@ -8,22 +8,33 @@ import devices as dv
 
 SCHEMATIC = Path(__file__).absolute().parent.parent / "cells" / "ota.spice"
 
-TRACK = 0.6            # Metal2 track pitch in both bands
+TRACK = 1.2            # Metal2 track pitch in both bands, wide against the coupling of long tracks
 GAP = 0.6              # between the pads of neighbouring devices
 GROUP = 1.6            # between groups of devices
 CLEAR = 0.75           # from a stub to the via of a join on another net
 
-# Rows from left to right; the left end faces sdh_network. A group is a list of units, each a device
-# name with the number of units it is split into, so that matched devices interleave. "D" is a dummy.
-NMOS_ROW = [
-    ["D", ("XM1", 2), ("XM2", 2), ("XM2", 2), ("XM1", 2), "D"],
-    [("XMT", 1), "D"],
-    [("XMN1", 2), ("XMN2", 2), ("XMN2", 2), ("XMN1", 2), "D"],
-    [("XMN3", 2), ("XMN4", 2), ("XMN4", 2), ("XMN3", 2), "D"],
-    [("XMSP1", 1), ("XMSP2", 1), ("XMSPI1", 1), ("XMSPI2", 1), ("XMLP1", 1), ("XMLP2", 1)],
-    [("XMAN1", 2), ("XMAN2", 2), ("XMAN2", 2), ("XMAN1", 2), ("XMANT", 1)],
-    [("XMB1", 1), ("XMB2", 1), ("XMNB1", 1), ("XMNB2", 1), ("XMIN", 1), ("XMSH", 1), "D"],
+# Blocks from left to right; the left end faces sdh_network. Each block holds an nmos part and a pmos
+# part that start at the same x, so that the nets between them stay short. A group is a list of units,
+# each a device name with the number of units it is split into, so that matched devices interleave.
+# "D" is a dummy.
+BLOCKS = [
+    ([["D", ("XM1", 2), ("XM2", 2), ("XM2", 2), ("XM1", 2), "D"],
+      [("XMN3", 2), ("XMN4", 2), ("XMN4", 2), ("XMN3", 2), "D"],
+      [("XMN1", 2), ("XMN2", 2), ("XMN2", 2), ("XMN1", 2), "D"]],
+     [["D", ("XMP3", 2), ("XMP4", 2), ("XMP4", 2), ("XMP3", 2), "D"]]),
+    ([[("XMSP1", 1), ("XMSP2", 1), ("XMSPI1", 1), ("XMSPI2", 1), ("XMLP1", 1), ("XMLP2", 1)]],
+     [[("XMAP1", 2), ("XMAP2", 2), ("XMAP2", 2), ("XMAP1", 2), ("XMAPT", 1)]]),
+    ([[("XMAN1", 2), ("XMAN2", 2), ("XMAN2", 2), ("XMAN1", 2), ("XMANT", 1)]],
+     [[("XMSN1", 2), ("XMSN2", 2), ("XMSN2", 2), ("XMSN1", 2)],
+      [("XMSNI1", 2), ("XMSNI2", 2), ("XMSNI2", 2), ("XMSNI1", 2)],
+      [("XMLN1", 1), ("XMLN2", 1)]]),
+    ([[("XMT", 1), "D"],
+      [("XMB1", 1), ("XMB2", 1), ("XMNB1", 1), ("XMNB2", 1), ("XMIN", 1), ("XMSH", 1), "D"]],
+     [["D"] + [(name, 6) for name in "XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1".split()] + ["D"],
+      [("XMPB1", 1), ("XMPB3", 1), ("XMPB2", 1), ("XMPB4", 1), ("XMIP", 1), ("XMUP", 1), "D"]]),
 ]
+NMOS_ROW = [group for block in BLOCKS for group in block[0]]
+PMOS_ROW = [group for block in BLOCKS for group in block[1]]
 RESISTORS = ["XRP", "XRN"]
 PMOS_ROW = [
     ["D"] + [(name, 6) for name in "XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1".split()] + ["D"],
@@ -126,12 +137,12 @@ def main(filename):
     band_p = Band()
     pads = []  # (row, net, pad rectangle)
 
-    def place_row(row, kind, y, dummy_width, dummy_length):
-        x = 2.0
-        for group in row:
+    def place_groups(groups, kind, y, x):
+        dummy_length = 0.5 if kind == "nmos" else 0.3
+        for group in groups:
             for entry in group:
                 if entry == "D":
-                    found = dv.mos(top, kind, x + 0.65, y, dummy_width, dummy_length, 1)
+                    found = dv.mos(top, kind, x + 0.65, y, 2.0, dummy_length, 1)
                     rail = "VSS" if kind == "nmos" else "VDD"
                     for key in "gsd":
                         pads.append((kind, rail, found[key]))
@@ -143,6 +154,25 @@ def main(filename):
                     pads.append((kind, net, found[key]))
                 x += found["width"] + 1.3 + GAP
             x += GROUP
+        return x
+
+    # block starts from a trial placement of both parts
+    probe = gdstk.Cell("probe")
+    saved = top
+    top = probe
+    starts = []
+    x = 2.0
+    for nmos_part, pmos_part in BLOCKS:
+        starts.append(x)
+        x = max(place_groups(nmos_part, "nmos", 0.0, x), place_groups(pmos_part, "pmos", 0.0, x))
+    top = saved
+    pads.clear()
+
+    def place_row(row, kind, y, *unused):
+        side = 0 if kind == "nmos" else 1
+        x = 2.0
+        for start, block in zip(starts, BLOCKS):
+            x = place_groups(block[side], kind, y, start)
         return x
 
     nmos_end = place_row(NMOS_ROW, "nmos", nmos_y, 2.0, 0.5)
@@ -225,7 +255,7 @@ def main(filename):
         users = [(pad[0] + pad[2]) / 2 for _, net, pad in nmos_pads if net == nets[0]]
         users += [x for net, x in pmos_spans if net == nets[0]]
         centre = sum(users) / len(users) - side / 2
-        for step in range(4000):
+        for step in range(40000):
             x = round(centre + (step // 2) * 0.05 * (1 if step % 2 else -1), 3)
             xb, xt = x, x + side + 1.7
             extent = (x - 1.1, x + side + 3.2)
