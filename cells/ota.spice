@@ -30,14 +30,14 @@ XMN2 S2 X VSS VSS sg13_lv_nmos w=16u l=0.7u ng=4 as=4.24p ad=3.04p ps=26.12u pd=
 * left a tail of several mV in the step response
 XMSP1 VDD F1 LP1 VSS sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ level shift down by about 0.45 V, 12 um2 for the booster offset
 XMSP2 VDD F2 LP2 VSS sg13_lv_nmos w=8u l=1.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as MSP1
-XMSPI1 LP1 IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA, keeps the LP pole above 500 MHz with the wiring of the drawn cell
+XMSPI1 LP1 IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA, so that the wiring of the drawn cell on LP costs the booster no margin
 XMSPI2 LP2 IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as MSPI1
 XMAP1 DP LP1 TP VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 9 uA a side, gm/ID 15, short for a fast LP node
 XMAP2 GP LP2 TP VDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as MAP1
 XMAPT TP VBP VDD VDD sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 18 uA booster tail, same L as MP1 so that it tracks
 XMLP1 DP DP VSS VSS sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ long for the gain at VOUT = 0.8 V, narrow so that the mirror pole stays near 300 MHz
 XMLP2 GP DP VSS VSS sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ same as MLP1
-XCCP GP VDD cap_cmim w=6.32u l=6.32u $ 60 fF, booster crossing near 85 MHz at ss_hot, a third of the unity-gain crossing
+XCCP GP VDD cap_cmim w=6.32u l=6.32u $ 60 fF, booster crossing 89 MHz at ss_hot, a third of the unity-gain crossing
 
 * nmos booster, holds S2 at S1
 XMSN1 VSS S1 LN1 VDD sg13_lv_pmos w=16u l=0.18u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ level shift up by about 0.5 V
@@ -49,7 +49,7 @@ XMAN2 GN LN2 TN VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 XMANT TN IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 20 uA booster tail
 XMLN1 DN DN VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ mirror load, pole near 450 MHz
 XMLN2 GN DN VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ same as MLN1
-XCCN GN VSS cap_cmim w=8.94u l=8.94u $ 120 fF, booster crossing 95 MHz at ss_hot
+XCCN GN VSS cap_cmim w=8.94u l=8.94u $ 120 fF, booster crossing 97 MHz at ss_hot
 
 * power-down
 XMIP PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter, minimum

@@ -36,6 +36,32 @@ A mismatch run of ota_gain at typical (30 samples) gives a standard deviation of
 
 ## Slow boosters left a settling tail
 
-With 80 fF on each booster output, the pmos booster crossed its own loop at 33 MHz and the nmos booster at 56 MHz at ss_hot (Tian's method on the hold configuration), both below the 126 MHz crossing of the hold loop. Each full-scale step left the booster outputs GP and GN settling with time constants of about 5 ns after the main settling had ended, and VOUT followed by about 0.5 LSB from 10 to 25 ns after each edge. The ota_step bench (OTA alone in the hold configuration, with bootstrapped hold switches and about 1.05 pF of effective load) showed that the tail scaled with the booster capacitors: 160 fF gave a plain slow doublet of 1.7 LSB at 6 ns that decayed with a time constant of about 8 ns. A step of 8 LSB showed no tail, because the doublet scales with the change of the booster output levels (about 22 mV on GP across the output range).
+With 80 fF on each booster output and 4 to 4.5 uA a side, the pmos booster crossed its own loop at 33 MHz and the nmos booster at 56 MHz at ss_hot, both below the 126 MHz crossing of the hold loop (Tian's method in the hold configuration of ota_ac, schematic). After each full-scale step the booster outputs GP and GN kept settling with time constants of about 5 ns once the main settling had ended, and chain_step at ss_hot (schematic) read a settle figure of 0.567 LSB with settle_ns at 12.6 ns. The ota_step bench, which holds the OTA alone in the flip-around configuration with bootstrapped hold switches and about 1.05 pF of effective load, showed the same creep of 0.3 to 0.4 LSB from 10 to 23 ns after each step. Moving the booster crossing moved the tail: 160 fF on each booster gave a plain slow doublet of 1.7 LSB at 6 ns that decayed with about 8 ns, and a step of 8 LSB left no tail, because the doublet scales with the change of the booster output levels over the output range (about 22 mV on GP).
 
-The boosters now run at 6 uA a side (pmos booster, 40 fF) and 10 uA a side (nmos booster, 120 fF) with shorter devices, and cross at about 75 and 95 MHz at ss_hot, so their doublets have time constants of about 2 ns and are gone before the settle window opens at 12 ns. The booster output can't be made faster still: booster crossings near the 250 MHz crossing of the unity-gain loop cost up to 15 degrees of pm_unity, and a short mirror in the pmos booster left ota_gain_top at 51.6 dB at ss_hot. The pmos booster mirror keeps L = 2 um for the gain at VOUT = 0.8 V, and its 40 fF puts the booster crossing below the mirror pole; with 20 fF or less the booster rang and settle grew to 0.53 LSB in ota_step.
+The boosters now cross at 89 MHz (pmos, 72 degrees) and 97 MHz (nmos, 83 degrees) at ss_hot, so that their doublets decay with about 2 ns and are gone before the settle window opens. Each pair runs at about 9 to 10 uA a side with shorter devices, the followers at 20 uA, and the compensation is 60 fF on GP and 120 fF on GN. Two limits bound the choice. Booster crossings near the 250 to 300 MHz crossing of the unity-gain loop cost up to 15 degrees of pm_unity (44.6 degrees at tt with no compensation at all). A short pmos booster mirror (2.5u by 1u) left ota_gain_top at 51.6 dB at ss_hot, while a wide long one (2.5u by 2u at 6 uA) had its pole near the booster crossing and rang, so that chain_step at ss_hot read 0.99 LSB. The mirror is now narrow and long (1.25u by 2u), which keeps its pole near 300 MHz and the gain at VOUT = 0.8 V.
+
+| Figure (schematic unless noted) | Before | After |
+|---|---|---|
+| settle, chain_step at ss_hot | 0.567 LSB | 0.284 LSB |
+| settle_ns, chain_step at ss_hot | 12.6 ns | 10.8 ns |
+| settle, chain_step at ss_hot, extracted ota | | 0.440 LSB (settle_ns 11.8 ns) |
+| settle, ota_step at ss_hot (schematic, extracted) | 0.40 LSB | 0.047, 0.100 LSB |
+| ota_gain_mid, worst corner (ss_hot) | 69.4 dB | 68.0 dB (extracted 68.0 dB) |
+| ota_gain_top, worst corner (ss_hot) | 54.3 dB | 54.6 dB |
+| pm_hold, loop, worst corner (ss_cold) | 70.7 deg | 64.6 deg |
+| pm_unity, loop, worst corner (tt) | 60.1 deg | 52.7 deg |
+| ota_restart, ota_ac, worst corner | 63.2 ns (ff_hot) | 59.9 ns (ss_hot) |
+| OTA supply current at tt, ota_gain | 0.70 mA | 0.78 mA |
+
+## Power-down copy of ota_ac needed the transient fallback
+
+At ss_cold the operating point of ota_ac was found only by ngspice's transient fallback. The deck without its power-down copy converged, because in power-down every node of that copy but its supplies, PD, PDB, IBIAS and VBP is held only by leakage. The copy now powers down at 5 ns, after the operating point. restart_ns is 3.4 to 5.3 ns shorter than with PD held from t = 0, against its limit of 400 ns (ota_ac at the four corners, schematic).
+
+## Layout
+
+The drawn cell (layout/ota.py) places the devices in an nmos row and a pmos row around two bands of Metal2 tracks, with a Metal3 wire from every pad to its track and Metal4 joins between the bands. These faults were found on the way to a clean DRC and LVS and a settled extracted cell.
+
+- The top-plate wires of the booster capacitors were 1.4 um of TopMetal1 against the 1.64 um of TM1.a. They are 1.7 um wide.
+- The Metal5 wire from a capacitor's top plate stopped short of a track above it, which split GP and GN in LVS. It now spans from the plate to the track.
+- With the bias resistors moved under the nmos row, the wires from both resistors' ends crossed and shorted VBPC to VBNC, and VBP lost its resistor because the resistor ends were planned after the joins. Each end now has its own lane and its own Metal4 riser at the left edge, planned before the joins.
+- The first drawing settled badly: ota_step at ss_hot read 2.23 LSB on the extracted cell and chain_step at tt (extracted ota) 0.674 LSB, with ringing of about 8 ns period. Dropping the extracted capacitance of one group of nets at a time showed the follower outputs LP and LN (35 to 55 fF of wiring each) as the main cause, then F1 and F2 (120 fF each, with 25 fF between them at a track pitch of 0.6 um). The booster followers now sit under their pairs in aligned blocks, the input pair, cascodes and nmos mirror share the first block, the track pitch is 1.2 um, and the followers run at 20 uA. ota_step at ss_hot then reads 0.100 LSB on the extracted cell.
