@@ -1,0 +1,211 @@
+import hashlib
+import json
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).absolute().parent.parent
+CACHE = ROOT / "build" / "layout" / "devices"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "MIM": (36, 0),
+    "Substrate": (40, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+
+# port labels: pin shape on datatype 2, text on datatype 25
+PIN, TEXT = 2, 25
+
+# conductors from the bottom up, with the cut above each one:
+# (cut, size, space, enclosure below, enclosure above)
+STACK = ["Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {
+    "Activ": ("Cont", 0.16, 0.20, 0.07, 0.05),
+    "GatPoly": ("Cont", 0.16, 0.20, 0.07, 0.05),
+    "Metal1": ("Via1", 0.19, 0.29, 0.05, 0.05),
+    "Metal2": ("Via2", 0.19, 0.29, 0.05, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05, 0.05),
+    "Metal4": ("Via4", 0.19, 0.29, 0.05, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.10, 0.42),
+    "TopMetal1": ("TopVia2", 0.90, 1.06, 0.50, 0.50),
+}
+
+_loaded = {}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def _klayout_script(name, params, path):
+    return f"""import json, pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+pya.Library.library_by_name("SG13_dev")
+device = layout.create_cell({name!r}, "SG13_dev", json.loads({json.dumps(params)!r}))
+if device is None:
+    raise SystemExit("no PCell {name}")
+top = layout.create_cell("top")
+top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+top.flatten(True)
+layout.write({str(path)!r})
+"""
+
+
+def pcell(name, **params):
+    """One variant of a SG13_dev PCell, made once by KLayout and kept under build/layout/devices."""
+    params = {key: str(value) for key, value in sorted(params.items())}
+    key = hashlib.sha1(json.dumps([name, params]).encode()).hexdigest()[:10]
+    cell_name = f"{name}_{key}"
+    if cell_name in _loaded:
+        return _loaded[cell_name]
+
+    path = CACHE / f"{cell_name}.gds"
+    if not path.exists():
+        CACHE.mkdir(parents=True, exist_ok=True)
+        script = CACHE / f"{cell_name}.py"
+        script.write_text(_klayout_script(name, params, path.with_suffix(".tmp.gds")))
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+        subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, check=True,
+                       stdout=subprocess.DEVNULL)
+        path.with_suffix(".tmp.gds").rename(path)
+        script.unlink()
+
+    source = gdstk.read_gds(str(path)).top_level()[0]
+    cell = gdstk.Cell(cell_name)
+
+    # the PCells' pin shapes and texts would become stray labels in the extraction
+    for polygon in source.polygons:
+        if polygon.datatype != PIN:
+            cell.add(polygon)
+    _loaded[cell_name] = cell
+    return cell
+
+
+def boxes(cell, layer):
+    """Bounding boxes (x0, y0, x1, y1) of a cell's own polygons on a named layer, left to right."""
+    number, datatype = LAYERS[layer]
+    found = []
+    for polygon in cell.polygons:
+        if polygon.layer == number and polygon.datatype == datatype:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return sorted(found)
+
+
+def place(cell, device, x=0.0, y=0.0, rotation=0, mirror=False):
+    """Reference a device; rotation in multiples of 90 degrees, mirror about the x axis first."""
+    cell.add(gdstk.Reference(device, (snap(x), snap(y)), rotation=math.radians(rotation),
+                             x_reflection=mirror))
+    return transform(device, x, y, rotation, mirror)
+
+
+def transform(device, x, y, rotation=0, mirror=False):
+    """A function that maps a device's own coordinates to the placed ones, for boxes."""
+    turns = (rotation // 90) % 4
+
+    def point(px, py):
+        if mirror:
+            py = -py
+        for _ in range(turns):
+            px, py = -py, px
+        return px + x, py + y
+
+    def box(b):
+        ax, ay = point(b[0], b[1])
+        bx, by = point(b[2], b[3])
+        return (round(min(ax, bx), 4), round(min(ay, by), 4), round(max(ax, bx), 4), round(max(ay, by), 4))
+
+    return box
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+
+
+def path(cell, layer, points, width):
+    """A Manhattan wire of the given width through the points, with square ends half a width beyond them."""
+    for (ax, ay), (bx, by) in zip(points, points[1:]):
+        half = width / 2
+        rect(cell, layer, min(ax, bx) - half, min(ay, by) - half, max(ax, bx) + half, max(ay, by) + half)
+
+
+def _cuts(cell, cut, size, space, x0, y0, x1, y1):
+    columns = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
+    rows = max(1, int((y1 - y0 + space + 1e-9) // (size + space)))
+    left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
+    bottom = snap((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * (size + space)
+            y = bottom + j * (size + space)
+            rect(cell, cut, x, y, x + size, y + size)
+
+
+def via(cell, x0, y0, x1, y1, bottom, top):
+    """A via stack filling the rectangle from one conductor to another, with metal on every level.
+
+    The rectangle is the metal; cuts are set in by the larger enclosure of the two layers they join,
+    which must leave room for at least one cut."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    start = STACK.index("Activ") if bottom == "GatPoly" else STACK.index(bottom)
+    levels = [bottom] + STACK[start + 1:STACK.index(top) + 1]
+    for layer in levels:
+        rect(cell, layer, x0, y0, x1, y1)
+    for layer in levels[:-1]:
+        cut, size, space, below, above = CUTS[layer]
+        inset = max(below, above)
+        if x1 - x0 < size + 2 * inset - 1e-9 or y1 - y0 < size + 2 * inset - 1e-9:
+            raise ValueError(f"{cut} does not fit in {x1 - x0:.3f} by {y1 - y0:.3f}")
+        _cuts(cell, cut, size, space, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+
+def ptap(cell, x, y, width, height):
+    """Substrate tie (ptap1), Activ from (x, y) to (x + width, y + height), Metal1 over it."""
+    return place(cell, pcell("ptap1", w=f"{width}u", l=f"{height}u"), x, y)
+
+
+def ntap(cell, x, y, width, height):
+    """Well tie (ntap1) with its own NWell, Activ as for ptap. Both sides at least 1 um (NBL.a)."""
+    return place(cell, pcell("ntap1", w=f"{width}u", l=f"{height}u"), x, y)
+
+
+def label(cell, layer, x0, y0, x1, y1, name):
+    """A port: pin shape over the rectangle and its text at the centre, both on the metal's pin layers."""
+    number = LAYERS[layer][0]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=PIN))
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=TEXT))
+
+
+def write(cell, filename):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    Path(filename).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(filename)
