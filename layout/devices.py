@@ -197,8 +197,56 @@ def ntap(cell, x, y, width, height):
     return place(cell, pcell("ntap1", w=f"{width}u", l=f"{height}u"), x, y)
 
 
+def mos(cell, kind, x, y, w, l, ng=1):
+    """A transistor (kind nmos or pmos) with its terminals brought out, Activ's lower left at (x, y).
+
+    The gate fingers are joined by a poly strap below the Activ, the sources (even strips) by a Metal1
+    bar above it, and the drains (odd strips) by a Metal2 bar just above the Activ. Each terminal ends
+    in a pad on Metal3; the returned dict gives the pads' rectangles (keys g, s, d)."""
+    device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+    place(cell, device, x, y)
+    strips = sorted(set(boxes(device, "Metal1")))
+    fingers = sorted(set(boxes(device, "GatPoly")))
+    width = max(b[2] for b in boxes(device, "Activ"))
+    height = w / ng
+
+    def at(x0, y0, x1, y1):
+        return (round(x + x0, 4), round(y + y0, 4), round(x + x1, 4), round(y + y1, 4))
+
+    # gate strap and pad
+    centre = (fingers[0][0] + fingers[-1][2]) / 2
+    left = min(fingers[0][0], centre - 0.25)
+    right = max(fingers[-1][2], centre + 0.25)
+    rect(cell, "GatPoly", *at(fingers[0][0], -0.48, fingers[-1][2], -0.17))
+    via(cell, *at(left, -0.48, right, -0.18), "GatPoly", "Metal1")
+    gate = at(centre - 0.25, -0.48, centre + 0.25, -0.18)
+    via(cell, *gate, "Metal1", "Metal3")
+
+    # sources up to a Metal1 bar, pad on its left end
+    sources = strips[0::2]
+    for strip in sources:
+        rect(cell, "Metal1", *at(strip[0], height - 0.01, strip[2], height + 1.05))
+    rect(cell, "Metal1", *at(-0.65, height + 0.75, sources[-1][2], height + 1.05))
+    source = at(-0.65, height + 0.75, -0.15, height + 1.05)
+    via(cell, *source, "Metal1", "Metal3")
+
+    # drains to a Metal2 bar, pad on its right end
+    drains = strips[1::2]
+    for strip in drains:
+        middle = (strip[0] + strip[2]) / 2
+        rect(cell, "Metal1", *at(strip[0], height - 0.01, strip[2], height + 0.15))
+        via(cell, *at(middle - 0.145, height + 0.15, middle + 0.145, height + 0.45), "Metal1", "Metal2")
+    first = (drains[0][0] + drains[0][2]) / 2 - 0.145
+    rect(cell, "Metal2", *at(first, height + 0.15, width + 0.65, height + 0.45))
+    drain = at(width + 0.15, height + 0.15, width + 0.65, height + 0.45)
+    via(cell, *drain, "Metal2", "Metal3")
+
+    return {"g": gate, "s": source, "d": drain, "width": width, "height": height}
+
+
 def label(cell, layer, x0, y0, x1, y1, name):
-    """A port: pin shape over the rectangle and its text at the centre, both on the metal's pin layers."""
+    """A port on the rectangle: its metal, the pin shape over it and the text at its centre."""
+    rect(cell, layer, x0, y0, x1, y1)
     number = LAYERS[layer][0]
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=PIN))
     cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=TEXT))

@@ -1,0 +1,351 @@
+import sys
+
+import gdstk
+
+import devices as dv
+
+UNIT = 8.165           # C1 unit
+SMALL = 8.165          # Cx and Cy unit
+BOOST = 10.0           # bootstrap capacitor XCB
+CHANNEL = 4.8          # between array columns: one TopMetal1 and one Metal4 wire
+ROW_GAP = 2.0
+PITCH_X = UNIT + CHANNEL
+PITCH_Y = UNIT + ROW_GAP
+
+# array plan, top row first; the ring of dummies is added around it
+PLAN = ["ABBA", "BAAB"]
+
+TRACK = 0.6
+# The nmos row reaches only the lower tracks and the pmos wells only the upper ones, so that their
+# vertical wires never cross; a net on both rows has one track in each (NAME and NAME+), joined
+# where no device is.
+TRACKS = ["VSS", "LA", "VLAD", "VOUT", "SA", "SAB", "HA", "HAB", "VDD", "D", "G", "BOT", "P",
+          "G+", "BOT+", "P+", "TOP", "SA+", "HA+", "HAB+", "VDD+", "XA", "VCM", "INN", "SAEB"]
+LOCAL = ["D", "G", "BOT", "P", "G+", "BOT+", "P+", "TOP"]
+SHARED_TRACKS = ["VSS", "N", "SA", "SB", "UGS", "PD", "VREFL", "INN", "VOUT",
+                 "INN+", "VOUT+", "UGSB", "VDD"]
+
+NMOS_ROW = 2.0         # Activ bottom of the nmos row, above its substrate tie
+GAP = 0.6              # between the pads of neighbouring devices
+
+
+def boot(inside, outside, on, off, middle):
+    """Bootstrapped switch: nmos row, pmos wells by body net, nets as (drain, gate, source)."""
+    local = {"IN": inside, "OUT": outside, "ON": on, "OFF": off}
+
+    def nets(*names):
+        return tuple(local.get(name, name) for name in names)
+
+    outer = "OUT" if middle == "IN" else "IN"
+    nmos = [
+        (10, 0.13, 2, nets(middle, "G", outer)),     # XMS
+        (4, 0.13, 1, nets("IN", "G", "BOT")),        # XMB
+        (1, 0.13, 1, nets("P", "ON", "BOT")),        # XMK
+        (0.5, 0.13, 1, nets("P", "G", "BOT")),       # XMH
+        (0.5, 0.5, 1, nets("BOT", "OFF", "VSS")),    # XMC
+        (2, 0.13, 1, nets("G", "VDD", "D")),         # XMD1
+        (2, 0.13, 1, nets("D", "OFF", "VSS")),       # XMD2
+    ]
+    wells = [
+        ("TOP", [(1, 0.13, 1, nets("TOP", "G", "VDD")),     # XMR
+                 (4, 0.13, 1, nets("G", "P", "TOP"))]),     # XMT
+        ("VDD", [(0.5, 0.13, 1, nets("P", "ON", "VDD"))]),  # XMU
+    ]
+    return nmos, wells
+
+
+class Rows:
+    """Devices in an nmos row below a band of Metal2 tracks and pmos wells above it.
+
+    Every terminal pad is joined to its net's track by a straight vertical wire: Metal3 from the nmos
+    row, Metal4 from the pmos row, so that the two never meet."""
+
+    def __init__(self, cell, tracks, nmos_height, pmos_height):
+        self.cell = cell
+        self.names = tracks
+        self.first = NMOS_ROW + nmos_height + 1.05 + 0.8
+        self.track = {name: self.first + TRACK * i for i, name in enumerate(tracks)}
+        self.pmos_row = self.first + TRACK * (len(tracks) - 1) + 0.15 + 0.6 + 0.48
+        self.pmos_top = self.pmos_row + pmos_height + 1.05
+
+    def upper(self, net):
+        return net + "+" if net + "+" in self.track else net
+
+    def join(self, x, net):
+        """Lower and upper track of a net, joined by Metal3 at x."""
+        low, high = self.track[net], self.track[net + "+"]
+        dv.rect(self.cell, "Metal3", x - 0.15, low, x + 0.15, high)
+        for y in (low, high):
+            dv.via(self.cell, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal3")
+
+    def down(self, pad, net, layer):
+        """Wire from a pad's centre to a track, with the via onto the track."""
+        x = (pad[0] + pad[2]) / 2
+        y = self.track[net]
+        dv.rect(self.cell, layer, x - 0.15, min(pad[1], y), x + 0.15, max(pad[3], y))
+        dv.via(self.cell, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", layer)
+
+    def nmos(self, x, devices):
+        """An nmos row from x with its substrate tie below; returns the x where it ends."""
+        start = x
+        x += 1.5
+        for w, l, ng, terminals in devices:
+            pads = dv.mos(self.cell, "nmos", x + 0.65, NMOS_ROW, w, l, ng)
+            for key, net in zip("dgs", terminals):
+                self.down(pads[key], net, "Metal3")
+            x += pads["width"] + 1.3 + GAP
+        dv.ptap(self.cell, start - 0.3, NMOS_ROW - 1.7, round(x - start + 0.3, 2), 1.0)
+        tie = (start, NMOS_ROW - 1.55, start + 0.5, NMOS_ROW - 1.0)
+        dv.via(self.cell, *tie, "Metal1", "Metal3")
+        self.down(tie, "VSS", "Metal3")
+        return x
+
+    def pmos(self, x, net, devices):
+        """A pmos well from x with its well tie above, tied to net; returns the x where it ends."""
+        start = x
+        x += 1.5
+        for w, l, ng, terminals in devices:
+            pads = dv.mos(self.cell, "pmos", x + 0.65, self.pmos_row, w, l, ng)
+            for key, name in zip("dgs", terminals):
+                dv.via(self.cell, *pads[key], "Metal3", "Metal4")
+                self.down(pads[key], self.upper(name), "Metal4")
+            x += pads["width"] + 1.3 + GAP
+        tap = self.pmos_top + 0.8
+        dv.ntap(self.cell, start - 0.3, tap, round(x - start + 0.3, 2), 1.0)
+        dv.rect(self.cell, "NWell", start - 0.7, self.pmos_row - 0.6, x + 0.4, tap + 1.4)
+        tie = (start, tap + 0.25, start + 0.5, tap + 0.75)
+        dv.via(self.cell, *tie, "Metal1", "Metal4")
+        self.down(tie, self.upper(net), "Metal4")
+        return x + 0.4
+
+    def boost(self, x, top, bottom):
+        """Bootstrap capacitor from x: bottom plate and top plate down to their tracks on Metal4."""
+        y = self.pmos_row
+        dv.place(self.cell, dv.pcell("cmim", w=f"{BOOST}u", l=f"{BOOST}u"), x + 0.6, y)
+        dv.rect(self.cell, "Metal5", x + 1.1, y - 1.2, x + 2.1, y - 0.3)
+        plate = (x + 1.1, y - 1.2, x + 2.1, y - 0.7)
+        dv.via(self.cell, *plate, "Metal4", "Metal5")
+        self.down(plate, self.upper(bottom), "Metal4")
+        right = x + 0.6 + BOOST
+        dv.rect(self.cell, "TopMetal1", right - 4, y + 3, right + 2.6, y + 5)
+        island = (right + 1.2, y + 3, right + 2.6, y + 5)
+        dv.via(self.cell, *island, "Metal4", "TopMetal1")
+        self.down(island, self.upper(top), "Metal4")
+        return right + 3.2
+
+    def tracks(self, x0, x1, names):
+        for name in names:
+            y = self.track[name]
+            dv.rect(self.cell, "Metal2", x0, y - 0.15, x1, y + 0.15)
+
+
+def branch(spans):
+    """One branch's switches (drawn as branch A); spans gives the x where each global track ends."""
+    cell = gdstk.Cell("sdh_branch")
+    rows = Rows(cell, TRACKS, 5.0, 5.0)
+
+    x = 4.0
+    for inside, outside, on, off, middle in [("LA", "VLAD", "SA", "SAB", "OUT"),
+                                             ("LA", "VOUT", "HA", "HAB", "IN")]:
+        nmos, wells = boot(inside, outside, on, off, middle)
+        start = x
+        end_n = rows.nmos(x, nmos)
+        for net, devices in wells:
+            x = rows.pmos(x, net, devices) + 2.6
+        x = rows.boost(x, "TOP", "BOT")
+        x = max(x, end_n) + 2.6
+        rows.tracks(start, x - 1.0, LOCAL)
+        for i, net in enumerate(["G", "BOT", "P"]):
+            rows.join(x - 1.2 - 0.8 * i, net)
+
+    # VCM switch and the switch from the amplifier plate to INN
+    x = rows.pmos(x, "VDD", [(36, 0.13, 8, ("XA", "SAEB", "VCM")),
+                             (40, 0.13, 8, ("INN", "HAB", "XA"))])
+    for name in TRACKS:
+        if name not in LOCAL:
+            rows.tracks(0.0, spans.get(name, x + 1.0), [name])
+
+    # joins beyond the devices and the array links
+    for i, net in enumerate(["SA", "HA", "HAB", "VDD"]):
+        rows.join(x + 4.5 + 0.8 * i, net)
+    return cell, rows, x
+
+
+def main(filename):
+    top = gdstk.Cell("sdh_network")
+
+    # capacitor array: columns -1 and 4 and rows -1 and 2 are the dummy ring
+    def unit_x(column):
+        return column * PITCH_X
+
+    def unit_y(row):
+        return ROW_GAP / 2 - row * PITCH_Y
+
+    unit = dv.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    ring_left, ring_right = unit_x(-1), unit_x(4) + UNIT
+    ring_bottom, ring_top = unit_y(2), unit_y(-1) + UNIT
+    for row in range(-1, 3):
+        for column in range(-1, 5):
+            x, y = unit_x(column), unit_y(row)
+            dv.place(top, unit, x, y)
+            xc, yc = x + UNIT / 2, y + UNIT / 2
+            if 0 <= row < 2 and 0 <= column < 4:
+                side = PLAN[row][column]
+                # each unit reaches the channel of its own branch: A in even channels, B in odd ones
+                left = (column % 2 == 0) == (side == "A")
+                channel = unit_x(column) - CHANNEL / 2 if left else unit_x(column + 1) - CHANNEL / 2
+                dv.rect(top, "TopMetal1", xc, yc - 1, channel, yc + 1)
+                edge = x if left else x + UNIT
+                far = channel - 0.4 if left else channel + 0.4
+                dv.rect(top, "Metal5", edge, yc - 1, far, yc + 1)
+                dv.via(top, channel - 0.4, yc - 1, channel + 0.4, yc + 1, "Metal4", "Metal5")
+                continue
+            # dummy: top plate to the bottom plate through a tab onto the outer band
+            if row == -1:
+                tab = (xc - 1, yc, xc + 1, ring_top + 2.4)
+                cut = (xc - 1, ring_top + 1.0, xc + 1, ring_top + 2.4)
+            elif row == 2:
+                tab = (xc - 1, ring_bottom - 2.4, xc + 1, yc)
+                cut = (xc - 1, ring_bottom - 2.4, xc + 1, ring_bottom - 1.0)
+            elif column == -1:
+                tab = (ring_left - 2.4, yc - 1, xc, yc + 1)
+                cut = (ring_left - 2.4, yc - 1, ring_left - 1.0, yc + 1)
+            else:
+                tab = (xc, yc - 1, ring_right + 2.4, yc + 1)
+                cut = (ring_right + 1.0, yc - 1, ring_right + 2.4, yc + 1)
+            dv.rect(top, "TopMetal1", *tab)
+            dv.via(top, *cut, "Metal5", "TopMetal1")
+
+    # dummy band on Metal5, tied to the substrate at its corners
+    band = 2.1
+    outer = (ring_left - 2.6, ring_bottom - 2.6, ring_right + 2.6, ring_top + 2.6)
+    dv.rect(top, "Metal5", outer[0], ring_top + 0.5, outer[2], outer[3])
+    dv.rect(top, "Metal5", outer[0], outer[1], outer[2], ring_bottom - 0.5)
+    dv.rect(top, "Metal5", outer[0], outer[1], ring_left - 0.5, outer[3])
+    dv.rect(top, "Metal5", ring_right + 0.5, outer[1], outer[2], outer[3])
+    for x in (outer[0], outer[2] - band):
+        for y in (outer[1], outer[3] - band):
+            dv.ptap(top, x + 0.25, y + 0.25, 1.6, 1.6)
+            dv.via(top, x + 0.4, y + 0.4, x + band - 0.4, y + band - 0.4, "Metal1", "Metal5")
+
+    # Cx and Cy column beside the array, on the amplifier side
+    small = dv.pcell("cmim", w=f"{SMALL}u", l=f"{SMALL}u")
+    xq = ring_right + 2.6 + 5.6
+    right = xq + SMALL
+    column = 12.5
+    for yc in (column, 0.0, -column):
+        dv.place(top, small, xq, yc - SMALL / 2)
+    for yc in (column, -column):
+        dv.rect(top, "TopMetal1", xq - 3.6, yc - 1, xq + SMALL / 2, yc + 1)
+        dv.rect(top, "Metal5", right, yc - 1, right + 2.6, yc + 1)
+        dv.via(top, right + 1.2, yc - 1, right + 2.6, yc + 1, "Metal3", "Metal5")
+    dv.rect(top, "TopMetal1", xq - 3.6, -column - 1, xq - 1.6, column + 1)
+    dv.rect(top, "Metal5", xq - 3.6, -1, xq, 1)
+    dv.via(top, xq - 3.6, -1, xq - 1.6, 1, "Metal5", "TopMetal1")
+    dv.rect(top, "TopMetal1", xq + SMALL / 2, 1, right + 2.6, 3)
+    dv.via(top, right + 1.2, 1, right + 2.6, 3, "Metal3", "TopMetal1")
+    dv.rect(top, "Metal5", right, -3, right + 2.6, -1)
+    dv.via(top, right + 1.2, -3, right + 2.6, -1, "Metal3", "Metal5")
+
+    # right spine: vertical Metal4, one a net
+    spine = right + 4.0
+    spine_nets = ["VSS", "VDD", "SA", "SB", "N", "INN", "VOUT"]
+    spine_x = {net: spine + 0.5 + 0.8 * i for i, net in enumerate(spine_nets)}
+    spine_end = spine + 0.8 * len(spine_nets) + 0.5
+    links = {"INN": [2.0], "N": [-2.0], "VOUT": [column + 0.6, -column - 0.6]}
+    for net, ys in links.items():
+        for y in ys:
+            dv.rect(top, "Metal3", right + 1.2, y - 0.25, spine_x[net] + 0.25, y + 0.25)
+
+    # branch A above the array, branch B its mirror image below
+    left_spine = ring_left - 2.6 - 4.2
+    spans = {name: spine_end - left_spine for name in TRACKS}
+    cell, rows, end = branch(spans)
+    base = ring_top + 7.0
+    dv.place(top, cell, left_spine, base)
+    dv.place(top, cell, left_spine, -base, mirror=True)
+
+    def track_y(net, sign):
+        return sign * (base + rows.track[net])
+
+    # array buses and their links up to the branch tracks
+    link = left_spine + end + 1.0
+    for sign, channels in ((1, (0, 2, 4)), (-1, (1, 3))):
+        edge = ring_top if sign > 0 else -ring_bottom
+        bus_l = (edge + 3.0, edge + 4.0)
+        bus_x = (edge + 4.3, edge + 6.3)
+        xs = [unit_x(k) - CHANNEL / 2 for k in channels]
+        dv.rect(top, "Metal4", xs[0] - 0.4, sign * bus_l[0], link + 2.5, sign * bus_l[1])
+        dv.rect(top, "TopMetal1", xs[0] - 1, sign * bus_x[0], link + 1.0, sign * bus_x[1])
+        start = unit_y(1) + UNIT / 2 if sign > 0 else unit_y(0) + UNIT / 2
+        for x in xs:
+            dv.rect(top, "TopMetal1", x - 1, start - 1 * sign, x + 1, sign * bus_x[1])
+            dv.rect(top, "Metal4", x - 0.4, start - 1 * sign, x + 0.4, sign * bus_l[1])
+        dv.via(top, link - 0.7, sign * (bus_x[0] + 0.2), link + 0.7, sign * (bus_x[1] - 0.2),
+               "Metal4", "TopMetal1")
+        dv.rect(top, "Metal4", link - 0.15, sign * bus_x[0], link + 0.15, track_y("XA", sign))
+        dv.via(top, link - 0.25, track_y("XA", sign) - 0.15, link + 0.25, track_y("XA", sign) + 0.15,
+               "Metal2", "Metal4")
+        dv.rect(top, "Metal4", link + 2.0, sign * bus_l[0], link + 2.3, track_y("LA", sign))
+        dv.via(top, link + 1.9, track_y("LA", sign) - 0.15, link + 2.4, track_y("LA", sign) + 0.15,
+               "Metal2", "Metal4")
+
+    # shared devices right of the spine: ground switches of N, unity gain and power-down switches
+    shared = gdstk.Cell("sdh_shared")
+    srows = Rows(shared, SHARED_TRACKS, 4.0, 6.0)
+    start = spine_end - spine + 0.5
+    x = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
+                           (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
+                           (4, 0.35, 1, ("INN", "UGS", "VOUT")),    # XMUN
+                           (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
+    x = max(x, srows.pmos(start, "VDD", [(24, 0.13, 4, ("INN", "UGSB", "VOUT"))]))  # XMUP
+    shared_end = spine + x + 1.0
+    srows.tracks(0.0, x + 1.0, SHARED_TRACKS)
+    shared_y = 3.3 - srows.first
+    dv.place(top, shared, spine, shared_y)
+
+    # spine wires and their vias onto tracks (Metal2) and links (Metal3)
+    points = {net: [] for net in spine_nets}
+    for net in ("VSS", "VDD", "INN", "VOUT"):
+        points[net] += [(track_y(net, 1), "Metal2"), (track_y(net, -1), "Metal2")]
+    points["SA"].append((track_y("SA", 1), "Metal2"))
+    points["SB"].append((track_y("SA", -1), "Metal2"))
+    for net in spine_nets:
+        points[net].append((shared_y + srows.track[net], "Metal2"))
+        if net + "+" in srows.track:
+            points[net].append((shared_y + srows.track[net + "+"], "Metal2"))
+    for net, ys in links.items():
+        points[net] += [(y, "Metal3") for y in ys]
+    for net, found in points.items():
+        x = spine_x[net]
+        ys = [y for y, _ in found]
+        dv.rect(top, "Metal4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+        for y, layer in found:
+            dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, layer, "Metal4")
+
+    # left spine: ladder, common mode and supplies between the two branches
+    for i, net in enumerate(["VLAD", "VCM", "VDD", "VSS"]):
+        x = left_spine + 0.5 + 0.7 * i
+        dv.rect(top, "Metal4", x - 0.15, track_y(net, -1) - 0.15, x + 0.15, track_y(net, 1) + 0.15)
+        for sign in (1, -1):
+            y = track_y(net, sign)
+            dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal4")
+        dv.label(top, "Metal4", x - 0.15, -0.5, x + 0.15, 0.5, net)
+    x = left_spine + 0.5 + 0.7 * 3
+    dv.rect(top, "Metal4", x - 0.15, -0.25, ring_left - 0.7, 0.25)
+    dv.via(top, ring_left - 2.5, -1, ring_left - 0.7, 1, "Metal4", "Metal5")
+
+    # ports
+    for sign, names in ((1, ["SA", "SAB", "SAEB", "HA", "HAB"]), (-1, ["SB", "SBB", "SBEB", "HB", "HBB"])):
+        for track, name in zip(["SA", "SAB", "SAEB", "HA", "HAB"], names):
+            y = track_y(track, sign)
+            dv.label(top, "Metal2", left_spine + 3.0, y - 0.15, left_spine + 3.6, y + 0.15, name)
+    for name in ("INN", "VOUT", "UGS", "UGSB", "PD", "VREFL"):
+        y = shared_y + srows.track[name]
+        dv.label(top, "Metal2", shared_end - 0.6, y - 0.15, shared_end, y + 0.15, name)
+
+    dv.write(top, filename)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
