@@ -2,29 +2,23 @@
 
 * branch A
 XSA LA VLAD SA SAB VDD VSS sdh_network_samp
-XMEA XA SAEB VCM VDD sg13_lv_pmos w=36u l=0.13u ng=8 as=8.19p ad=6.84p ps=48.64u pd=39.04u $ opening charge cancels what XMIA draws on closing (midscale tt: +3.8 mV at 32u, -3.7 mV at 40u), 195 ohm at ss_cold
-XHAN VOUT HA LA VSS sg13_lv_nmos w=30u l=0.35u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ L = 0.35u gives the least capacitance for the resistance, 10u fingers because narrow ones raise the threshold
-XHAP VOUT HAB LA VDD sg13_lv_pmos w=70u l=0.15u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u $ with XHAN and XMIA the hold loop is 492 ohm at ss_cold (sdh_static), limit 500 ohm
-XMIA INN HAB XA VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ about 160 ohm at VCM, ss_cold, leaves about 320 ohm of the hold loop to XHAN and XHAP
-XCA1 XA LA cap_cmim w=8.66u l=8.66u $ four 112.5 fF units, C1 = 0.45 pF keeps tau_samp under 2 ns at cap wcs
-XCA2 XA LA cap_cmim w=8.66u l=8.66u
-XCA3 XA LA cap_cmim w=8.66u l=8.66u
-XCA4 XA LA cap_cmim w=8.66u l=8.66u
-XCWA1 LA VSS cparasitic c=12f
-XCWA2 XA VSS cparasitic c=4f
+XMEA XA SAEB VCM VDD sg13_lv_pmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ opening charge set against what XMIA draws on closing
+XHA LA VOUT HA HAB VDD VSS sdh_network_hold $ bootstrapped, about 25 fF on VOUT where a transmission gate put 0.3 pF
+XMIA INN HAB XA VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ about 200 ohm at VCM, ss_cold, the bootstrapped XHA takes the rest of the 500 ohm
+XCA1 XA LA cap_cmim w=8.165u l=8.165u $ four 0.1 pF units, the unit of Cx and Cy, keeps tau_samp under 2 ns at res and cap wcs
+XCA2 XA LA cap_cmim w=8.165u l=8.165u
+XCA3 XA LA cap_cmim w=8.165u l=8.165u
+XCA4 XA LA cap_cmim w=8.165u l=8.165u
 
 * branch B
 XSB LB VLAD SB SBB VDD VSS sdh_network_samp
-XMEB XB SBEB VCM VDD sg13_lv_pmos w=36u l=0.13u ng=8 as=8.19p ad=6.84p ps=48.64u pd=39.04u $ mirror of XMEA
-XHBN VOUT HB LB VSS sg13_lv_nmos w=30u l=0.35u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ mirror of XHAN
-XHBP VOUT HBB LB VDD sg13_lv_pmos w=70u l=0.15u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u $ mirror of XHAP
-XMIB INN HBB XB VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ mirror of XMIA
-XCB1 XB LB cap_cmim w=8.66u l=8.66u $ mirror of XCA1 to XCA4
-XCB2 XB LB cap_cmim w=8.66u l=8.66u
-XCB3 XB LB cap_cmim w=8.66u l=8.66u
-XCB4 XB LB cap_cmim w=8.66u l=8.66u
-XCWB1 LB VSS cparasitic c=12f
-XCWB2 XB VSS cparasitic c=4f
+XMEB XB SBEB VCM VDD sg13_lv_pmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ mirror of XMEA
+XHB LB VOUT HB HBB VDD VSS sdh_network_hold $ mirror of XHA
+XMIB INN HBB XB VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ mirror of XMIA
+XCB1 XB LB cap_cmim w=8.165u l=8.165u $ mirror of XCA1 to XCA4
+XCB2 XB LB cap_cmim w=8.165u l=8.165u
+XCB3 XB LB cap_cmim w=8.165u l=8.165u
+XCB4 XB LB cap_cmim w=8.165u l=8.165u
 
 * feedback in the gaps
 XCX INN N cap_cmim w=8.165u l=8.165u $ Cx 0.1 pF, one 0.1 pF unit
@@ -32,18 +26,15 @@ XCY1 N VOUT cap_cmim w=8.165u l=8.165u $ Cy 0.2 pF, two units
 XCY2 N VOUT cap_cmim w=8.165u l=8.165u
 XMNA N SA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N sits at VSS, full gate drive, a few hundred ohm is plenty
 XMNB N SB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of XMNA
-XCW3 N VSS cparasitic c=3f
 
 * unity gain and power-down
 XMUN INN UGS VOUT VSS sg13_lv_nmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ helps at tt and ff only, little charge
 XMUP INN UGSB VOUT VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 275 ohm at VCM, ss_cold, limit 400 ohm
 XMPD VOUT PD VREFL VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ power-down clamp, resistance uncritical
-XCW4 INN VSS cparasitic c=8f
-XCW5 VOUT VSS cparasitic c=15f
 .ends sdh_network
 
-* The sampling switches are bootstrapped NMOS. IN is the plate side, so the kick when BOT is pulled
-* to IN lands on the plate and not on VLAD or VOUT. The cap holds its charge only in a transient:
+* The sampling and hold switches are bootstrapped NMOS. IN is the plate side, so the kick when BOT is
+* pulled to IN lands on the plate and not on VLAD or VOUT. The cap holds its charge only in a transient:
 * a DC operating point with ON high leaves G near VDD - |Vtp| and the switch nearly off.
 
 .subckt sdh_network_samp IN OUT ON OFF VDD VSS
@@ -58,6 +49,18 @@ XMU P ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMD1 G VDD D VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, keeps XMD2 below VDD when G is boosted
 XMD2 D OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls G down through XMD1
 XCB TOP BOT cap_cmim w=10u l=10u $ 150 fF, about five times the G node
-XCW1 TOP VSS cparasitic c=2f
-XCW2 BOT VSS cparasitic c=8f
 .ends sdh_network_samp
+
+.subckt sdh_network_hold IN OUT ON OFF VDD VSS
+XMS IN G OUT VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ with XMIA 465 ohm at ss_cold (sdh_static), shared middle diffusion on the plate, which the ladder charges in sampling
+XMB IN G BOT VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as in the sampling switch
+XMC BOT OFF VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR TOP G VDD TOP sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT G P TOP TOP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ faster than in the sampling switch, the hold closing sets edge_to_hold
+XMK P ON BOT VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ starts the turn-on, sized with XMT
+XMH P G BOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU P ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD1 G VDD D VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD2 D OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCB TOP BOT cap_cmim w=10u l=10u $ 150 fF, as in the sampling switch
+.ends sdh_network_hold

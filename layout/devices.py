@@ -197,20 +197,23 @@ def ntap(cell, x, y, width, height):
     return place(cell, pcell("ntap1", w=f"{width}u", l=f"{height}u"), x, y)
 
 
-def mos(cell, kind, x, y, w, l, ng=1):
+def mos(cell, kind, x, y, w, l, ng=1, flip=False):
     """A transistor (kind nmos or pmos) with its terminals brought out, Activ's lower left at (x, y).
 
     The gate fingers are joined by a poly strap below the Activ, the sources (even strips) by a Metal1
     bar above it, and the drains (odd strips) by a Metal2 bar just above the Activ. Each terminal ends
-    in a pad on Metal3; the returned dict gives the pads' rectangles (keys g, s, d)."""
+    in a pad on Metal3; the returned dict gives the pads' rectangles (keys g, s, d). With flip, all of
+    it is mirrored about y, so the Activ's upper left is at (x, y) and the gate strap is above it."""
     device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
-    place(cell, device, x, y)
+    place(cell, device, x, y, mirror=flip)
     strips = sorted(set(boxes(device, "Metal1")))
     fingers = sorted(set(boxes(device, "GatPoly")))
     width = max(b[2] for b in boxes(device, "Activ"))
     height = w / ng
 
     def at(x0, y0, x1, y1):
+        if flip:
+            y0, y1 = -y1, -y0
         return (round(x + x0, 4), round(y + y0, 4), round(x + x1, 4), round(y + y1, 4))
 
     # gate strap and pad

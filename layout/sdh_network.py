@@ -16,21 +16,26 @@ PITCH_Y = UNIT + ROW_GAP
 PLAN = ["ABBA", "BAAB"]
 
 TRACK = 0.6
-# The nmos row reaches only the lower tracks and the pmos wells only the upper ones, so that their
-# vertical wires never cross; a net on both rows has one track in each (NAME and NAME+), joined
-# where no device is.
-TRACKS = ["VSS", "LA", "VLAD", "VOUT", "SA", "SAB", "HA", "HAB", "VDD", "D", "G", "BOT", "P",
-          "G+", "BOT+", "P+", "TOP", "SA+", "HA+", "HAB+", "VDD+", "XA", "VCM", "INN", "SAEB"]
-LOCAL = ["D", "G", "BOT", "P", "G+", "BOT+", "P+", "TOP"]
+# Tracks from the nmos row upwards. The nmos row reaches only the lower ones and the pmos wells only
+# the upper ones, so that their wires never cross; a net of both rows has a track in each (NAME and
+# NAME+), joined where no device is. G and TOP, which carry the bootstrap charge, lie next to their
+# devices and have only nets that follow them as neighbours; empty names keep the rest away.
+TRACKS = ["G", "BOT", "D", "P", "", "VSS", "LA", "VLAD", "VOUT", "SAB", "SA", "HA", "HAB", "VDD", "",
+          "XA", "VCM", "INN", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
+LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
 SHARED_TRACKS = ["VSS", "N", "SA", "SB", "UGS", "PD", "VREFL", "INN", "VOUT",
                  "INN+", "VOUT+", "UGSB", "VDD"]
 
-NMOS_ROW = 2.0         # Activ bottom of the nmos row, above its substrate tie
+TIE = 0.3              # substrate tie of the nmos row, below its source and drain bars
 GAP = 0.6              # between the pads of neighbouring devices
+CLEAR = 0.75           # between a pmos wire's via and an nmos wire of the same band
 
 
-def boot(inside, outside, on, off, middle):
-    """Bootstrapped switch: nmos row, pmos wells by body net, nets as (drain, gate, source)."""
+def boot(inside, outside, on, off, middle, turn_on):
+    """Bootstrapped switch: nmos row, pmos wells by body net, nets as (drain, gate, source).
+
+    The devices on G sit side by side, and the TOP well and the capacitor follow, so that G and TOP,
+    which share the capacitor's charge, stay short."""
     local = {"IN": inside, "OUT": outside, "ON": on, "OFF": off}
 
     def nets(*names):
@@ -38,45 +43,53 @@ def boot(inside, outside, on, off, middle):
 
     outer = "OUT" if middle == "IN" else "IN"
     nmos = [
-        (10, 0.13, 2, nets(middle, "G", outer)),     # XMS
-        (4, 0.13, 1, nets("IN", "G", "BOT")),        # XMB
-        (1, 0.13, 1, nets("P", "ON", "BOT")),        # XMK
-        (0.5, 0.13, 1, nets("P", "G", "BOT")),       # XMH
         (0.5, 0.5, 1, nets("BOT", "OFF", "VSS")),    # XMC
+        turn_on[0] + (nets("P", "ON", "BOT"),),      # XMK
+        (0.5, 0.13, 1, nets("P", "G", "BOT")),       # XMH
+        None,
+        (4, 0.13, 1, nets("IN", "G", "BOT")),        # XMB
+        (10, 0.13, 2, nets(middle, "G", outer)),     # XMS
         (2, 0.13, 1, nets("G", "VDD", "D")),         # XMD1
         (2, 0.13, 1, nets("D", "OFF", "VSS")),       # XMD2
     ]
     wells = [
-        ("TOP", [(1, 0.13, 1, nets("TOP", "G", "VDD")),     # XMR
-                 (4, 0.13, 1, nets("G", "P", "TOP"))]),     # XMT
         ("VDD", [(0.5, 0.13, 1, nets("P", "ON", "VDD"))]),  # XMU
+        ("TOP", [turn_on[1] + (nets("G", "P", "TOP"),),     # XMT
+                 (1, 0.13, 1, nets("TOP", "G", "VDD"))]),   # XMR
     ]
     return nmos, wells
 
 
 class Rows:
-    """Devices in an nmos row below a band of Metal2 tracks and pmos wells above it.
+    """Devices in an nmos row below a band of Metal2 tracks and pmos wells above it, all gates
+    facing the band.
 
-    Every terminal pad is joined to its net's track by a straight vertical wire: Metal3 from the nmos
-    row, Metal4 from the pmos row, so that the two never meet."""
+    Every terminal pad is joined to its net's track by a straight vertical wire, Metal3 from the nmos
+    row and Metal4 from the pmos row. A pmos wire's via onto its track has a Metal3 pad, so pmos
+    devices are moved right until no nmos wire runs past that pad."""
 
     def __init__(self, cell, tracks, nmos_height, pmos_height):
         self.cell = cell
-        self.names = tracks
-        self.first = NMOS_ROW + nmos_height + 1.05 + 0.8
+        self.nmos_row = TIE + 1.0 + 0.6 + 1.05 + nmos_height
+        self.first = self.nmos_row + 0.48 + 0.6 + 0.15
         self.track = {name: self.first + TRACK * i for i, name in enumerate(tracks)}
         self.pmos_row = self.first + TRACK * (len(tracks) - 1) + 0.15 + 0.6 + 0.48
         self.pmos_top = self.pmos_row + pmos_height + 1.05
+        self.risers = []
+        self.landings = {name: [] for name in tracks}
 
     def upper(self, net):
         return net + "+" if net + "+" in self.track else net
 
-    def join(self, x, net):
-        """Lower and upper track of a net, joined by Metal3 at x."""
+    def join(self, x, net, layer):
+        """Lower and upper track of a net, joined at x."""
         low, high = self.track[net], self.track[net + "+"]
-        dv.rect(self.cell, "Metal3", x - 0.15, low, x + 0.15, high)
-        for y in (low, high):
-            dv.via(self.cell, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal3")
+        dv.rect(self.cell, layer, x - 0.15, low, x + 0.15, high)
+        for name in (net, net + "+"):
+            y = self.track[name]
+            dv.via(self.cell, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", layer)
+            self.landings[name].append(x)
+        self.risers.append((x, high))
 
     def down(self, pad, net, layer):
         """Wire from a pad's centre to a track, with the via onto the track."""
@@ -84,32 +97,57 @@ class Rows:
         y = self.track[net]
         dv.rect(self.cell, layer, x - 0.15, min(pad[1], y), x + 0.15, max(pad[3], y))
         dv.via(self.cell, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", layer)
+        self.landings[net].append(x)
+        if layer == "Metal3":
+            self.risers.append((x, y))
+
+    def clear(self, drops):
+        """True if no nmos wire passes the vias of these (x, net) drops."""
+        return all(abs(x - rx) >= CLEAR or ry < self.track[net] - 0.5
+                   for x, net in drops for rx, ry in self.risers)
 
     def nmos(self, x, devices):
-        """An nmos row from x with its substrate tie below; returns the x where it ends."""
+        """An nmos row from x with its substrate tie below; returns the x where it ends and the x
+        of each gap (None in the list) that is left free for joins."""
         start = x
+        gaps = []
         x += 1.5
-        for w, l, ng, terminals in devices:
-            pads = dv.mos(self.cell, "nmos", x + 0.65, NMOS_ROW, w, l, ng)
+        for device in devices:
+            if device is None:
+                gaps.append(x)
+                x += 2.8
+                continue
+            w, l, ng, terminals = device
+            pads = dv.mos(self.cell, "nmos", x + 0.65, self.nmos_row, w, l, ng, flip=True)
             for key, net in zip("dgs", terminals):
                 self.down(pads[key], net, "Metal3")
             x += pads["width"] + 1.3 + GAP
-        dv.ptap(self.cell, start - 0.3, NMOS_ROW - 1.7, round(x - start + 0.3, 2), 1.0)
-        tie = (start, NMOS_ROW - 1.55, start + 0.5, NMOS_ROW - 1.0)
+        dv.ptap(self.cell, start - 0.3, TIE, round(x - start + 0.3, 2), 1.0)
+        tie = (start, TIE + 0.25, start + 0.5, TIE + 0.75)
         dv.via(self.cell, *tie, "Metal1", "Metal3")
         self.down(tie, "VSS", "Metal3")
-        return x
+        return x, gaps
 
     def pmos(self, x, net, devices):
         """A pmos well from x with its well tie above, tied to net; returns the x where it ends."""
+        while not self.clear([(x + 0.25, net)]):
+            x += 0.1
         start = x
         x += 1.5
         for w, l, ng, terminals in devices:
-            pads = dv.mos(self.cell, "pmos", x + 0.65, self.pmos_row, w, l, ng)
+            device = dv.pcell("pmos", w=f"{w}u", l=f"{l}u", ng=str(ng))
+            width = max(b[2] for b in dv.boxes(device, "Activ"))
+            fingers = dv.boxes(device, "GatPoly")
+            centre = (fingers[0][0] + fingers[-1][2]) / 2
+            while not self.clear(list(zip((x + width + 0.4, x + centre, x - 0.4), terminals))):
+                x += 0.1
+            x = round(x, 2)
+            pads = dv.mos(self.cell, "pmos", x, self.pmos_row, w, l, ng)
             for key, name in zip("dgs", terminals):
                 dv.via(self.cell, *pads[key], "Metal3", "Metal4")
                 self.down(pads[key], self.upper(name), "Metal4")
-            x += pads["width"] + 1.3 + GAP
+            x += width + 0.65 + GAP + 0.65
+        x -= 0.65
         tap = self.pmos_top + 0.8
         dv.ntap(self.cell, start - 0.3, tap, round(x - start + 0.3, 2), 1.0)
         dv.rect(self.cell, "NWell", start - 0.7, self.pmos_row - 0.6, x + 0.4, tap + 1.4)
@@ -119,24 +157,34 @@ class Rows:
         return x + 0.4
 
     def boost(self, x, top, bottom):
-        """Bootstrap capacitor from x: bottom plate and top plate down to their tracks on Metal4."""
+        """Bootstrap capacitor from x, top plate through an island on its left, bottom plate below."""
+        top, bottom = self.upper(top), self.upper(bottom)
+        while not self.clear([(x + 0.7, top), (x + 3.6, bottom)]):
+            x += 0.1
+        x = round(x, 2)
         y = self.pmos_row
-        dv.place(self.cell, dv.pcell("cmim", w=f"{BOOST}u", l=f"{BOOST}u"), x + 0.6, y)
-        dv.rect(self.cell, "Metal5", x + 1.1, y - 1.2, x + 2.1, y - 0.3)
-        plate = (x + 1.1, y - 1.2, x + 2.1, y - 0.7)
-        dv.via(self.cell, *plate, "Metal4", "Metal5")
-        self.down(plate, self.upper(bottom), "Metal4")
-        right = x + 0.6 + BOOST
-        dv.rect(self.cell, "TopMetal1", right - 4, y + 3, right + 2.6, y + 5)
-        island = (right + 1.2, y + 3, right + 2.6, y + 5)
+        island = (x, y + 3, x + 1.4, y + 5)
+        dv.rect(self.cell, "TopMetal1", x, y + 3, x + 2.6 + BOOST / 2, y + 5)
         dv.via(self.cell, *island, "Metal4", "TopMetal1")
-        self.down(island, self.upper(top), "Metal4")
-        return right + 3.2
+        self.down(island, top, "Metal4")
+        dv.place(self.cell, dv.pcell("cmim", w=f"{BOOST}u", l=f"{BOOST}u"), x + 2.6, y)
+        dv.rect(self.cell, "Metal5", x + 3.1, y - 1.2, x + 4.1, y - 0.3)
+        plate = (x + 3.1, y - 1.2, x + 4.1, y - 0.7)
+        dv.via(self.cell, *plate, "Metal4", "Metal5")
+        self.down(plate, bottom, "Metal4")
+        return x + 3.2 + BOOST
 
     def tracks(self, x0, x1, names):
         for name in names:
             y = self.track[name]
             dv.rect(self.cell, "Metal2", x0, y - 0.15, x1, y + 0.15)
+
+    def local(self, names):
+        """Tracks of local nets, only as long as their vias need."""
+        for name in names:
+            xs = self.landings[name]
+            self.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
+            self.landings[name] = []
 
 
 def branch(spans):
@@ -145,29 +193,30 @@ def branch(spans):
     rows = Rows(cell, TRACKS, 5.0, 5.0)
 
     x = 4.0
-    for inside, outside, on, off, middle in [("LA", "VLAD", "SA", "SAB", "OUT"),
-                                             ("LA", "VOUT", "HA", "HAB", "IN")]:
-        nmos, wells = boot(inside, outside, on, off, middle)
-        start = x
-        end_n = rows.nmos(x, nmos)
+    # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes
+    for inside, outside, on, off, middle, turn_on in [
+            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1))),
+            ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)))]:
+        nmos, wells = boot(inside, outside, on, off, middle, turn_on)
+        end, (gap,) = rows.nmos(x, nmos)
+        for i, net in enumerate(["G", "P", "BOT"]):
+            rows.join(gap + 0.6 + 0.8 * i, net, "Metal4")
         for net, devices in wells:
             x = rows.pmos(x, net, devices) + 2.6
-        x = rows.boost(x, "TOP", "BOT")
-        x = max(x, end_n) + 2.6
-        rows.tracks(start, x - 1.0, LOCAL)
-        for i, net in enumerate(["G", "BOT", "P"]):
-            rows.join(x - 1.2 - 0.8 * i, net)
+        x = rows.boost(x - 1.6, "TOP", "BOT")
+        x = max(x, end) + 1.5
+        rows.local(LOCAL)
 
     # VCM switch and the switch from the amplifier plate to INN
-    x = rows.pmos(x, "VDD", [(36, 0.13, 8, ("XA", "SAEB", "VCM")),
-                             (40, 0.13, 8, ("INN", "HAB", "XA"))])
+    x = rows.pmos(x, "VDD", [(28, 0.13, 8, ("XA", "SAEB", "VCM")),
+                             (32, 0.13, 8, ("INN", "HAB", "XA"))])
     for name in TRACKS:
-        if name not in LOCAL:
+        if name and name not in LOCAL:
             rows.tracks(0.0, spans.get(name, x + 1.0), [name])
 
     # joins beyond the devices and the array links
-    for i, net in enumerate(["SA", "HA", "HAB", "VDD"]):
-        rows.join(x + 4.5 + 0.8 * i, net)
+    for i, net in enumerate(["SA", "HA", "VDD"]):
+        rows.join(x + 4.5 + 0.8 * i, net, "Metal3")
     return cell, rows, x
 
 
@@ -248,7 +297,9 @@ def main(filename):
     dv.via(top, right + 1.2, -3, right + 2.6, -1, "Metal3", "Metal5")
 
     # right spine: vertical Metal4, one a net
-    spine = right + 4.0
+    # the branch is drawn once to learn its length, which places the spine
+    left_spine = ring_left - 2.6 - 4.2
+    spine = max(right + 4.0, left_spine + branch({})[2] + 8.0)
     spine_nets = ["VSS", "VDD", "SA", "SB", "N", "INN", "VOUT"]
     spine_x = {net: spine + 0.5 + 0.8 * i for i, net in enumerate(spine_nets)}
     spine_end = spine + 0.8 * len(spine_nets) + 0.5
@@ -258,7 +309,6 @@ def main(filename):
             dv.rect(top, "Metal3", right + 1.2, y - 0.25, spine_x[net] + 0.25, y + 0.25)
 
     # branch A above the array, branch B its mirror image below
-    left_spine = ring_left - 2.6 - 4.2
     spans = {name: spine_end - left_spine for name in TRACKS}
     cell, rows, end = branch(spans)
     base = ring_top + 7.0
@@ -294,7 +344,7 @@ def main(filename):
     shared = gdstk.Cell("sdh_shared")
     srows = Rows(shared, SHARED_TRACKS, 4.0, 6.0)
     start = spine_end - spine + 0.5
-    x = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
+    x, _ = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
                            (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
                            (4, 0.35, 1, ("INN", "UGS", "VOUT")),    # XMUN
                            (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
