@@ -23,11 +23,12 @@ TRACK = 0.6
 TRACKS = ["G", "BOT", "D", "P", "", "VSS", "LA", "VLAD", "VOUT", "SAB", "SA", "HA", "HAB", "VDD", "",
           "XA", "VCM", "INN", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
 LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
-SHARED_TRACKS = ["VSS", "N", "SA", "SB", "UGS", "PD", "VREFL", "INN", "VOUT",
-                 "INN+", "VOUT+", "UGSB", "VDD"]
+SHARED_TRACKS = ["VSS", "INN", "N", "SA", "SB", "UGS", "PD", "VREFL", "VOUT",
+                 "INN+", "", "VDD", "UGSB", "VOUT+"]
 
 TIE = 0.3              # substrate tie of the nmos row, below its source and drain bars
 GAP = 0.6              # between the pads of neighbouring devices
+LEFT = ["VLAD", "VDD", "VSS"]   # nets of the left spine, VSS nearest the array
 CLEAR = 0.75           # between a pmos wire's via and an nmos wire of the same band
 
 
@@ -148,7 +149,7 @@ class Rows:
                 self.down(pads[key], self.upper(name), "Metal4")
             x += width + 0.65 + GAP + 0.65
         x -= 0.65
-        tap = self.pmos_top + 0.8
+        tap = self.pmos_row + max(w / ng for w, l, ng, _ in devices) + 1.05 + 0.8
         dv.ntap(self.cell, start - 0.3, tap, round(x - start + 0.3, 2), 1.0)
         dv.rect(self.cell, "NWell", start - 0.7, self.pmos_row - 0.6, x + 0.4, tap + 1.4)
         tie = (start, tap + 0.25, start + 0.5, tap + 0.75)
@@ -187,8 +188,9 @@ class Rows:
             self.landings[name] = []
 
 
-def branch(spans):
-    """One branch's switches (drawn as branch A); spans gives the x where each global track ends."""
+def branch(reach):
+    """One branch's switches (drawn as branch A); reach gives the x that each global track must reach
+    beyond its own vias, for the spines and the port labels."""
     cell = gdstk.Cell("sdh_branch")
     rows = Rows(cell, TRACKS, 5.0, 5.0)
 
@@ -210,13 +212,15 @@ def branch(spans):
     # VCM switch and the switch from the amplifier plate to INN
     x = rows.pmos(x, "VDD", [(28, 0.13, 8, ("XA", "SAEB", "VCM")),
                              (32, 0.13, 8, ("INN", "HAB", "XA"))])
-    for name in TRACKS:
-        if name and name not in LOCAL:
-            rows.tracks(0.0, spans.get(name, x + 1.0), [name])
 
-    # joins beyond the devices and the array links
+    # joins beyond the devices and the array links; global tracks only as long as needed
     for i, net in enumerate(["SA", "HA", "VDD"]):
         rows.join(x + 4.5 + 0.8 * i, net, "Metal3")
+    reach = dict(reach, XA=[x + 1.0], LA=[x + 3.15])
+    for name in TRACKS:
+        if name and name not in LOCAL:
+            xs = rows.landings[name] + reach.get(name, [])
+            rows.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
     return cell, rows, x
 
 
@@ -300,7 +304,9 @@ def main(filename):
     # the branch is drawn once to learn its length, which places the spine
     left_spine = ring_left - 2.6 - 4.2
     spine = max(right + 4.0, left_spine + branch({})[2] + 8.0)
-    spine_nets = ["VSS", "VDD", "SA", "SB", "N", "INN", "VOUT"]
+    # INN and VOUT lie far apart: a capacitance between them would carry charge from one hold
+    # into the next
+    spine_nets = ["INN", "VSS", "VDD", "VCM", "SA", "SB", "N", "VOUT"]
     spine_x = {net: spine + 0.5 + 0.8 * i for i, net in enumerate(spine_nets)}
     spine_end = spine + 0.8 * len(spine_nets) + 0.5
     links = {"INN": [2.0], "N": [-2.0], "VOUT": [column + 0.6, -column - 0.6]}
@@ -309,8 +315,13 @@ def main(filename):
             dv.rect(top, "Metal3", right + 1.2, y - 0.25, spine_x[net] + 0.25, y + 0.25)
 
     # branch A above the array, branch B its mirror image below
-    spans = {name: spine_end - left_spine for name in TRACKS}
-    cell, rows, end = branch(spans)
+    reach = {net: [spine_x[net] - left_spine] for net in ("VSS", "VDD", "VCM", "INN", "VOUT")}
+    reach["SA"] = [spine_x["SA"] - left_spine, spine_x["SB"] - left_spine]
+    for i, net in enumerate(LEFT):
+        reach.setdefault(net, []).append(0.5 + 1.0 * i)
+    for net in ("SA", "SAB", "SAEB", "HA", "HAB"):
+        reach.setdefault(net, []).append(3.0)
+    cell, rows, end = branch(reach)
     base = ring_top + 7.0
     dv.place(top, cell, left_spine, base)
     dv.place(top, cell, left_spine, -base, mirror=True)
@@ -350,17 +361,19 @@ def main(filename):
                            (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
     x = max(x, srows.pmos(start, "VDD", [(24, 0.13, 4, ("INN", "UGSB", "VOUT"))]))  # XMUP
     shared_end = spine + x + 1.0
-    srows.tracks(0.0, x + 1.0, SHARED_TRACKS)
+    srows.tracks(0.0, x + 1.0, [name for name in SHARED_TRACKS if name])
     shared_y = 3.3 - srows.first
     dv.place(top, shared, spine, shared_y)
 
     # spine wires and their vias onto tracks (Metal2) and links (Metal3)
     points = {net: [] for net in spine_nets}
-    for net in ("VSS", "VDD", "INN", "VOUT"):
+    for net in ("VSS", "VDD", "VCM", "INN", "VOUT"):
         points[net] += [(track_y(net, 1), "Metal2"), (track_y(net, -1), "Metal2")]
     points["SA"].append((track_y("SA", 1), "Metal2"))
     points["SB"].append((track_y("SA", -1), "Metal2"))
     for net in spine_nets:
+        if net not in srows.track:
+            continue
         points[net].append((shared_y + srows.track[net], "Metal2"))
         if net + "+" in srows.track:
             points[net].append((shared_y + srows.track[net + "+"], "Metal2"))
@@ -372,16 +385,17 @@ def main(filename):
         dv.rect(top, "Metal4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
         for y, layer in found:
             dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, layer, "Metal4")
+    dv.label(top, "Metal4", spine_x["VCM"] - 0.15, -0.5, spine_x["VCM"] + 0.15, 0.5, "VCM")
 
-    # left spine: ladder, common mode and supplies between the two branches
-    for i, net in enumerate(["VLAD", "VCM", "VDD", "VSS"]):
-        x = left_spine + 0.5 + 0.7 * i
+    # left spine: ladder input and supplies between the two branches
+    for i, net in enumerate(LEFT):
+        x = left_spine + 0.5 + 1.0 * i
         dv.rect(top, "Metal4", x - 0.15, track_y(net, -1) - 0.15, x + 0.15, track_y(net, 1) + 0.15)
         for sign in (1, -1):
             y = track_y(net, sign)
             dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal4")
         dv.label(top, "Metal4", x - 0.15, -0.5, x + 0.15, 0.5, net)
-    x = left_spine + 0.5 + 0.7 * 3
+    x = left_spine + 0.5 + 1.0 * LEFT.index("VSS")
     dv.rect(top, "Metal4", x - 0.15, -0.25, ring_left - 0.7, 0.25)
     dv.via(top, ring_left - 2.5, -1, ring_left - 0.7, 1, "Metal4", "Metal5")
 
