@@ -20,7 +20,7 @@ TRACK = 0.6
 # the upper ones, so that their wires never cross; a net of both rows has a track in each (NAME and
 # NAME+), joined where no device is. G and TOP, which carry the bootstrap charge, lie next to their
 # devices and have only nets that follow them as neighbours; empty names keep the rest away.
-TRACKS = ["G", "BOT", "D", "P", "", "VSS", "LA", "VLAD", "VOUT", "SAB", "SA", "HA", "HAB", "VDD", "",
+TRACKS = ["G", "", "BOT", "D", "P", "", "VSS", "LA", "VLAD", "VOUT", "SAB", "SA", "HA", "HAB", "VDD", "",
           "XA", "VCM", "INN", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
 LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
 SHARED_TRACKS = ["VSS", "INN", "N", "SA", "SB", "UGS", "PD", "VREFL", "VOUT",
@@ -116,7 +116,7 @@ class Rows:
         for device in devices:
             if device is None:
                 gaps.append(x)
-                x += 2.8
+                x += 4.0
                 continue
             w, l, ng, terminals = device
             pads = dv.mos(self.cell, "nmos", x + 0.65, self.nmos_row, w, l, ng, flip=True)
@@ -201,8 +201,9 @@ def branch(reach):
             ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)))]:
         nmos, wells = boot(inside, outside, on, off, middle, turn_on)
         end, (gap,) = rows.nmos(x, nmos)
-        for i, net in enumerate(["G", "P", "BOT"]):
-            rows.join(gap + 0.6 + 0.8 * i, net, "Metal4")
+        # G apart from the other two joins, which it would otherwise charge
+        for offset, net in ((0.6, "G"), (2.6, "P"), (3.4, "BOT")):
+            rows.join(gap + offset, net, "Metal4")
         for net, devices in wells:
             x = rows.pmos(x, net, devices) + 2.6
         x = rows.boost(x - 1.6, "TOP", "BOT")
