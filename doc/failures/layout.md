@@ -32,18 +32,18 @@ Fix: 2.6 um between wells, and the first device 1.5 um from the well's edge.
 
 Cause: the boosted gate G and the capacitor's top plate TOP share the charge of XCB, so every femtofarad of wiring on them from a node that does not follow them lowers the boost. In the first drawing, with long tracks and the nmos gates facing away from them, G carried 34 fF, and sdh_static (extracted, ss_cold) gave a hold loop of 1267 ohm with a boost of 0.66 to 0.70 V, against 365 ohm and 0.87 V on the schematic of the circuit at that time, whose hold switch had a smaller XMT.
 
-Fix: the nmos rows are flipped so that their gates face the tracks, local tracks are only as long as their vias, G and TOP lie next to their own devices with only nets that follow them as neighbours, and the global tracks end where they are last used. G now carries about 13 fF and TOP about 14 fF, of which the capacitance between the two and from TOP to BOT costs no charge.
+Fix: the nmos rows are flipped so that their gates face the tracks, local tracks are only as long as their vias, G and TOP lie next to their own devices with only nets that follow them as neighbours, and the global tracks end where they are last used. The three joins through the track band stand apart, G's first, and G's track has an empty track beside it. G now carries about 12 fF and TOP about 14 fF, of which the capacitance between the two and from TOP to BOT costs no charge. About 1.4 fF of TOP's capacitance to the substrate belongs to the MIM itself (a 10 um unit extracted alone).
 
 With the present circuit, sdh_static on the extracted netlist gives:
 
 | Corner | Hold loop, extracted | Boost of the hold switch | tau_samp |
 |---|---|---|---|
-| ss_cold | 546 ohm | 0.78 to 0.80 V | 2.19 ns |
-| ss_hot | 485 ohm | 0.78 to 0.80 V | 2.22 ns |
-| tt | 334 ohm | 0.84 to 0.87 V | 1.81 ns |
-| ff_hot | 255 ohm | 0.88 to 0.93 V | 1.52 ns |
+| ss_cold | 530 ohm | 0.78 to 0.81 V | 2.19 ns |
+| ss_hot | 474 ohm | 0.78 to 0.81 V | 2.22 ns |
+| tt | 328 ohm | 0.85 to 0.88 V | 1.82 ns |
+| ff_hot | 253 ohm | 0.89 to 0.94 V | 1.52 ns |
 
-The schematic gives 459 ohm at ss_cold (sdh_static, schematic), so sw_hold_ron (at most 500 ohm) is still missed at ss_cold on the drawn cell. The wiring left on G and TOP is about 12 fF that does not follow them, most of it to the substrate. A trial with XCB of 12 um by 12 um in both the circuit and the layout gave 420 ohm at ss_cold (sdh_static, extracted) and 383 ohm on the schematic, which would meet the row.
+The schematic gives 459 ohm at ss_cold (sdh_static, schematic), so sw_hold_ron (at most 500 ohm) is still missed at ss_cold on the drawn cell. The wiring left on G and TOP is about 10 fF that does not follow them, most of it to the substrate. A trial with XCB of 12 um by 12 um in both the circuit and the layout gave 411 ohm at ss_cold (sdh_static, extracted) and 383 ohm on the schematic, which would meet the row.
 
 ## Coupling from INN to VOUT
 
@@ -53,4 +53,4 @@ Fix: INN is the first spine wire and VOUT the last, and the shared switches' INN
 
 ## Sampling plates
 
-The ladder plates carry 65 fF (LA) and 60 fF (LB) in the extracted netlist, 42 fF and 37 fF of it to the substrate, most of which is the units' own Metal5 bottom plates. The difference comes from the third channel of branch A, because five channels cannot be shared evenly between two branches. tau_samp comes out at 2.19 ns at ss_cold (sdh_static, extracted) against 1.83 ns on the schematic. This is still open.
+The ladder plates carry 66 fF (LA) and 61 fF (LB) in the extracted netlist, 42 fF and 38 fF of it to the substrate, most of which is the units' own Metal5 bottom plates. The difference comes from the third channel of branch A, because five channels cannot be shared evenly between two branches. tau_samp comes out at 2.19 ns at ss_cold (sdh_static, extracted) against 1.83 ns on the schematic. This is still open.
