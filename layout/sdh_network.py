@@ -69,13 +69,12 @@ class Rows:
     row and Metal4 from the pmos row. A pmos wire's via onto its track has a Metal3 pad, so pmos
     devices are moved right until no nmos wire runs past that pad."""
 
-    def __init__(self, cell, tracks, nmos_height, pmos_height):
+    def __init__(self, cell, tracks, nmos_height):
         self.cell = cell
         self.nmos_row = TIE + 1.0 + 0.6 + 1.05 + nmos_height
         self.first = self.nmos_row + 0.48 + 0.6 + 0.15
         self.track = {name: self.first + TRACK * i for i, name in enumerate(tracks)}
         self.pmos_row = self.first + TRACK * (len(tracks) - 1) + 0.15 + 0.6 + 0.48
-        self.pmos_top = self.pmos_row + pmos_height + 1.05
         self.risers = []
         self.landings = {name: [] for name in tracks}
 
@@ -192,7 +191,7 @@ def branch(reach):
     """One branch's switches (drawn as branch A); reach gives the x that each global track must reach
     beyond its own vias, for the spines and the port labels."""
     cell = gdstk.Cell("sdh_branch")
-    rows = Rows(cell, TRACKS, 5.0, 5.0)
+    rows = Rows(cell, TRACKS, 5.0)
 
     x = 4.0
     # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes
@@ -354,7 +353,7 @@ def main(filename):
 
     # shared devices right of the spine: ground switches of N, unity gain and power-down switches
     shared = gdstk.Cell("sdh_shared")
-    srows = Rows(shared, SHARED_TRACKS, 4.0, 6.0)
+    srows = Rows(shared, SHARED_TRACKS, 4.0)
     start = spine_end - spine + 0.5
     x, _ = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
                            (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
