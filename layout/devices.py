@@ -108,14 +108,16 @@ def pcell(name, **params):
 
 
 def boxes(cell, layer):
-    """Bounding boxes (x0, y0, x1, y1) of a cell's own polygons on a named layer, left to right."""
+    """Bounding boxes (x0, y0, x1, y1) of a cell's own polygons on a named layer, left to right.
+
+    Some PCells (pmos) draw a shape twice; each box is given once."""
     number, datatype = LAYERS[layer]
     found = []
     for polygon in cell.polygons:
         if polygon.layer == number and polygon.datatype == datatype:
             (x0, y0), (x1, y1) = polygon.bounding_box()
             found.append((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
-    return sorted(found)
+    return sorted(set(found))
 
 
 def place(cell, device, x=0.0, y=0.0, rotation=0, mirror=False):
@@ -206,8 +208,8 @@ def mos(cell, kind, x, y, w, l, ng=1, flip=False):
     it is mirrored about y, so the Activ's upper left is at (x, y) and the gate strap is above it."""
     device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
     place(cell, device, x, y, mirror=flip)
-    strips = sorted(set(boxes(device, "Metal1")))
-    fingers = sorted(set(boxes(device, "GatPoly")))
+    strips = boxes(device, "Metal1")
+    fingers = boxes(device, "GatPoly")
     width = max(b[2] for b in boxes(device, "Activ"))
     height = w / ng
 
