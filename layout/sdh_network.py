@@ -23,8 +23,8 @@ TRACK = 0.6
 TRACKS = ["G", "", "BOT", "D", "P", "", "VSS", "LA", "VLAD", "VOUT", "SAB", "SA", "HA", "HAB", "VDD", "",
           "XA", "VCM", "INN", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
 LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
-SHARED_TRACKS = ["VSS", "INN", "N", "SA", "SB", "UGS", "PD", "VREFL", "VOUT",
-                 "INN+", "", "VDD", "UGSB", "VOUT+"]
+SHARED_TRACKS = ["VSS", "INN", "N", "SA", "SB", "VOUT", "UGS", "PD", "VREFL",
+                 "VOUT+", "", "VDD", "UGSB", "INN+"]
 
 TIE = 0.3              # substrate tie of the nmos row, below its source and drain bars
 GAP = 0.6              # between the pads of neighbouring devices

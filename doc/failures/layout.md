@@ -49,7 +49,7 @@ The schematic gives 459 ohm at ss_cold (sdh_static, schematic), so sw_hold_ron (
 
 Cause: the INN and VOUT spine wires ran side by side for about 100 um, and the shared switches' INN and VOUT tracks were neighbours. The extracted netlist had 21.5 fF between INN and VOUT. Such a capacitance is not reset between samples, so it carries part of the previous held level into the next hold.
 
-Fix: INN is the first spine wire and VOUT the last, and the shared switches' INN and VOUT tracks are four tracks apart. About 7 fF remain (extracted), much of it between the interleaved source and drain strips of XMUP.
+Fix: INN is the first spine wire and VOUT the last, and no INN track of the shared switches lies next to a VOUT track. About 3.8 fF remain (extracted), of which 2.8 fF lie between the interleaved source and drain strips of XMUP (the device extracted alone).
 
 ## Sampling plates
 
