@@ -2,7 +2,7 @@
 
 * branch A
 XSA LA VLAD SA SAB VDD VSS sdh_network_samp
-XMEA XA SAEB VCM VDD sg13_lv_pmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ opening charge set against what XMIA draws on closing
+XMEA XA SAEB VCM VDD sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u $ opening charge set against what XMIA draws on closing, held-level offset -0.3 mV at tt, within 1.6 mV at the corners (midscale)
 XHA LA VOUT HA HAB VDD VSS sdh_network_hold $ bootstrapped, about 25 fF on VOUT where a transmission gate put 0.3 pF
 XMIA INN HAB XA VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ about 200 ohm at VCM, ss_cold, the bootstrapped XHA takes the rest of the 500 ohm
 XCA1 XA LA cap_cmim w=8.165u l=8.165u $ four 0.1 pF units, the unit of Cx and Cy, keeps tau_samp under 2 ns at res and cap wcs
@@ -12,7 +12,7 @@ XCA4 XA LA cap_cmim w=8.165u l=8.165u
 
 * branch B
 XSB LB VLAD SB SBB VDD VSS sdh_network_samp
-XMEB XB SBEB VCM VDD sg13_lv_pmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u $ mirror of XMEA
+XMEB XB SBEB VCM VDD sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u $ mirror of XMEA
 XHB LB VOUT HB HBB VDD VSS sdh_network_hold $ mirror of XHA
 XMIB INN HBB XB VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ mirror of XMIA
 XCB1 XB LB cap_cmim w=8.165u l=8.165u $ mirror of XCA1 to XCA4
@@ -27,10 +27,12 @@ XCY2 N VOUT cap_cmim w=8.165u l=8.165u
 XMNA N SA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N sits at VSS, full gate drive, a few hundred ohm is plenty
 XMNB N SB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of XMNA
 
-* unity gain and power-down
+* unity gain, INN dummies and power-down
 XMUN INN UGS VOUT VSS sg13_lv_nmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ helps at tt and ff only, little charge
 XMUP INN UGSB VOUT VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 275 ohm at VCM, ss_cold, limit 400 ohm
 XMPD VOUT PD VREFL VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ power-down clamp, resistance uncritical
+XDA INN HA INN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ turns on as XMIA turns off, so the edge does not kick INN while only Cx and Cy hold VOUT; 20u sets the glitch between tt and ss_cold
+XDB INN HB INN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ mirror of XDA
 .ends sdh_network
 
 * The sampling and hold switches are bootstrapped NMOS. IN is the plate side, so the kick when BOT is

@@ -209,9 +209,10 @@ def branch(reach):
         x = max(x, end) + 1.5
         rows.local(LOCAL)
 
-    # VCM switch and the switch from the amplifier plate to INN
-    x = rows.pmos(x, "VDD", [(28, 0.13, 8, ("XA", "SAEB", "VCM")),
-                             (32, 0.13, 8, ("INN", "HAB", "XA"))])
+    # VCM switch, the switch from the amplifier plate to INN and its dummy on INN
+    x = rows.pmos(x, "VDD", [(35, 0.13, 8, ("XA", "SAEB", "VCM")),
+                             (32, 0.13, 8, ("INN", "HAB", "XA")),
+                             (20, 0.13, 4, ("INN", "HA", "INN"))])
 
     # joins beyond the devices and the array links; global tracks only as long as needed
     for i, net in enumerate(["SA", "HA", "VDD"]):

@@ -38,10 +38,10 @@ With the present circuit, sdh_static on the extracted netlist gives:
 
 | Corner | Hold loop, extracted | Boost of the hold switch | tau_samp |
 |---|---|---|---|
-| ss_cold | 530 ohm | 0.78 to 0.81 V | 2.19 ns |
-| ss_hot | 474 ohm | 0.78 to 0.81 V | 2.22 ns |
-| tt | 328 ohm | 0.85 to 0.88 V | 1.82 ns |
-| ff_hot | 253 ohm | 0.89 to 0.94 V | 1.52 ns |
+| ss_cold | 530 ohm | 0.78 to 0.81 V | 2.18 ns |
+| ss_hot | 474 ohm | 0.78 to 0.81 V | 2.21 ns |
+| tt | 328 ohm | 0.85 to 0.88 V | 1.81 ns |
+| ff_hot | 252 ohm | 0.89 to 0.94 V | 1.52 ns |
 
 The schematic gives 459 ohm at ss_cold (sdh_static, schematic), so sw_hold_ron (at most 500 ohm) is still missed at ss_cold on the drawn cell. The wiring left on G and TOP is about 10 fF that does not follow them, most of it to the substrate. A trial with XCB of 12 um by 12 um in both the circuit and the layout gave 411 ohm at ss_cold (sdh_static, extracted) and 383 ohm on the schematic, which would meet the row.
 
@@ -53,4 +53,4 @@ Fix: INN is the first spine wire and VOUT the last, and no INN track of the shar
 
 ## Sampling plates
 
-The ladder plates carry 66 fF (LA) and 61 fF (LB) in the extracted netlist, 42 fF and 38 fF of it to the substrate, most of which is the units' own Metal5 bottom plates. The difference comes from the third channel of branch A, because five channels cannot be shared evenly between two branches. tau_samp comes out at 2.19 ns at ss_cold (sdh_static, extracted) against 1.83 ns on the schematic. This is still open.
+The ladder plates carry 67 fF (LA) and 62 fF (LB) in the extracted netlist, 43 fF and 39 fF of it to the substrate, most of which is the units' own Metal5 bottom plates. The difference comes from the third channel of branch A, because five channels cannot be shared evenly between two branches. tau_samp comes out at 2.18 ns at ss_cold (sdh_static, extracted) against 1.81 ns on the schematic. This is still open.
