@@ -43,7 +43,7 @@ With the present circuit, sdh_static on the extracted netlist gives:
 | tt | 328 ohm | 0.85 to 0.88 V | 1.81 ns |
 | ff_hot | 252 ohm | 0.89 to 0.94 V | 1.52 ns |
 
-The schematic gives 459 ohm at ss_cold (sdh_static, schematic), so sw_hold_ron (at most 500 ohm) is still missed at ss_cold on the drawn cell. The wiring left on G and TOP is about 10 fF that does not follow them, most of it to the substrate. A trial with XCB of 12 um by 12 um in both the circuit and the layout gave 411 ohm at ss_cold (sdh_static, extracted) and 383 ohm on the schematic, which would meet the row.
+The schematic gives 459 ohm at ss_cold (sdh_static, schematic), so sw_hold_ron (at most 500 ohm) is still missed at ss_cold on the drawn cell. The wiring left on G and TOP is about 10 fF that does not follow them, most of it to the substrate. A trial with XCB of 12 um by 12 um in both the circuit and the layout, made before the INN dummies were added, gave 411 ohm at ss_cold (sdh_static, extracted) and 383 ohm on the schematic, which would meet the row.
 
 ## Coupling from INN to VOUT
 
