@@ -9,8 +9,6 @@ XCA1 XA LA cap_cmim w=8.165u l=8.165u $ four 0.1 pF units, the unit of Cx and Cy
 XCA2 XA LA cap_cmim w=8.165u l=8.165u
 XCA3 XA LA cap_cmim w=8.165u l=8.165u
 XCA4 XA LA cap_cmim w=8.165u l=8.165u
-XCWA1 LA VSS cparasitic c=12f
-XCWA2 XA VSS cparasitic c=4f
 
 * branch B
 XSB LB VLAD SB SBB VDD VSS sdh_network_samp
@@ -21,8 +19,6 @@ XCB1 XB LB cap_cmim w=8.165u l=8.165u $ mirror of XCA1 to XCA4
 XCB2 XB LB cap_cmim w=8.165u l=8.165u
 XCB3 XB LB cap_cmim w=8.165u l=8.165u
 XCB4 XB LB cap_cmim w=8.165u l=8.165u
-XCWB1 LB VSS cparasitic c=12f
-XCWB2 XB VSS cparasitic c=4f
 
 * feedback in the gaps
 XCX INN N cap_cmim w=8.165u l=8.165u $ Cx 0.1 pF, one 0.1 pF unit
@@ -30,7 +26,6 @@ XCY1 N VOUT cap_cmim w=8.165u l=8.165u $ Cy 0.2 pF, two units
 XCY2 N VOUT cap_cmim w=8.165u l=8.165u
 XMNA N SA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ N sits at VSS, full gate drive, a few hundred ohm is plenty
 XMNB N SB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of XMNA
-XCW3 N VSS cparasitic c=3f
 
 * unity gain, INN dummies and power-down
 XMUN INN UGS VOUT VSS sg13_lv_nmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ helps at tt and ff only, little charge
@@ -38,8 +33,6 @@ XMUP INN UGSB VOUT VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.1
 XMPD VOUT PD VREFL VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ power-down clamp, resistance uncritical
 XDA INN HA INN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ turns on as XMIA turns off, so the edge does not kick INN while only Cx and Cy hold VOUT; 20u sets the glitch between tt and ss_cold
 XDB INN HB INN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ mirror of XDA
-XCW4 INN VSS cparasitic c=8f
-XCW5 VOUT VSS cparasitic c=15f
 .ends sdh_network
 
 * The sampling and hold switches are bootstrapped NMOS. IN is the plate side, so the kick when BOT is
@@ -58,8 +51,6 @@ XMU P ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMD1 G VDD D VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, keeps XMD2 below VDD when G is boosted
 XMD2 D OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls G down through XMD1
 XCB TOP BOT cap_cmim w=10u l=10u $ 150 fF, about five times the G node
-XCW1 TOP VSS cparasitic c=2f
-XCW2 BOT VSS cparasitic c=8f
 .ends sdh_network_samp
 
 .subckt sdh_network_hold IN OUT ON OFF VDD VSS
@@ -74,6 +65,4 @@ XMU P ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMD1 G VDD D VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD2 D OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCB TOP BOT cap_cmim w=10u l=10u $ 150 fF, as in the sampling switch
-XCW1 TOP VSS cparasitic c=2f
-XCW2 BOT VSS cparasitic c=8f
 .ends sdh_network_hold

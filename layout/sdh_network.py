@@ -1,0 +1,416 @@
+import sys
+
+import gdstk
+
+import devices as dv
+
+UNIT = 8.165           # C1 unit
+SMALL = 8.165          # Cx and Cy unit
+BOOST = 10.0           # bootstrap capacitor XCB
+CHANNEL = 4.8          # between array columns: one TopMetal1 and one Metal4 wire
+ROW_GAP = 2.0
+PITCH_X = UNIT + CHANNEL
+PITCH_Y = UNIT + ROW_GAP
+
+# array plan, top row first; the ring of dummies is added around it
+PLAN = ["ABBA", "BAAB"]
+
+TRACK = 0.6
+# Tracks from the nmos row upwards. The nmos row reaches only the lower ones and the pmos wells only
+# the upper ones, so that their wires never cross; a net of both rows has a track in each (NAME and
+# NAME+), joined where no device is. G and TOP, which carry the bootstrap charge, lie next to their
+# devices and have only nets that follow them as neighbours; empty names keep the rest away.
+TRACKS = ["G", "", "BOT", "D", "P", "", "VSS", "LA", "VLAD", "VOUT", "SAB", "SA", "HA", "HAB", "VDD", "",
+          "XA", "VCM", "INN", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
+LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
+SHARED_TRACKS = ["VSS", "INN", "N", "SA", "SB", "VOUT", "UGS", "PD", "VREFL",
+                 "VOUT+", "", "VDD", "UGSB", "INN+"]
+
+TIE = 0.3              # substrate tie of the nmos row, below its source and drain bars
+GAP = 0.6              # between the pads of neighbouring devices
+LEFT = ["VLAD", "VDD", "VSS"]   # nets of the left spine, VSS nearest the array
+CLEAR = 0.75           # between a pmos wire's via and an nmos wire of the same band
+
+
+def boot(inside, outside, on, off, middle, turn_on):
+    """Bootstrapped switch: nmos row, pmos wells by body net, nets as (drain, gate, source).
+
+    The devices on G sit side by side, and the TOP well and the capacitor follow, so that G and TOP,
+    which share the capacitor's charge, stay short."""
+    local = {"IN": inside, "OUT": outside, "ON": on, "OFF": off}
+
+    def nets(*names):
+        return tuple(local.get(name, name) for name in names)
+
+    outer = "OUT" if middle == "IN" else "IN"
+    nmos = [
+        (0.5, 0.5, 1, nets("BOT", "OFF", "VSS")),    # XMC
+        turn_on[0] + (nets("P", "ON", "BOT"),),      # XMK
+        (0.5, 0.13, 1, nets("P", "G", "BOT")),       # XMH
+        None,
+        (4, 0.13, 1, nets("IN", "G", "BOT")),        # XMB
+        (10, 0.13, 2, nets(middle, "G", outer)),     # XMS
+        (2, 0.13, 1, nets("G", "VDD", "D")),         # XMD1
+        (2, 0.13, 1, nets("D", "OFF", "VSS")),       # XMD2
+    ]
+    wells = [
+        ("VDD", [(0.5, 0.13, 1, nets("P", "ON", "VDD"))]),  # XMU
+        ("TOP", [turn_on[1] + (nets("G", "P", "TOP"),),     # XMT
+                 (1, 0.13, 1, nets("TOP", "G", "VDD"))]),   # XMR
+    ]
+    return nmos, wells
+
+
+class Rows:
+    """Devices in an nmos row below a band of Metal2 tracks and pmos wells above it, all gates
+    facing the band.
+
+    Every terminal pad is joined to its net's track by a straight vertical wire, Metal3 from the nmos
+    row and Metal4 from the pmos row. A pmos wire's via onto its track has a Metal3 pad, so pmos
+    devices are moved right until no nmos wire runs past that pad."""
+
+    def __init__(self, cell, tracks, nmos_height):
+        self.cell = cell
+        self.nmos_row = TIE + 1.0 + 0.6 + 1.05 + nmos_height
+        self.first = self.nmos_row + 0.48 + 0.6 + 0.15
+        self.track = {name: self.first + TRACK * i for i, name in enumerate(tracks)}
+        self.pmos_row = self.first + TRACK * (len(tracks) - 1) + 0.15 + 0.6 + 0.48
+        self.risers = []
+        self.landings = {name: [] for name in tracks}
+
+    def upper(self, net):
+        return net + "+" if net + "+" in self.track else net
+
+    def join(self, x, net, layer):
+        """Lower and upper track of a net, joined at x."""
+        low, high = self.track[net], self.track[net + "+"]
+        dv.rect(self.cell, layer, x - 0.15, low, x + 0.15, high)
+        for name in (net, net + "+"):
+            y = self.track[name]
+            dv.via(self.cell, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", layer)
+            self.landings[name].append(x)
+        self.risers.append((x, high))
+
+    def down(self, pad, net, layer):
+        """Wire from a pad's centre to a track, with the via onto the track."""
+        x = (pad[0] + pad[2]) / 2
+        y = self.track[net]
+        dv.rect(self.cell, layer, x - 0.15, min(pad[1], y), x + 0.15, max(pad[3], y))
+        dv.via(self.cell, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", layer)
+        self.landings[net].append(x)
+        if layer == "Metal3":
+            self.risers.append((x, y))
+
+    def clear(self, drops):
+        """True if no nmos wire passes the vias of these (x, net) drops."""
+        return all(abs(x - rx) >= CLEAR or ry < self.track[net] - 0.5
+                   for x, net in drops for rx, ry in self.risers)
+
+    def nmos(self, x, devices):
+        """An nmos row from x with its substrate tie below; returns the x where it ends and the x
+        of each gap (None in the list) that is left free for joins."""
+        start = x
+        gaps = []
+        x += 1.5
+        for device in devices:
+            if device is None:
+                gaps.append(x)
+                x += 4.0
+                continue
+            w, l, ng, terminals = device
+            pads = dv.mos(self.cell, "nmos", x + 0.65, self.nmos_row, w, l, ng, flip=True)
+            for key, net in zip("dgs", terminals):
+                self.down(pads[key], net, "Metal3")
+            x += pads["width"] + 1.3 + GAP
+        dv.ptap(self.cell, start - 0.3, TIE, round(x - start + 0.3, 2), 1.0)
+        tie = (start, TIE + 0.25, start + 0.5, TIE + 0.75)
+        dv.via(self.cell, *tie, "Metal1", "Metal3")
+        self.down(tie, "VSS", "Metal3")
+        return x, gaps
+
+    def pmos(self, x, net, devices):
+        """A pmos well from x with its well tie above, tied to net; returns the x where it ends."""
+        while not self.clear([(x + 0.25, net)]):
+            x += 0.1
+        start = x
+        x += 1.5
+        for w, l, ng, terminals in devices:
+            device = dv.pcell("pmos", w=f"{w}u", l=f"{l}u", ng=str(ng))
+            width = max(b[2] for b in dv.boxes(device, "Activ"))
+            fingers = dv.boxes(device, "GatPoly")
+            centre = (fingers[0][0] + fingers[-1][2]) / 2
+            while not self.clear(list(zip((x + width + 0.4, x + centre, x - 0.4), terminals))):
+                x += 0.1
+            x = round(x, 2)
+            pads = dv.mos(self.cell, "pmos", x, self.pmos_row, w, l, ng)
+            for key, name in zip("dgs", terminals):
+                dv.via(self.cell, *pads[key], "Metal3", "Metal4")
+                self.down(pads[key], self.upper(name), "Metal4")
+            x += width + 0.65 + GAP + 0.65
+        x -= 0.65
+        tap = self.pmos_row + max(w / ng for w, l, ng, _ in devices) + 1.05 + 0.8
+        dv.ntap(self.cell, start - 0.3, tap, round(x - start + 0.3, 2), 1.0)
+        dv.rect(self.cell, "NWell", start - 0.7, self.pmos_row - 0.6, x + 0.4, tap + 1.4)
+        tie = (start, tap + 0.25, start + 0.5, tap + 0.75)
+        dv.via(self.cell, *tie, "Metal1", "Metal4")
+        self.down(tie, self.upper(net), "Metal4")
+        return x + 0.4
+
+    def boost(self, x, top, bottom):
+        """Bootstrap capacitor from x, top plate through an island on its left, bottom plate below."""
+        top, bottom = self.upper(top), self.upper(bottom)
+        while not self.clear([(x + 0.7, top), (x + 3.6, bottom)]):
+            x += 0.1
+        x = round(x, 2)
+        y = self.pmos_row
+        island = (x, y + 3, x + 1.4, y + 5)
+        dv.rect(self.cell, "TopMetal1", x, y + 3, x + 2.6 + BOOST / 2, y + 5)
+        dv.via(self.cell, *island, "Metal4", "TopMetal1")
+        self.down(island, top, "Metal4")
+        dv.place(self.cell, dv.pcell("cmim", w=f"{BOOST}u", l=f"{BOOST}u"), x + 2.6, y)
+        dv.rect(self.cell, "Metal5", x + 3.1, y - 1.2, x + 4.1, y - 0.3)
+        plate = (x + 3.1, y - 1.2, x + 4.1, y - 0.7)
+        dv.via(self.cell, *plate, "Metal4", "Metal5")
+        self.down(plate, bottom, "Metal4")
+        return x + 3.2 + BOOST
+
+    def tracks(self, x0, x1, names):
+        for name in names:
+            y = self.track[name]
+            dv.rect(self.cell, "Metal2", x0, y - 0.15, x1, y + 0.15)
+
+    def local(self, names):
+        """Tracks of local nets, only as long as their vias need."""
+        for name in names:
+            xs = self.landings[name]
+            self.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
+            self.landings[name] = []
+
+
+def branch(reach):
+    """One branch's switches (drawn as branch A); reach gives the x that each global track must reach
+    beyond its own vias, for the spines and the port labels."""
+    cell = gdstk.Cell("sdh_branch")
+    rows = Rows(cell, TRACKS, 5.0)
+
+    x = 4.0
+    # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes
+    for inside, outside, on, off, middle, turn_on in [
+            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1))),
+            ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)))]:
+        nmos, wells = boot(inside, outside, on, off, middle, turn_on)
+        end, (gap,) = rows.nmos(x, nmos)
+        # G apart from the other two joins, which it would otherwise charge
+        for offset, net in ((0.6, "G"), (2.6, "P"), (3.4, "BOT")):
+            rows.join(gap + offset, net, "Metal4")
+        for net, devices in wells:
+            x = rows.pmos(x, net, devices) + 2.6
+        x = rows.boost(x - 1.6, "TOP", "BOT")
+        x = max(x, end) + 1.5
+        rows.local(LOCAL)
+
+    # VCM switch, the switch from the amplifier plate to INN and its dummy on INN
+    x = rows.pmos(x, "VDD", [(35, 0.13, 8, ("XA", "SAEB", "VCM")),
+                             (32, 0.13, 8, ("INN", "HAB", "XA")),
+                             (20, 0.13, 4, ("INN", "HA", "INN"))])
+
+    # joins beyond the devices and the array links; global tracks only as long as needed
+    for i, net in enumerate(["SA", "HA", "VDD"]):
+        rows.join(x + 4.5 + 0.8 * i, net, "Metal3")
+    reach = dict(reach, XA=[x + 1.0], LA=[x + 3.15])
+    for name in TRACKS:
+        if name and name not in LOCAL:
+            xs = rows.landings[name] + reach.get(name, [])
+            rows.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
+    return cell, rows, x
+
+
+def main(filename):
+    top = gdstk.Cell("sdh_network")
+
+    # capacitor array: columns -1 and 4 and rows -1 and 2 are the dummy ring
+    def unit_x(column):
+        return column * PITCH_X
+
+    def unit_y(row):
+        return ROW_GAP / 2 - row * PITCH_Y
+
+    unit = dv.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    ring_left, ring_right = unit_x(-1), unit_x(4) + UNIT
+    ring_bottom, ring_top = unit_y(2), unit_y(-1) + UNIT
+    for row in range(-1, 3):
+        for column in range(-1, 5):
+            x, y = unit_x(column), unit_y(row)
+            dv.place(top, unit, x, y)
+            xc, yc = x + UNIT / 2, y + UNIT / 2
+            if 0 <= row < 2 and 0 <= column < 4:
+                side = PLAN[row][column]
+                # each unit reaches the channel of its own branch: A in even channels, B in odd ones
+                left = (column % 2 == 0) == (side == "A")
+                channel = unit_x(column) - CHANNEL / 2 if left else unit_x(column + 1) - CHANNEL / 2
+                dv.rect(top, "TopMetal1", xc, yc - 1, channel, yc + 1)
+                edge = x if left else x + UNIT
+                far = channel - 0.4 if left else channel + 0.4
+                dv.rect(top, "Metal5", edge, yc - 1, far, yc + 1)
+                dv.via(top, channel - 0.4, yc - 1, channel + 0.4, yc + 1, "Metal4", "Metal5")
+                continue
+            # dummy: top plate to the bottom plate through a tab onto the outer band
+            if row == -1:
+                tab = (xc - 1, yc, xc + 1, ring_top + 2.4)
+                cut = (xc - 1, ring_top + 1.0, xc + 1, ring_top + 2.4)
+            elif row == 2:
+                tab = (xc - 1, ring_bottom - 2.4, xc + 1, yc)
+                cut = (xc - 1, ring_bottom - 2.4, xc + 1, ring_bottom - 1.0)
+            elif column == -1:
+                tab = (ring_left - 2.4, yc - 1, xc, yc + 1)
+                cut = (ring_left - 2.4, yc - 1, ring_left - 1.0, yc + 1)
+            else:
+                tab = (xc, yc - 1, ring_right + 2.4, yc + 1)
+                cut = (ring_right + 1.0, yc - 1, ring_right + 2.4, yc + 1)
+            dv.rect(top, "TopMetal1", *tab)
+            dv.via(top, *cut, "Metal5", "TopMetal1")
+
+    # dummy band on Metal5, tied to the substrate at its corners
+    band = 2.1
+    outer = (ring_left - 2.6, ring_bottom - 2.6, ring_right + 2.6, ring_top + 2.6)
+    dv.rect(top, "Metal5", outer[0], ring_top + 0.5, outer[2], outer[3])
+    dv.rect(top, "Metal5", outer[0], outer[1], outer[2], ring_bottom - 0.5)
+    dv.rect(top, "Metal5", outer[0], outer[1], ring_left - 0.5, outer[3])
+    dv.rect(top, "Metal5", ring_right + 0.5, outer[1], outer[2], outer[3])
+    for x in (outer[0], outer[2] - band):
+        for y in (outer[1], outer[3] - band):
+            dv.ptap(top, x + 0.25, y + 0.25, 1.6, 1.6)
+            dv.via(top, x + 0.4, y + 0.4, x + band - 0.4, y + band - 0.4, "Metal1", "Metal5")
+
+    # Cx and Cy column beside the array, on the amplifier side
+    small = dv.pcell("cmim", w=f"{SMALL}u", l=f"{SMALL}u")
+    xq = ring_right + 2.6 + 5.6
+    right = xq + SMALL
+    column = 12.5
+    for yc in (column, 0.0, -column):
+        dv.place(top, small, xq, yc - SMALL / 2)
+    for yc in (column, -column):
+        dv.rect(top, "TopMetal1", xq - 3.6, yc - 1, xq + SMALL / 2, yc + 1)
+        dv.rect(top, "Metal5", right, yc - 1, right + 2.6, yc + 1)
+        dv.via(top, right + 1.2, yc - 1, right + 2.6, yc + 1, "Metal3", "Metal5")
+    dv.rect(top, "TopMetal1", xq - 3.6, -column - 1, xq - 1.6, column + 1)
+    dv.rect(top, "Metal5", xq - 3.6, -1, xq, 1)
+    dv.via(top, xq - 3.6, -1, xq - 1.6, 1, "Metal5", "TopMetal1")
+    dv.rect(top, "TopMetal1", xq + SMALL / 2, 1, right + 2.6, 3)
+    dv.via(top, right + 1.2, 1, right + 2.6, 3, "Metal3", "TopMetal1")
+    dv.rect(top, "Metal5", right, -3, right + 2.6, -1)
+    dv.via(top, right + 1.2, -3, right + 2.6, -1, "Metal3", "Metal5")
+
+    # right spine: vertical Metal4, one a net
+    # the branch is drawn once to learn its length, which places the spine
+    left_spine = ring_left - 2.6 - 4.2
+    spine = max(right + 4.0, left_spine + branch({})[2] + 8.0)
+    # INN and VOUT lie far apart: a capacitance between them would carry charge from one hold
+    # into the next
+    spine_nets = ["INN", "VSS", "VDD", "VCM", "SA", "SB", "N", "VOUT"]
+    spine_x = {net: spine + 0.5 + 0.8 * i for i, net in enumerate(spine_nets)}
+    spine_end = spine + 0.8 * len(spine_nets) + 0.5
+    links = {"INN": [2.0], "N": [-2.0], "VOUT": [column + 0.6, -column - 0.6]}
+    for net, ys in links.items():
+        for y in ys:
+            dv.rect(top, "Metal3", right + 1.2, y - 0.25, spine_x[net] + 0.25, y + 0.25)
+
+    # branch A above the array, branch B its mirror image below
+    reach = {net: [spine_x[net] - left_spine] for net in ("VSS", "VDD", "VCM", "INN", "VOUT")}
+    reach["SA"] = [spine_x["SA"] - left_spine, spine_x["SB"] - left_spine]
+    for i, net in enumerate(LEFT):
+        reach.setdefault(net, []).append(0.5 + 1.0 * i)
+    for net in ("SA", "SAB", "SAEB", "HA", "HAB"):
+        reach.setdefault(net, []).append(3.0)
+    cell, rows, end = branch(reach)
+    base = ring_top + 7.0
+    dv.place(top, cell, left_spine, base)
+    dv.place(top, cell, left_spine, -base, mirror=True)
+
+    def track_y(net, sign):
+        return sign * (base + rows.track[net])
+
+    # array buses and their links up to the branch tracks
+    link = left_spine + end + 1.0
+    for sign, channels in ((1, (0, 2, 4)), (-1, (1, 3))):
+        edge = ring_top if sign > 0 else -ring_bottom
+        bus_l = (edge + 3.0, edge + 4.0)
+        bus_x = (edge + 4.3, edge + 6.3)
+        xs = [unit_x(k) - CHANNEL / 2 for k in channels]
+        dv.rect(top, "Metal4", xs[0] - 0.4, sign * bus_l[0], link + 2.5, sign * bus_l[1])
+        dv.rect(top, "TopMetal1", xs[0] - 1, sign * bus_x[0], link + 1.0, sign * bus_x[1])
+        start = unit_y(1) + UNIT / 2 if sign > 0 else unit_y(0) + UNIT / 2
+        for x in xs:
+            dv.rect(top, "TopMetal1", x - 1, start - 1 * sign, x + 1, sign * bus_x[1])
+            dv.rect(top, "Metal4", x - 0.4, start - 1 * sign, x + 0.4, sign * bus_l[1])
+        dv.via(top, link - 0.7, sign * (bus_x[0] + 0.2), link + 0.7, sign * (bus_x[1] - 0.2),
+               "Metal4", "TopMetal1")
+        dv.rect(top, "Metal4", link - 0.15, sign * bus_x[0], link + 0.15, track_y("XA", sign))
+        dv.via(top, link - 0.25, track_y("XA", sign) - 0.15, link + 0.25, track_y("XA", sign) + 0.15,
+               "Metal2", "Metal4")
+        dv.rect(top, "Metal4", link + 2.0, sign * bus_l[0], link + 2.3, track_y("LA", sign))
+        dv.via(top, link + 1.9, track_y("LA", sign) - 0.15, link + 2.4, track_y("LA", sign) + 0.15,
+               "Metal2", "Metal4")
+
+    # shared devices right of the spine: ground switches of N, unity gain and power-down switches
+    shared = gdstk.Cell("sdh_shared")
+    srows = Rows(shared, SHARED_TRACKS, 4.0)
+    start = spine_end - spine + 0.5
+    x, _ = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
+                           (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
+                           (4, 0.35, 1, ("INN", "UGS", "VOUT")),    # XMUN
+                           (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
+    x = max(x, srows.pmos(start, "VDD", [(24, 0.13, 4, ("INN", "UGSB", "VOUT"))]))  # XMUP
+    shared_end = spine + x + 1.0
+    srows.tracks(0.0, x + 1.0, [name for name in SHARED_TRACKS if name])
+    shared_y = 3.3 - srows.first
+    dv.place(top, shared, spine, shared_y)
+
+    # spine wires and their vias onto tracks (Metal2) and links (Metal3)
+    points = {net: [] for net in spine_nets}
+    for net in ("VSS", "VDD", "VCM", "INN", "VOUT"):
+        points[net] += [(track_y(net, 1), "Metal2"), (track_y(net, -1), "Metal2")]
+    points["SA"].append((track_y("SA", 1), "Metal2"))
+    points["SB"].append((track_y("SA", -1), "Metal2"))
+    for net in spine_nets:
+        if net not in srows.track:
+            continue
+        points[net].append((shared_y + srows.track[net], "Metal2"))
+        if net + "+" in srows.track:
+            points[net].append((shared_y + srows.track[net + "+"], "Metal2"))
+    for net, ys in links.items():
+        points[net] += [(y, "Metal3") for y in ys]
+    for net, found in points.items():
+        x = spine_x[net]
+        ys = [y for y, _ in found]
+        dv.rect(top, "Metal4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+        for y, layer in found:
+            dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, layer, "Metal4")
+    dv.label(top, "Metal4", spine_x["VCM"] - 0.15, -0.5, spine_x["VCM"] + 0.15, 0.5, "VCM")
+
+    # left spine: ladder input and supplies between the two branches
+    for i, net in enumerate(LEFT):
+        x = left_spine + 0.5 + 1.0 * i
+        dv.rect(top, "Metal4", x - 0.15, track_y(net, -1) - 0.15, x + 0.15, track_y(net, 1) + 0.15)
+        for sign in (1, -1):
+            y = track_y(net, sign)
+            dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal4")
+        dv.label(top, "Metal4", x - 0.15, -0.5, x + 0.15, 0.5, net)
+    x = left_spine + 0.5 + 1.0 * LEFT.index("VSS")
+    dv.rect(top, "Metal4", x - 0.15, -0.25, ring_left - 0.7, 0.25)
+    dv.via(top, ring_left - 2.5, -1, ring_left - 0.7, 1, "Metal4", "Metal5")
+
+    # ports
+    for sign, names in ((1, ["SA", "SAB", "SAEB", "HA", "HAB"]), (-1, ["SB", "SBB", "SBEB", "HB", "HBB"])):
+        for track, name in zip(["SA", "SAB", "SAEB", "HA", "HAB"], names):
+            y = track_y(track, sign)
+            dv.label(top, "Metal2", left_spine + 3.0, y - 0.15, left_spine + 3.6, y + 0.15, name)
+    for name in ("INN", "VOUT", "UGS", "UGSB", "PD", "VREFL"):
+        y = shared_y + srows.track[name]
+        dv.label(top, "Metal2", shared_end - 0.6, y - 0.15, shared_end, y + 0.15, name)
+
+    dv.write(top, filename)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
