@@ -8,7 +8,7 @@ CONFIG := signoff/bonhold.toml
 
 .PHONY: all seq tables layout layout-png crossings patterns seq-tb seq-reset test chain signoff plots clean
 
-all: seq tables
+all: seq tables layout
 
 # sequencer: synthesis to the kit's cells, then a SPICE subcircuit
 seq: build/seq/seq.spice build/seq/seq_run.ic
