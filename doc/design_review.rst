@@ -72,4 +72,70 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Blocks settle and pm_hold at release
      - A configuration of kind analog for ota and sdh_network with DRC and LVS, and chain_step and loop on their extracted netlists.
      - The analog configuration, once the two cells are drawn.
-     - Not built yet (pending).
+     - Built: signoff/bonhold_core.toml judges drc, lvs and pex of both drawn cells, and signoff/bonhold.toml simulates them extracted.
+   * - R10
+     - The VOUT-side hold switches were plain transmission gates chosen so that the loop bench had a DC on-state. They put about 0.3 pF on VOUT and 80 fF on the sampling plate, and kicked VOUT, INN and the plates at each edge.
+     - Blocks settle, sw_tau_samp
+     - Bootstrapped NMOS hold switches (sdh_network_hold). The loop deck stands the bootstrap charge by a bench-only source at the lowest boost of the switch, and chain_step prints the overshoot of the mid-range step beside pm_hold.
+     - sdh_static, loop and chain_step at every corner (rows sw_hold_ron, sw_tau_samp, pm_hold, step_overshoot).
+     - Schematic: hold loop 465 ohm at ss_cold, sampling time constant 1.92 ns at ss_cold and 1.95 ns at ss_hot (sdh_static), overshoot 1.1 to 1.8 % against pm_hold of 71 to 74 degrees (doc/failures/loop.md). Extracted figures are those of the last sign-off run, with every miss in signoff/pending.
+   * - R11
+     - A 120 mV glitch at every edge at constant code, and an offset figure that averaged the glitch into the held-level error.
+     - Risks offset, f20
+     - offset_mv is taken on the held level (12 ns after each edge to the end of the hold); glitch_mv and glitch_area_mv are printed. PMOS dummies on INN (XDA, XDB) take the charge of the INN switches in the gap.
+     - midscale (rows offset, f20, glitch); tests/test_measure.py holds the figures to known answers.
+     - Before: offset 3.06 mV on the held level (0.01 mV on the period mean), glitch 64 mV (midscale at tt, schematic, nominal). After: glitch 17 to 18 mV at tt (midscale, schematic, mismatch samples). The glitch row is missed and stands in signoff/pending.
+   * - R12
+     - The ending hold gate opened while the VCM switch of the ending sample was still closing, so the held level depended on the previous code by 3 to 4 LSB.
+     - Misses the flat hold
+     - The hold drive opens behind the VCM switch (vcm_lead_ns). chain_step prints memory_lsb and branch_mv; the step pattern has same-code pairs of both directions in both branches.
+     - clkgen_timing (row clk_vcm_lead); chain_step (row memory).
+     - VCM lead 0.10 ns at ff_hot to 0.23 ns at ss_cold (clkgen_timing, schematic). memory_lsb was 3.76 LSB before (chain_step at tt, schematic) and stays above 0.5 LSB: it is open in signoff/pending.
+   * - R13
+     - A creep of about 1 mV from 10 to 25 ns after each step at ss_hot set the settle figure.
+     - Blocks settle
+     - Faster gain-boost loops in the OTA, found with an OTA-alone hold step bench (benches/ota_step.sp), and booster followers placed under their pairs in the drawn cell.
+     - chain_step at every corner (row settle, settle_ns beside it).
+     - settle at ss_hot from 0.567 to 0.284 LSB (schematic) and 0.440 LSB with the extracted OTA (doc/failures/ota.md).
+   * - R14
+     - sdh_static and ota_ac converged only by the transient fallback.
+     - Risks every figure of those benches
+     - sdh_static starts with both sampling branches closed; ota_ac powers its power-down copy down after the operating point.
+     - The sign-off run prints no fallback note for either bench.
+     - Fixed (doc/failures/sdh_network.md, doc/failures/ota.md).
+   * - R15
+     - Plates, INN and N float in power-down.
+     - Risks wake
+     - Park them at defined levels in power-down.
+     - wake without rshunt at every corner.
+     - Not built yet (signoff/pending).
+   * - R16
+     - CI time grows with the model, its fault and the extracted chain.
+     - Risks the 30-minute aim
+     - Model runs from DC block runs; the chain from PD high is a make target.
+     - doc/cpu_time.rst and the time printed by .ci/run.
+     - chain_step at tt took 447 s of CPU on the extracted core against 445 s on the schematic. The model is not built yet.
+   * - R17
+     - The offset budget is overtaken by the OTA's measured sigma and the held-level error.
+     - Risks offset
+     - The VCM switch is set on the held-level offset.
+     - midscale offset on the held level at every corner.
+     - Nominal held-level offset -2.3 mV at ss_cold and +0.6 mV at ff_hot with a 36 um VCM switch (midscale, schematic). One width cannot hold all four corners within 1 mV, so the width is set between ss_cold and ff_hot (doc/failures/sdh_network.md).
+   * - R18
+     - memory_lsb as first defined mixed branch mismatch into the memory.
+     - Risks a false miss
+     - memory_lsb compares holds of one branch only, and branch_mv is printed apart.
+     - tests/test_measure.py holds a known memory and a known branch step apart.
+     - Fixed.
+   * - R19
+     - sw_tau_samp was measured from an ideal 3 kOhm source.
+     - Risks settle
+     - sdh_static drives the plate from rppd units of the ladder's size.
+     - sdh_static at every corner (row sw_tau_samp).
+     - Fixed; 1.95 ns at ss_hot (schematic).
+   * - R20
+     - A full-scale step's overshoot can pass a low margin.
+     - Risks pm_hold
+     - The overshoot is taken on the mid-range step and held to 9 %.
+     - chain_step (row step_overshoot).
+     - 1.1 to 1.8 % on the schematic at every corner (doc/failures/loop.md).
