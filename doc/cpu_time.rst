@@ -12,6 +12,9 @@ Each figure is the user CPU time of one ``signoff sim signoff/bonhold.toml BENCH
    * - chain_step
      - 445
      - 4 corners, and none of the faults
+   * - chain_step, ota and sdh_network extracted (``signoff sim`` with their layout keys, before the keys were committed)
+     - 447
+     - 4 corners, in place of the schematic run
    * - chain_seq
      - 327
      - tt
