@@ -13,7 +13,7 @@ bonhold is an 8-bit, 40 MS/s voltage DAC hard macro for IHP SG13G2 that drives o
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE of every analog block, the sequencer as the kit's standard-cell transistor netlists, junction areas and estimated wire loads), taken from the sign-off run of .ci/run on a clean clone (`signoff run signoff/bonhold.toml`, verdict SIGNOFF OPEN with every miss in signoff/pending). No layout exists yet, and the model is not built yet.
+The table below is the first cut's (schematic, from its clean-clone CI run). ota and sdh_network are now drawn (layout/ota.py, layout/sdh_network.py, pictures in doc/layout_ota.png and doc/layout_sdh_network.png) and pass DRC and LVS in `signoff run signoff/bonhold_core.toml`, and signoff/bonhold.toml simulates both extracted. The first sign-off run with the extracted core gave, at the four corners: settle 0.12 to 0.48 LSB (worst ss_hot), level error 7.0 to 8.7 mV, overshoot of the mid-range step 4.2 to 6.8 %, memory 3.9 to 4.8 LSB (missed), and glitch 21.8 to 25.2 mV over 30 samples at tt (missed). Every miss of that run stands in signoff/pending with its figure. The model is not built yet.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The full table of the last sign-off run, with every corner and the project's own
 
 ## Known limits of this cut
 
-VOUT shows a glitch of up to about 150 mV for 2 to 4 ns after each CLK edge (doc/chain_seq_tt.png), while the hold gate of the ending branch opens. The held level after 12 ns is flat within the settle row at tt, but it carries a few millivolts that depend on the previous code (doc/failures/chain.md). Settling is missed at ss_hot, and the sampling time constant is 2 % over its 2 ns budget at the slow corners. Both stand in signoff/pending.
+VOUT shows a glitch of about 22 to 25 mV after each CLK edge on the extracted core (64 mV in the first cut), from the kick of the INN and hold switches in the non-overlap gap. The held level after 12 ns is flat within the settle row at tt, but it carries a few millivolts that depend on the previous code (doc/failures/chain.md). Settling is missed at ss_hot, and the sampling time constant is 2 % over its 2 ns budget at the slow corners. Both stand in signoff/pending.
 
 ![VOUT of chain_seq at tt](doc/chain_seq_tt.png)
 
@@ -65,12 +65,13 @@ On a fresh machine these two commands do all the set-up:
     make chain    # builds the sequencer netlist and runs chain_step and chain_seq at tt, printing their figures
     make test     # installs the Python test packages and runs the project's own tests
 
-`make signoff` runs the whole sign-off of signoff/bonhold.toml, and .ci/run is what CI runs.
+`make signoff` runs the whole sign-off of signoff/bonhold.toml, `make layout` draws the core into build/layout, `make crossings` runs each block's shortest bench at the crossings of the ranges (outside CI), and .ci/run is what CI runs.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block, and the top netlist bonhold.spice |
 | benches/ | ngspice decks, their shared fixture and stimulus patterns |
+| layout/ | one gdstk script a drawn cell, the shared device module and the picture script |
 | rtl/, tb/, flow/ | the sequencer, its Icarus benches and its stock-flow configuration |
 | scripts/ | sizing tables, waveform measurements, synthesis to SPICE, pattern and plot generators |
 | signoff/ | the configuration, its copy of the locked limits, and the pending list |
