@@ -13,7 +13,7 @@ bonhold is an 8-bit, 40 MS/s voltage DAC hard macro for IHP SG13G2 that drives o
 
 ## Results
 
-The table below is the first cut's (schematic, from its clean-clone CI run). ota and sdh_network are now drawn (layout/ota.py, layout/sdh_network.py, pictures in doc/layout_ota.png and doc/layout_sdh_network.png) and pass DRC and LVS in `signoff run signoff/bonhold_core.toml`, and signoff/bonhold.toml simulates both extracted. The first sign-off run with the extracted core gave, at the four corners: settle 0.12 to 0.48 LSB (worst ss_hot), level error 7.0 to 8.7 mV, overshoot of the mid-range step 4.2 to 6.8 %, memory 3.9 to 4.8 LSB (missed), and glitch 21.8 to 25.2 mV over 30 samples at tt (missed). Every miss of that run stands in signoff/pending with its figure. The model is not built yet.
+The table below is the first cut's (schematic, from its clean-clone CI run). ota and sdh_network are now drawn (layout/ota.py, layout/sdh_network.py, pictures in doc/layout_ota.png and doc/layout_sdh_network.png) and pass DRC and LVS in `signoff run signoff/bonhold_core.toml`, and signoff/bonhold.toml simulates both extracted. The first sign-off run with the extracted core (`signoff run signoff/bonhold.toml` in the work tree after the merge, extracted ota and sdh_network, the other blocks schematic) gave, at the four corners: settle 0.12 to 0.48 LSB (worst ss_hot), level error 7.0 to 8.7 mV, overshoot of the mid-range step 4.2 to 6.8 %, memory 3.9 to 4.8 LSB (missed), and glitch 21.8 to 25.2 mV over 30 samples at tt (missed). Every miss of that run stands in signoff/pending with its figure. The model is not built yet.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|

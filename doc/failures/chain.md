@@ -22,3 +22,16 @@ The VCM switch of the ending sample now opens before every other drive of its ed
 | chain_seq held_err_mv | 5.57 | 0.38 | (tt only) |
 
 The remaining glitch follows the closing of the new hold. The sampling switch of the ending branch drags its floating plate pair down by about 0.2 V as it opens, and the closing INN switch drags it by as much again, so the OTA must slew the plate back to VOUT through the hold switch. The held level is flat from about 8 ns after each edge at every corner.
+
+## First run with the extracted core
+
+The first `signoff run signoff/bonhold.toml` with both drawn cells extracted (work tree, after the merge) met settle at every corner (0.48 LSB at ss_hot) but missed these figures, each listed in signoff/pending:
+
+| Figure | Extracted | Schematic | Cause | State |
+|---|---|---|---|---|
+| memory_lsb, chain_step | 3.9 to 4.8 LSB | 3.8 LSB before the repair, tt | not found; the held level loses about 1.2 % of the step toward the previous code | open |
+| glitch_mv, midscale, 30 samples at tt | 21.8 to 25.2 mV | 17 to 18 mV | kick of the INN and hold switches in the gap | open |
+| clkgen_timing gap_ns at ff_hot, edge_to_hold_ns at ss_hot | 0.18 ns, 1.80 ns | 0.30 ns, 1.66 ns | the drawn switch gates load the drivers more than the estimated wire loads did | open, the drivers are to be resized |
+| loop, pm_hold and pm_unity | no value | 71 to 74 deg, 53 to 60 deg | the eight copies of the extracted core made the deck run past signoff's 30 minutes | open, the deck must take fewer copies |
+| wake at tt | no value | met | the operating point at PD high fell back to a transient one, because the plates, INN and N float in power-down (R15) | open |
+| ota_ac restart_ns | no value | met | the deck probes an inner device by its schematic name, which the extracted netlist does not keep | open |
