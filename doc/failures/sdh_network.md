@@ -61,3 +61,35 @@ The switch figures of the repaired network (sdh_static, schematic) are:
 | ss_cold | 465 | 1.90 | 275 | 0.816 |
 | ss_hot | 429 | 1.93 | 253 | 0.818 |
 | ff_hot | 243 | 1.30 | 150 | 0.922 |
+
+## Memory through capacitance between INN and VOUT
+
+On the extracted core each held level kept about 1.5 % of the previous one (chain_step at tt, extracted: code 255 held 8.0 mV low after code 0 and 1.4 mV low after code 255), and memory_lsb read 3.9 to 4.8 LSB at the four corners against 0.31 LSB on the schematic. A capacitance between INN and VOUT sits beside the flip-around capacitor and is never reset, so the held level keeps C/(0.4 pF) of the previous level. The extracted netlists held 3.76 fF between INN and VOUT in sdh_network, 2.8 fF of it between the interleaved source and drain strips of the 24 um unity-gain PMOS, and 0.93 fF in ota. On the schematic the residual memory has the other sign (about 0.07 % of the step, from the finite gain), so up to about 1 fF can be tolerated.
+
+The unity-gain switch is now a T: two 40 um PMOS in series (XMUP1, XMUP2) with their middle node U parked at VCM by XMUS while unity gain is off, so the drain-source capacitance of each half ends on a quiet node. The 4 um NMOS beside it is gone, because at VCM it conducted little. sw_unity_ron is 329 ohm at ss_cold (sdh_static, schematic), against 275 ohm for the single PMOS and the limit of 400 ohm. The routing of INN and VOUT in both drawn cells is part of the same repair (doc/failures/layout.md).
+
+## Glitch at a constant code
+
+midscale at tt (schematic, no mismatch sample, inner nodes saved in a copy of the deck) gives glitch_mv = 16.1 mV. The deviation of VOUT from its held level has five parts of similar size at each edge:
+
+| time after the CLK edge | VOUT | cause |
+|---|---|---|
+| 0.45 ns | +17 mV, 0.1 ns wide | the ending INN switch (XMIB) turns off while the ending hold switch still conducts, so its gate kick on the amplifier plate passes through the capacitor to VOUT |
+| 0.5 to 0.9 ns | -12 mV | the net charge left on INN by the ending INN switch and its dummy, held by Cx in series with Cy |
+| 1.0 ns | +10 mV | the new INN switch closes onto an amplifier plate that the opening sampling switch has pulled about 0.2 V below VCM |
+| 1.2 ns | -15 mV | the new hold switch closes onto a ladder plate about 0.25 V below VOUT |
+| 2.1 ns | +11 mV | the recovery of the loop |
+
+The plate pairs float between their switches and are pulled by 0.3 V as a pair by the opening bootstrapped switches, and the charge to bring them back comes from INN and VOUT when the new hold closes. Each variant below was run on a patched copy of the same netlist (midscale at tt, schematic, no mismatch):
+
+| variant | glitch_mv | offset_mv | result |
+|---|---|---|---|
+| present circuit | 16.1 | 0.00 | |
+| INN switch closing 0.3 ns after the hold switch (two inverters on the closing edge of HAB and HBB) | 22.1 | -0.10 | worse, the INN dummy and its switch no longer move together |
+| Cx and Cy doubled | 17.5 | -0.31 | the loop recovery halves, the spikes stay |
+| INN switches and their dummies halved (16 um, 10 um) | 16.7 | -19.9 | the first spike halves, hold resistance and balance lost |
+| INN dummies split, 10 um on INN and 10 um on the amplifier plate | 36.5 | -31.0 | the plate dummy's channel follows the floating plate |
+| as above, with 5 um NMOS dummies on the ladder plates | 32.6 | -31.2 | |
+| INN dummies removed | 82.6 | 0.29 | the dummies carry most of the repair |
+
+The glitch row (10 mV) is missed. Every part comes from the gate charge of the large PMOS switches on the amplifier plate (XMEA 35 um, XMIA 32 um) and of the bootstrapped switches on the floating plates. A bootstrapped NMOS INN switch of about a third of the width, or a ladder-plate precharge before the hold closes, are the candidates left.
