@@ -91,5 +91,7 @@ The plate pairs float between their switches and are pulled by 0.3 V as a pair b
 | INN dummies split, 10 um on INN and 10 um on the amplifier plate | 36.5 | -31.0 | the plate dummy's channel follows the floating plate |
 | as above, with 5 um NMOS dummies on the ladder plates | 32.6 | -31.2 | |
 | INN dummies removed | 82.6 | 0.29 | the dummies carry most of the repair |
+| 5 um NMOS dummies on the ladder plates, driven by SAB and SBB | 15.7 | -0.21 | the part at 1.2 ns falls to -12 mV |
+| 10 um NMOS dummies on the ladder plates | 15.2 | -0.36 | -9 mV at 1.2 ns, the first spike stays at +16 mV |
 
-The glitch row (10 mV) is missed. Every part comes from the gate charge of the large PMOS switches on the amplifier plate (XMEA 35 um, XMIA 32 um) and of the bootstrapped switches on the floating plates. A bootstrapped NMOS INN switch of about a third of the width, or a ladder-plate precharge before the hold closes, are the candidates left.
+The glitch row (10 mV) is missed, and the ladder-plate dummies are not kept because the first spike sets the figure. Every part comes from the gate charge of the large PMOS switches on the amplifier plate (XMEA 35 um, XMIA 32 um) and of the bootstrapped switches on the floating plates. A bootstrapped NMOS INN switch of about a third of the width, or a ladder-plate precharge before the hold closes, are the candidates left.
