@@ -95,5 +95,7 @@ The plate pairs float between their switches and are pulled by 0.3 V as a pair b
 | 10 um NMOS dummies on the ladder plates | 15.2 | -0.36 | -9 mV at 1.2 ns, the first spike stays at +16 mV |
 | slower opening edge of HAB and HBB (pull-up of XHAB and XHBB 4 um in place of 10 um) | 22.8 | -0.05 | the first spike falls to +14 mV, but the INN switch now lags its dummy and the gap part grows to -18 mV |
 | as above, 2 um | 32.8 | 0.25 | |
+| faster fall of the hold switch's boosted gate (XMD1 and XMD2 of sdh_network_hold 6 um in place of 2 um) | 16.6 | -0.41 | the first spike falls to +13 mV and the gap part to -8 mV, but the larger devices load the boosted gate and the new hold closes later |
+| as above, 12 um | 27.6 | -1.14 | |
 
 The glitch row (10 mV) is missed, and the ladder-plate dummies are not kept because the first spike sets the figure. Every part comes from the gate charge of the large PMOS switches on the amplifier plate (XMEA 35 um, XMIA 32 um) and of the bootstrapped switches on the floating plates. A bootstrapped NMOS INN switch of about a third of the width, or a ladder-plate precharge before the hold closes, are the candidates left.
