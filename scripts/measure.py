@@ -112,18 +112,22 @@ def check_run_state(wave, vdd, start=0.0):
                 raise MeasureError(f"{name.upper()} is {level:.3f} V at {at * 1e9:.2f} ns: the sequencer left its run state")
 
 
-def holds(wave, vdd):
-    """(edge, code held after it) for each whole hold after the first valid one."""
-    edges = clock_edges(wave, vdd)
+def hold_slots(wave, vdd, edges):
+    """(slot, edge, code held after it) for each whole hold after the first valid one."""
     time = column(wave, "time")
     found = []
     for slot in range(FIRST_SLOT, len(edges)):
         if edges[slot] + HOLD_END > time[-1]:
             break
-        found.append((edges[slot], code_at(wave, edges[slot - 1] + CODE_AT, vdd)))
+        found.append((slot, edges[slot], code_at(wave, edges[slot - 1] + CODE_AT, vdd)))
     if not found:
         raise MeasureError("no whole hold in the run")
     return found
+
+
+def holds(wave, vdd):
+    """(edge, code held after it) for each whole hold after the first valid one."""
+    return [(edge, code) for slot, edge, code in hold_slots(wave, vdd, clock_edges(wave, vdd))]
 
 
 def settling(wave, vdd):
@@ -145,8 +149,7 @@ def held_levels(wave, vdd):
     time, clk = column(wave, "time"), column(wave, "clk")
     edges = clock_edges(wave, vdd)
     found = []
-    for edge, code in holds(wave, vdd):
-        slot = edges.index(edge)
+    for slot, edge, code in hold_slots(wave, vdd, edges):
         previous = code_at(wave, edges[slot - 2] + CODE_AT, vdd)
         branch = "B" if value_at(time, clk, edge + 1e-9) > vdd / 2 else "A"
         level = average(wave, "vout", edge + SETTLE_FROM, edge + HOLD_END, steps=250)
@@ -154,9 +157,8 @@ def held_levels(wave, vdd):
     return found
 
 
-def memory(wave, vdd):
+def memory(wave, levels):
     """Largest difference in LSB between held levels of one code in one branch, reached from different previous codes."""
-    levels = held_levels(wave, vdd)
     lsb = (ideal_level(wave, LSB_SPAN, levels[0][4]) - ideal_level(wave, 0, levels[0][4])) / LSB_SPAN
     pairs = [abs(first[3] - second[3]) for first in levels for second in levels
              if first[0] == second[0] and first[2] == second[2] and first[1] != second[1]]
@@ -165,9 +167,8 @@ def memory(wave, vdd):
     return max(pairs) / lsb
 
 
-def branch_step(wave, vdd):
+def branch_step(levels):
     """Largest difference in mV between the branches' held levels for the same code and previous code."""
-    levels = held_levels(wave, vdd)
     pairs = [abs(first[3] - second[3]) for first in levels for second in levels
              if first[0] == "A" and second[0] == "B" and first[1:3] == second[1:3]]
     if not pairs:
@@ -175,10 +176,9 @@ def branch_step(wave, vdd):
     return max(pairs) * 1e3
 
 
-def overshoot(wave, vdd, smallest=16, largest=128):
+def overshoot(wave, levels, smallest=16, largest=128):
     """Worst overshoot in % of the mid-range steps, past the held level, once VOUT is half way."""
     time, vout = column(wave, "time"), column(wave, "vout")
-    levels = held_levels(wave, vdd)
     worst = None
     for before, after in zip(levels, levels[1:]):
         if after[1] != before[2] or not smallest <= abs(after[2] - after[1]) <= largest:
@@ -196,14 +196,14 @@ def overshoot(wave, vdd, smallest=16, largest=128):
     return worst
 
 
-def glitch(wave, vdd):
+def glitch(wave, vdd, levels):
     """glitch_mv, the largest deviation of VOUT from each sample's held level, and glitch_area_mv, the mean of VOUT
     less the held level over whole samples."""
     time, vout = column(wave, "time"), column(wave, "vout")
     edges = clock_edges(wave, vdd)
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
     peak, area, span = 0.0, 0.0, 0.0
-    for branch, previous, code, level, edge in held_levels(wave, vdd):
+    for branch, previous, code, level, edge in levels:
         if code != previous:
             raise MeasureError(f"the code changes at {edge * 1e9:.2f} ns, so the glitch is not at a constant code")
         end = min(edge + period, time[-1])
@@ -245,10 +245,9 @@ def component(wave, name, frequency, start, end, steps=4000):
     return 2 * math.hypot(real, imaginary) / steps
 
 
-def midscale(wave, vdd):
+def midscale(wave, vdd, levels):
     """Offset of the held level from the ideal level of the code, and the 20 MHz component over whole periods, in mV."""
     start, end = whole_periods(wave, vdd)
-    levels = held_levels(wave, vdd)
     offset = sum(level - ideal_level(wave, code, edge) for branch, previous, code, level, edge in levels) / len(levels)
     return offset * 1e3, component(wave, "vout", clock_frequency(wave, vdd), start, end) * 1e3
 
@@ -318,16 +317,18 @@ def main(argv):
         print(f"settle_lsb = {settle_lsb:.6g}")
         print(f"settle_ns = {settle_ns:.6g}")
         print(f"level_err_mv = {level_error(wave, vdd):.6g}")
-        print(f"memory_lsb = {memory(wave, vdd):.6g}")
-        print(f"branch_mv = {branch_step(wave, vdd):.6g}")
-        print(f"overshoot_pct = {overshoot(wave, vdd):.6g}")
+        levels = held_levels(wave, vdd)
+        print(f"memory_lsb = {memory(wave, levels):.6g}")
+        print(f"branch_mv = {branch_step(levels):.6g}")
+        print(f"overshoot_pct = {overshoot(wave, levels):.6g}")
     elif kind == "seq":
         print(f"held_err_mv = {level_error(wave, vdd):.6g}")
     elif kind == "midscale":
-        offset, f20 = midscale(wave, vdd)
+        levels = held_levels(wave, vdd)
+        offset, f20 = midscale(wave, vdd, levels)
         print(f"offset_mv = {offset:.6g}")
         print(f"f20_mv = {f20:.6g}")
-        peak, area = glitch(wave, vdd)
+        peak, area = glitch(wave, vdd, levels)
         print(f"glitch_mv = {peak:.6g}")
         print(f"glitch_area_mv = {area:.6g}")
     else:

@@ -91,11 +91,11 @@ def test_code_is_read_from_the_pins_not_shifted():
 def test_midscale_offset_and_20mhz_component():
     sine = lambda at: 1e-3 * math.sin(2 * math.pi * 20e6 * at + 0.3)  # noqa: E731
     wave = chain_wave([128] * 12, offset=2e-3, extra=sine)
-    offset, f20 = measure.midscale(wave, VDD)
+    offset, f20 = measure.midscale(wave, VDD, measure.held_levels(wave, VDD))
     assert offset == pytest.approx(2.0, abs=0.02)
     assert f20 == pytest.approx(1.0, abs=0.02)
     wave = chain_wave([128] * 12, offset=-2e-3)
-    offset, f20 = measure.midscale(wave, VDD)
+    offset, f20 = measure.midscale(wave, VDD, measure.held_levels(wave, VDD))
     assert offset == pytest.approx(-2.0, abs=0.02)
     assert f20 < 0.01
 
@@ -209,15 +209,17 @@ def step_errors(error):
 def test_memory_takes_the_worst_code_in_either_order(first, second):
     shifts = {(0, 255): first, (48, 112): second}
     wave = chain_wave(STEPS, tau=0.2e-9, errors=step_errors(lambda branch, previous, code: shifts.get((previous, code), 0.0)))
-    assert measure.memory(wave, VDD) == pytest.approx(3e-3 / 1.5625e-3, abs=0.01)
-    assert measure.branch_step(wave, VDD) < 0.01
+    levels = measure.held_levels(wave, VDD)
+    assert measure.memory(wave, levels) == pytest.approx(3e-3 / 1.5625e-3, abs=0.01)
+    assert measure.branch_step(levels) < 0.01
 
 
 def test_branch_step_is_not_memory():
     # a branch held 0.8 mV high has no memory of the previous code
     wave = chain_wave(STEPS, tau=0.2e-9, errors=step_errors(lambda branch, previous, code: 0.8e-3 if branch == "A" else 0.0))
-    assert measure.branch_step(wave, VDD) == pytest.approx(0.8, abs=0.01)
-    assert measure.memory(wave, VDD) < 0.01
+    levels = measure.held_levels(wave, VDD)
+    assert measure.branch_step(levels) == pytest.approx(0.8, abs=0.01)
+    assert measure.memory(wave, levels) < 0.01
 
 
 def test_held_levels_name_branch_and_previous_code():
@@ -231,7 +233,7 @@ def test_held_levels_name_branch_and_previous_code():
 def test_memory_needs_same_code_pairs():
     wave = chain_wave([128, 128, 0, 255, 10, 200, 30, 250, 90], tau=0.2e-9)
     with pytest.raises(measure.MeasureError, match="previous codes"):
-        measure.memory(wave, VDD)
+        measure.memory(wave, measure.held_levels(wave, VDD))
 
 
 def underdamped(damping, omega):
@@ -243,18 +245,18 @@ def underdamped(damping, omega):
 @pytest.mark.parametrize("damping, expected", [(0.6, 9.48), (0.4, 25.4)])
 def test_overshoot_of_a_second_order_step(damping, expected):
     wave = chain_wave(STEPS, response=underdamped(damping, 2e9))
-    assert measure.overshoot(wave, VDD) == pytest.approx(expected, abs=0.3)
+    assert measure.overshoot(wave, measure.held_levels(wave, VDD)) == pytest.approx(expected, abs=0.3)
 
 
 def test_overshoot_of_a_first_order_step_is_none():
     wave = chain_wave(STEPS, tau=1e-9)
-    assert measure.overshoot(wave, VDD) < 0.05
+    assert measure.overshoot(wave, measure.held_levels(wave, VDD)) < 0.05
 
 
 def test_overshoot_needs_a_mid_range_step():
     wave = chain_wave([128, 128, 0, 255, 0, 255, 0, 255], tau=0.2e-9)
     with pytest.raises(measure.MeasureError, match="no step"):
-        measure.overshoot(wave, VDD)
+        measure.overshoot(wave, measure.held_levels(wave, VDD))
 
 
 def spike(height):
@@ -268,22 +270,23 @@ def spike(height):
 @pytest.mark.parametrize("height", [20e-3, -20e-3])
 def test_glitch_peak_and_area(height):
     wave = chain_wave([128] * 12, offset=2e-3, extra=spike(height))
-    peak, area = measure.glitch(wave, VDD)
+    levels = measure.held_levels(wave, VDD)
+    peak, area = measure.glitch(wave, VDD, levels)
     assert peak == pytest.approx(20, abs=0.3)
     # 20 mV over half of 1 ns in a 25 ns sample
     assert area == pytest.approx(height * 1e3 * 0.5e-9 / 25e-9, abs=0.02)
-    offset, f20 = measure.midscale(wave, VDD)
+    offset, f20 = measure.midscale(wave, VDD, levels)
     assert offset == pytest.approx(2.0, abs=0.02)
 
 
 def test_offset_is_the_held_level_not_the_period_mean():
     # a glitch whose area cancels the held error must not hide it
     wave = chain_wave([128] * 12, offset=3e-3, extra=spike(-150e-3))
-    offset, f20 = measure.midscale(wave, VDD)
+    offset, f20 = measure.midscale(wave, VDD, measure.held_levels(wave, VDD))
     assert offset == pytest.approx(3.0, abs=0.02)
 
 
 def test_glitch_needs_a_constant_code():
     wave = chain_wave([128, 128, 0, 255, 0, 255], tau=0.2e-9)
     with pytest.raises(measure.MeasureError, match="constant code"):
-        measure.glitch(wave, VDD)
+        measure.glitch(wave, VDD, measure.held_levels(wave, VDD))
