@@ -142,8 +142,7 @@ let op_vout_mv = 1e3*vecmax(errors)
 let errors[0] = abs(v(xhv.inn) - v(xhv.vcm))
 let errors[1] = abs(v(xuv.inn) - v(xuv.vcm))
 let op_inn_mv = 1e3*vecmax(errors)
-let gm_ms = 1e3*@n.xhv.xota.xm2.nsg13_lv_nmos[gm]
-print op_vout_mv op_inn_mv gm_ms
+print op_vout_mv op_inn_mv
 if op_vout_mv > 1
   echo "Error: hold operating point: VOUT is off 0.6 V by more than 1 mV"
   set failed = 1
