@@ -26,3 +26,29 @@ With the bootstrapped hold switches the loop bench gives (schematic):
 | ff_hot | 74.2 | 60.0 | 1.42 |
 
 The overshoot of the mid-range step stays far below the 9 % of a 60 degree loop at every corner, so the source across the bootstrap capacitor does not hide a low margin.
+
+## Boost sources left floating on the extracted core
+
+With ota and sdh_network extracted, the loop deck did not finish within signoff's 30 minutes at any corner. Its boost sources named the capacitor by the schematic path xv1.xcore.xsdh.xha.top. signoff rewrites such a path onto the flat extracted netlist (xha_top) only for a cell instantiated at the top level of the deck, and here sdh_network sat two subcircuits down. Each source therefore lay between two new nodes with no other connection, the matrix was singular, and every operating point of the servo went through gmin and source stepping to ngspice's transient fallback, which failed with timestep too small. The extracted run at tt had finished 9 of its 14 operating points when it was stopped after 29 minutes.
+
+The deck now instantiates ota and sdh_network at its top level, so that one boost source (vboost) reaches xha.top on the schematic and xha_top on the extracted cell. Two copies remain, one in hold and one in unity gain, each with its own source resistors and gate drives (subcircuits loop_sources, hold_drive and unity_drive). The three hold levels run one after another on the hold copy. At each level a DC sweep of vx over 100 mV in 1 mV steps, whose points after the first converge from their neighbours, gives the vx that puts VOUT on the level, and an operating point confirms VOUT within 1 mV. The voltage and the current injection then run as two AC analyses on that operating point, with the other injection's magnitude altered to zero, and Tian's formula combines the plots ac1 and ac2. The loop is broken at the OTA output as before.
+
+Every operating point of this bench failed its plain Newton attempt at every corner and converged only by gmin stepping. With itl1 = 1000 the failed attempt took about 4 s of the 6.8 s of one operating point on the extracted core at tt, so the deck sets noopiter. The AC sweep itself takes under a second.
+
+| Run (loop, signoff sim -j 1) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| eight copies, schematic | 145 s | 150 s | 137 s | 124 s |
+| eight copies, extracted | over 30 min, no value | over 30 min | over 30 min | over 30 min |
+| two copies, schematic | 16 s | 18 s | 12 s | 17 s |
+| two copies, extracted | 62 s | 58 s | 22 s | 27 s |
+
+The two-copy deck gives the same margins on the schematic as the eight copies, to 0.001 deg:
+
+| Corner | pm_hold_deg, schematic | pm_unity_deg, schematic | pm_hold_deg, extracted | pm_unity_deg, extracted | ugf_hold_mhz, extracted |
+|---|---|---|---|---|---|
+| tt | 64.98 | 51.41 | 65.95 | 50.04 | 138.9 |
+| ss_cold | 62.98 | 53.20 | 63.50 | 51.28 | 136.9 |
+| ss_hot | 65.84 | 61.32 | 66.26 | 59.23 | 91.4 |
+| ff_hot | 65.40 | 51.67 | 66.66 | 50.54 | 123.4 |
+
+Both rows are met at every corner on the extracted core (pm_hold at least 60 deg, worst 63.5 deg at ss_cold, pm_unity at least 45 deg, worst 50.0 deg at tt). The extracted hold loop crosses 0 dB 15 to 25 % lower than the schematic one, which gains it about 1 deg of margin, and its low-frequency gain is 59.7 dB against 63.5 dB at tt.
