@@ -65,3 +65,16 @@ The drawn cell (layout/ota.py) places the devices in an nmos row and a pmos row 
 - The Metal5 wire from a capacitor's top plate stopped short of a track above it, which split GP and GN in LVS. It now spans from the plate to the track.
 - With the bias resistors moved under the nmos row, the wires from both resistors' ends crossed and shorted VBPC to VBNC, and VBP lost its resistor because the resistor ends were planned after the joins. Each end now has its own lane and its own Metal4 riser at the left edge, planned before the joins.
 - The first drawing settled badly: ota_step at ss_hot read 2.23 LSB on the extracted cell and chain_step at tt (extracted ota) 0.674 LSB, with ringing of about 8 ns period. Dropping the extracted capacitance of one group of nets at a time showed the follower outputs LP and LN (35 to 55 fF of wiring each) as the main cause, then F1 and F2 (120 fF each, with 25 fF between them at a track pitch of 0.6 um). The booster followers now sit under their pairs in aligned blocks, the input pair, cascodes and nmos mirror share the first block, the track pitch is 1.2 um, and the followers run at 20 uA. ota_step at ss_hot then reads 0.100 LSB on the extracted cell.
+
+## Inner-device probe voided ota_ac on the extracted cell
+
+ota_ac printed the input pair's transconductance from @n.xhv.xota.xm2.nsg13_lv_nmos[gm]. The extracted netlist renumbers its devices, so with ota extracted that line was an ngspice error, which voids the whole run, and ota_restart had no value although the deck went on to print restart_ns. The probe is removed. restart_ns never used it: it is the time from the release of PD until the supply current of the power-down copy, the current through its own source vddp, last enters a band of 2 % around its final value. On that copy the supply current and OUT are back at their final values about 60 ns after the release at ss_hot, on the schematic and on the extracted cell alike.
+
+| Corner | restart_ns, schematic | restart_ns, extracted |
+|---|---|---|
+| tt | 54.4 | 58.1 |
+| ss_cold | 56.2 | 60.4 |
+| ss_hot | 59.9 | 64.3 |
+| ff_hot | 55.6 | 57.9 |
+
+(ota_ac, `signoff sim` at each corner, --schematic and with the layout keys.) The schematic figures are those of the deck before the change, since the measurement did not move.
