@@ -77,4 +77,4 @@ ota_ac printed the input pair's transconductance from @n.xhv.xota.xm2.nsg13_lv_n
 | ss_hot | 59.9 | 64.3 |
 | ff_hot | 55.6 | 57.9 |
 
-(ota_ac, `signoff sim` at each corner, --schematic and with the layout keys.) The schematic figures are those of the deck before the change, since the measurement did not move.
+(ota_ac, `signoff sim` at each corner, --schematic and with the layout keys.) The schematic figure at ss_hot is the 59.9 ns of the booster table above, since the measurement itself did not change.
