@@ -52,3 +52,5 @@ The two-copy deck gives the same margins on the schematic as the eight copies, t
 | ff_hot | 65.40 | 51.67 | 66.66 | 50.54 | 123.4 |
 
 Both rows are met at every corner on the extracted core (pm_hold at least 60 deg, worst 63.5 deg at ss_cold, pm_unity at least 45 deg, worst 50.0 deg at tt). The extracted hold loop crosses 0 dB 15 to 25 % lower than the schematic one, which gains it about 1 deg of margin, and its low-frequency gain is 59.7 dB against 63.5 dB at tt.
+
+On the extracted core the hold loop gain has a shelf that the schematic lacks: at tt it falls from 60 dB at 10 kHz to about 50 dB near 200 kHz and stays there to about 1 MHz, with the phase 35 deg above the schematic's near 300 kHz. The cause is the 0.93 fF of wiring between OUT and INN inside the drawn ota (Cw26 of the extracted netlist). That capacitor feeds OUT back to INN without passing the injection point, and below about 1 MHz, where INN is held only by the bench's 10 MOhm path and the OTA gain is high, its Miller capacitance sets part of INN's impedance. With the capacitor removed from the extracted netlist the shelf is gone and pm_hold_deg reads 65.84 deg against 65.95 deg (loop at tt, plain ngspice on the run deck of the extracted run), so the margins at the crossing do not depend on it.
