@@ -65,6 +65,7 @@ The drawn cell (layout/ota.py) places the devices in an nmos row and a pmos row 
 - The Metal5 wire from a capacitor's top plate stopped short of a track above it, which split GP and GN in LVS. It now spans from the plate to the track.
 - With the bias resistors moved under the nmos row, the wires from both resistors' ends crossed and shorted VBPC to VBNC, and VBP lost its resistor because the resistor ends were planned after the joins. Each end now has its own lane and its own Metal4 riser at the left edge, planned before the joins.
 - The first drawing settled badly: ota_step at ss_hot read 2.23 LSB on the extracted cell and chain_step at tt (extracted ota) 0.674 LSB, with ringing of about 8 ns period. Dropping the extracted capacitance of one group of nets at a time showed the follower outputs LP and LN (35 to 55 fF of wiring each) as the main cause, then F1 and F2 (120 fF each, with 25 fF between them at a track pitch of 0.6 um). The booster followers now sit under their pairs in aligned blocks, the input pair, cascodes and nmos mirror share the first block, the track pitch is 1.2 um, and the followers run at 20 uA. ota_step at ss_hot then reads 0.100 LSB on the extracted cell.
+- The drawn cell couples OUT to INN by 0.93 fF of wiring (Cw26 of the extracted netlist), and the drawn sdh_network adds 3.76 fF between VOUT and INN. Together they are 1.2 % of the 0.4 pF flip-around capacitor, the share of the previous level that each hold of the extracted core keeps (doc/failures/chain.md). With both capacitors deleted from the extracted netlist of chain_step at tt (plain ngspice on the deck of the extracted sign-off run, nothing else changed), memory_lsb fell from 4.35 to 1.57 LSB and level_err_mv from 8.0 to 3.6 mV. The OUT and INN wires are to be shielded from each other in both cells.
 
 ## Inner-device probe voided ota_ac on the extracted cell
 
