@@ -2,14 +2,8 @@ loop: OTA phase margin with the flip-around network held static, in hold and in 
 .include ../cells/ota.spice
 .include ../cells/sdh_network.spice
 
-* one copy of the loop, probed at the OTA output (voltage or current injection); every copy has its own
-* source impedances, so an injection in one copy cannot reach another
-.subckt loop_core x sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vx high low vinj=0 iinj=0
-xota vcm inn x ibias pd high low ota
-vi x vout dc 0 ac {vinj}
-ii low x dc 0 ac {iinj}
-xsdh vlad vcm inn vout vrefl pd sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb high low sdh_network
-xload vout low cap_cmim w=18.26u l=18.26u
+* bench side of one copy: references and ladder through their own source resistances, bias and PD
+.subckt loop_sources vcm vrefl vlad pd ibias vout inn vx high low
 vcm vcm_src low 0.8
 rcm vcm_src vcm 2
 vrefl vrefl_src low 0.4
@@ -26,8 +20,7 @@ rbias high ibias 10meg
 .ends
 
 * hold: branch A holds, branch B samples
-.subckt loop_hold x vx high low vinj=0 iinj=0
-xcore x sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vx high low loop_core vinj={vinj} iinj={iinj}
+.subckt hold_drive sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb high low
 rsa low sa 100
 rsab high sab 100
 rsaeb high saeb 100
@@ -43,8 +36,7 @@ rugsb high ugsb 100
 .ends
 
 * unity gain: both branches sample, unity-gain switch closed
-.subckt loop_unity x vx high low vinj=0 iinj=0
-xcore x sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vx high low loop_core vinj={vinj} iinj={iinj}
+.subckt unity_drive sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb high low
 rsa high sa 100
 rsab low sab 100
 rsaeb low saeb 100
@@ -61,122 +53,153 @@ rugsb low ugsb 100
 
 vdd vdd 0 {vdd}
 
-* hold at VOUT = 0.40, 0.55 and 0.80 V, unity gain at its own level
-vx1 vx1 0 1.2
-vx2 vx2 0 1.05
-vx3 vx3 0 0.8
-vx4 vx4 0 0.8
-xv1 xv1 vx1 vdd 0 loop_hold vinj=1
-xi1 xi1 vx1 vdd 0 loop_hold iinj=1
-xv2 xv2 vx2 vdd 0 loop_hold vinj=1
-xi2 xi2 vx2 vdd 0 loop_hold iinj=1
-xv3 xv3 vx3 vdd 0 loop_hold vinj=1
-xi3 xi3 vx3 vdd 0 loop_hold iinj=1
-xv4 xv4 vx4 vdd 0 loop_unity vinj=1
-xi4 xi4 vx4 vdd 0 loop_unity iinj=1
+* Each copy is broken at the OTA output and probed there, with voltage injection (vi) and current
+* injection (ii) run one after the other on the same operating point. The cells sit at the top level, so
+* that the boost source below reaches the same capacitor in the schematic and in the extracted netlist.
+
+* hold copy, servoed to each level in turn
+xota_h vcm_h inn_h x_h ibias_h pd_h vdd 0 ota
+vi_h x_h vout_h dc 0 ac 1
+ii_h 0 x_h dc 0 ac 0
+xsdh_h vlad_h vcm_h inn_h vout_h vrefl_h pd_h sa_h sab_h saeb_h ha_h hab_h sb_h sbb_h sbeb_h hb_h hbb_h
++ ugs_h ugsb_h vdd 0 sdh_network
+xload_h vout_h 0 cap_cmim w=18.26u l=18.26u
+xsources_h vcm_h vrefl_h vlad_h pd_h ibias_h vout_h inn_h vx_h vdd 0 loop_sources
+xdrive_h sa_h sab_h saeb_h ha_h hab_h sb_h sbb_h sbeb_h hb_h hbb_h ugs_h ugsb_h vdd 0 hold_drive
+vx_h vx_h 0 1.2
+
+* unity-gain copy
+xota_u vcm_u inn_u x_u ibias_u pd_u vdd 0 ota
+vi_u x_u vout_u dc 0 ac 1
+ii_u 0 x_u dc 0 ac 0
+xsdh_u vlad_u vcm_u inn_u vout_u vrefl_u pd_u sa_u sab_u saeb_u ha_u hab_u sb_u sbb_u sbeb_u hb_u hbb_u
++ ugs_u ugsb_u vdd 0 sdh_network
+xload_u vout_u 0 cap_cmim w=18.26u l=18.26u
+xsources_u vcm_u vrefl_u vlad_u pd_u ibias_u vout_u inn_u vx_u vdd 0 loop_sources
+xdrive_u sa_u sab_u saeb_u ha_u hab_u sb_u sbb_u sbeb_u hb_u hbb_u ugs_u ugsb_u vdd 0 unity_drive
+vx_u vx_u 0 0.8
 
 * The bootstrapped hold switch keeps its gate boosted only on the charge of its capacitor, which a DC
-* operating point loses. In the bench only, a source across that capacitor in each holding branch stands
+* operating point loses. In the bench only, a source across that capacitor of the holding branch stands
 * for the charge by its DC voltage: 0.70 of the supply, the lowest boost_hold_min_v of sdh_static over
-* the corners (ff_hot). These sources reach the capacitor by its hierarchical node names.
-vboost_v1 xv1.xcore.xsdh.xha.top xv1.xcore.xsdh.xha.bot {0.70*vdd}
-vboost_i1 xi1.xcore.xsdh.xha.top xi1.xcore.xsdh.xha.bot {0.70*vdd}
-vboost_v2 xv2.xcore.xsdh.xha.top xv2.xcore.xsdh.xha.bot {0.70*vdd}
-vboost_i2 xi2.xcore.xsdh.xha.top xi2.xcore.xsdh.xha.bot {0.70*vdd}
-vboost_v3 xv3.xcore.xsdh.xha.top xv3.xcore.xsdh.xha.bot {0.70*vdd}
-vboost_i3 xi3.xcore.xsdh.xha.top xi3.xcore.xsdh.xha.bot {0.70*vdd}
+* the corners (ff_hot).
+vboost xsdh_h.xha.top xsdh_h.xha.bot {0.70*vdd}
 
-* the operating point at ss_cold needs more Newton iterations than the default, or it falls back to a
-* transient one and lands on a different state at each call
-.option itl1=1000
+* The plain Newton attempt of the operating point failed at every corner and took most of its time, so
+* it is skipped for gmin stepping. itl1 still bounds the last solve of the stepping.
+.option noopiter itl1=1000
 
 .control
 set num_threads=1
 
-* servo each hold copy's vx until VOUT sits at its level. VOUT = 2 INN - vx ideally, but INN leakage
-* steepens the slope at ss_cold, so the step is halved.
-set level1 = 0.40
-set level2 = 0.55
-set level3 = 0.80
-repeat 12
+set worst_vout = 0
+set worst_inn = 0
+set loop_gain_db = 1e99
+set pm_hold_deg = 1e99
+set ugf_hold = 1e99
+set pm_unity_deg = 0
+set ugf_unity = 0
+set unity_done = 0
+
+foreach level 0.40 0.55 0.80
+
+  * vx for the level from a sweep, whose points after the first converge from their neighbours.
+  * VOUT = 2 INN - vx ideally, so the level lies well inside 50 mV of that vx.
+  let low = 1.55 - $level
+  let high = 1.65 - $level
+  dc vx_h $&low $&high 1m
+  let vx_level = 1e99
+  meas dc vx_level when v(vout_h)=$level
+  if vx_level > 1e98
+    echo "Error: loop operating point: VOUT does not reach its level in the sweep of vx"
+    let vx_level = 1.6 - $level
+  end
+  alter vx_h dc = $&vx_level
+
+  * operating point check: a loop bench with its OTA in the rails measures nothing
   op
-  let shift1 = v(xv1.xcore.vout) - $level1
-  let shift2 = v(xv2.xcore.vout) - $level2
-  let shift3 = v(xv3.xcore.vout) - $level3
-  let next1 = @vx1[dc] + 0.5*shift1
-  let next2 = @vx2[dc] + 0.5*shift2
-  let next3 = @vx3[dc] + 0.5*shift3
-  alter vx1 dc = $&next1
-  alter vx2 dc = $&next2
-  alter vx3 dc = $&next3
+  let vout_error = abs(v(vout_h) - $level)
+  let inn_error = abs(v(inn_h) - 0.8)
+  let unity_inn_error = abs(v(inn_u) - 0.8)
+  if vout_error > $worst_vout
+    set worst_vout = "$&vout_error"
+  end
+  if inn_error > $worst_inn
+    set worst_inn = "$&inn_error"
+  end
+  if unity_inn_error > $worst_inn
+    set worst_inn = "$&unity_inn_error"
+  end
+
+  * Tian's method: voltage injection, then current injection on the same operating point. The other
+  * plots are dropped first, so that the two runs are ac1 and ac2.
+  destroy all
+  alter vi_h acmag = 1
+  alter vi_u acmag = 1
+  alter ii_h acmag = 0
+  alter ii_u acmag = 0
+  ac dec 40 10k 10g
+  alter vi_h acmag = 0
+  alter vi_u acmag = 0
+  alter ii_h acmag = 1
+  alter ii_u acmag = 1
+  ac dec 40 10k 10g
+  strcmp other $curplot ac2
+  if $other <> 0
+    echo "Error: the current-injection run is not plot ac2"
+  end
+  let th = -1/(1 - 1/(2*(ac1.i(vi_h)*v(x_h) - ac1.v(x_h)*i(vi_h)) + ac1.v(x_h) + i(vi_h)))
+  let tu = -1/(1 - 1/(2*(ac1.i(vi_u)*v(x_u) - ac1.v(x_u)*i(vi_u)) + ac1.v(x_u) + i(vi_u)))
+  let magh = db(th)
+  let magu = db(tu)
+  let phh = 180 + 180/pi*cph(th)
+  let phu = 180 + 180/pi*cph(tu)
+  let ugfh = 1e99
+  meas ac ugfh when magh=0 fall=1
+  if ugfh > 1e98
+    echo "Error: the hold loop gain never crosses 0 dB"
+    let ugfh = 1e9
+  end
+  meas ac pmh find phh at=ugfh
+  let gain = magh[0]
+  if gain < $loop_gain_db
+    set loop_gain_db = "$&gain"
+  end
+  if pmh < $pm_hold_deg
+    set pm_hold_deg = "$&pmh"
+  end
+  if ugfh < $ugf_hold
+    set ugf_hold = "$&ugfh"
+  end
+  if $unity_done = 0
+    let ugfu = 1e99
+    meas ac ugfu when magu=0 fall=1
+    if ugfu > 1e98
+      echo "Error: the unity-gain loop gain never crosses 0 dB"
+      let ugfu = 1e9
+    end
+    meas ac pmu find phu at=ugfu
+    set pm_unity_deg = "$&pmu"
+    set ugf_unity = "$&ugfu"
+    set unity_done = 1
+  end
 end
 
-* operating point check: a loop bench with its OTA in the rails measures nothing
-op
-let vout_errors = vector(6)
-let vout_errors[0] = abs(v(xv1.xcore.vout) - $level1)
-let vout_errors[1] = abs(v(xv2.xcore.vout) - $level2)
-let vout_errors[2] = abs(v(xv3.xcore.vout) - $level3)
-let vout_errors[3] = abs(v(xi1.xcore.vout) - $level1)
-let vout_errors[4] = abs(v(xi2.xcore.vout) - $level2)
-let vout_errors[5] = abs(v(xi3.xcore.vout) - $level3)
-let inn_errors = vector(4)
-let inn_errors[0] = abs(v(xv1.xcore.inn) - 0.8)
-let inn_errors[1] = abs(v(xv2.xcore.inn) - 0.8)
-let inn_errors[2] = abs(v(xv3.xcore.inn) - 0.8)
-let inn_errors[3] = abs(v(xv4.xcore.inn) - 0.8)
-let worst_vout = vecmax(vout_errors)
-let worst_inn = vecmax(inn_errors)
-let op_vout_mv = 1e3*worst_vout
-let op_inn_mv = 1e3*worst_inn
+let op_vout_mv = 1e3*$worst_vout
+let op_inn_mv = 1e3*$worst_inn
 print op_vout_mv op_inn_mv
-if worst_vout > 1e-3
+if $worst_vout > 1e-3
   echo "Error: loop operating point: VOUT is off its level by more than 1 mV"
 end
-if worst_inn > 1e-3
+if $worst_inn > 1e-3
   echo "Error: loop operating point: INN is off VCM by more than 1 mV"
 end
 
-ac dec 40 10k 10g
-
-* loop gain by Tian's method at each level
-let t1 = -1/(1 - 1/(2*(i(v.xv1.xcore.vi)*v(xi1) - v(xv1)*i(v.xi1.xcore.vi)) + v(xv1) + i(v.xi1.xcore.vi)))
-let t2 = -1/(1 - 1/(2*(i(v.xv2.xcore.vi)*v(xi2) - v(xv2)*i(v.xi2.xcore.vi)) + v(xv2) + i(v.xi2.xcore.vi)))
-let t3 = -1/(1 - 1/(2*(i(v.xv3.xcore.vi)*v(xi3) - v(xv3)*i(v.xi3.xcore.vi)) + v(xv3) + i(v.xi3.xcore.vi)))
-let t4 = -1/(1 - 1/(2*(i(v.xv4.xcore.vi)*v(xi4) - v(xv4)*i(v.xi4.xcore.vi)) + v(xv4) + i(v.xi4.xcore.vi)))
-let mag1 = db(t1)
-let mag2 = db(t2)
-let mag3 = db(t3)
-let mag4 = db(t4)
-let ph1 = 180 + 180/pi*cph(t1)
-let ph2 = 180 + 180/pi*cph(t2)
-let ph3 = 180 + 180/pi*cph(t3)
-let ph4 = 180 + 180/pi*cph(t4)
-meas ac ugf1 when mag1=0 fall=1
-meas ac ugf2 when mag2=0 fall=1
-meas ac ugf3 when mag3=0 fall=1
-meas ac ugf4 when mag4=0 fall=1
-meas ac pm1 find ph1 at=ugf1
-meas ac pm2 find ph2 at=ugf2
-meas ac pm3 find ph3 at=ugf3
-meas ac pm4 find ph4 at=ugf4
-let gains = vector(3)
-let gains[0] = mag1[0]
-let gains[1] = mag2[0]
-let gains[2] = mag3[0]
-let margins = vector(3)
-let margins[0] = pm1
-let margins[1] = pm2
-let margins[2] = pm3
-let crossings = vector(3)
-let crossings[0] = ugf1
-let crossings[1] = ugf2
-let crossings[2] = ugf3
-let loop_gain_db = vecmin(gains)
-let pm_hold_deg = vecmin(margins)
-let pm_unity_deg = pm4
-let ugf_hold_mhz = 1e-6*vecmin(crossings)
-let ugf_unity_mhz = 1e-6*ugf4
+let loop_gain_db = $loop_gain_db
+let pm_hold_deg = $pm_hold_deg
+let pm_unity_deg = $pm_unity_deg
+let ugf_hold_mhz = 1e-6*$ugf_hold
+let ugf_unity_mhz = 1e-6*$ugf_unity
 print loop_gain_db pm_hold_deg pm_unity_deg ugf_hold_mhz ugf_unity_mhz
 .endc
 .end
