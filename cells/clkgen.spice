@@ -7,28 +7,28 @@ XCKN CLK PDB CKN VDD VSS clkgen_nand2 wn=2u wp=2u $ early path
 XCKP CKN CKP VDD VSS clkgen_inv wn=1u wp=2u $ early path
 
 * phase 1 core
-XA1 CKP Q2 A1N VDD VSS clkgen_nand2 wn=2u wp=2u $ early path, fanout of about 8
+XA1 CKP Q2 A1N VDD VSS clkgen_nand2 wn=2u wp=2u $ early path, fanout of about 4
 XE1 A1N L12 E1 VDD VSS clkgen_nand2 wn=4u wp=6u $ closes the hold on A1N and opens it two stages later, behind SAEB
-XL11 A1N L11 VDD VSS clkgen_inv wn=0.5u wp=1u $ four stages of lead for SA behind SAEB, 70 ps at ff_hot
-XL12 L11 L12 VDD VSS clkgen_inv wn=0.5u wp=1u
-XL13 L12 L13 VDD VSS clkgen_inv wn=0.5u wp=1u
-XL14 L13 L1N VDD VSS clkgen_inv wn=0.5u wp=1u
-XK11 L1N K11 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u $ gap chain, L set for 0.31 ns at ff_hot
-XK12 K11 K12 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
-XK13 K12 K13 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
-XK14 K13 Q1 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XL11 A1N L11 VDD VSS clkgen_inv wn=1u wp=2u $ four stages of lead for SA behind SAEB, 80 ps at ff_hot
+XL12 L11 L12 VDD VSS clkgen_inv wn=1.5u wp=3u $ drives XE1
+XL13 L12 L13 VDD VSS clkgen_inv wn=1u wp=2u
+XL14 L13 L1N VDD VSS clkgen_inv wn=1.5u wp=3u $ drives XSA
+XK11 L1N K11 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.275u $ gap chain, L set for 0.32 ns at ff_hot
+XK12 K11 K12 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.275u
+XK13 K12 K13 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.275u
+XK14 K13 Q1 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.275u
 
 * phase 2 core
 XA2 CKN Q1 PDB A2N VDD VSS clkgen_nand3 wn=3u wp=2u $ CKN idles high in power-down, so PDB is needed here
 XE2 A2N L22 E2 VDD VSS clkgen_nand2 wn=4u wp=6u $ as XE1
-XL21 A2N L21 VDD VSS clkgen_inv wn=0.5u wp=1u $ lead for SB, as XL11
-XL22 L21 L22 VDD VSS clkgen_inv wn=0.5u wp=1u
-XL23 L22 L23 VDD VSS clkgen_inv wn=0.5u wp=1u
-XL24 L23 L2N VDD VSS clkgen_inv wn=0.5u wp=1u
-XK21 L2N K21 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u $ gap chain, as XK11
-XK22 K21 K22 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
-XK23 K22 K23 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
-XK24 K23 Q2 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XL21 A2N L21 VDD VSS clkgen_inv wn=1u wp=2u $ lead for SB, as XL11
+XL22 L21 L22 VDD VSS clkgen_inv wn=1.5u wp=3u
+XL23 L22 L23 VDD VSS clkgen_inv wn=1u wp=2u
+XL24 L23 L2N VDD VSS clkgen_inv wn=1.5u wp=3u
+XK21 L2N K21 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.285u $ longer than XK11, because XA1 turns faster than the NAND3 XA2
+XK22 K21 K22 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.285u
+XK23 K22 K23 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.285u
+XK24 K23 Q2 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.285u
 
 * unity gain
 XHOFF HA HB HOFF VDD VSS clkgen_nor2 wn=0.5u wp=2u $ UGS waits for both holds to open
@@ -46,18 +46,18 @@ XHEN UG UD HEN VDD VSS clkgen_nor2 wn=0.5u wp=2u $ holds wait for UGS to open
 * drivers, phase 1 group
 XSAEP A1N UN SAEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ early path, fanout 3 into XSAEB
 XSAEB SAEP SAEB VDD VSS clkgen_inv wn=3u wp=6u $ 28u VCM switch plus wire, about 70 fF
-XSA A1N L1N ULN SA VDD VSS clkgen_nand3 wn=2.5u wp=2u $ closes on A1N, opens on L1N, light bootstrap and N switch load
-XSAB SA SAB VDD VSS clkgen_inv wn=1u wp=2u $ bootstrap off input only
+XSA L1N ULN SA VDD VSS clkgen_nand2 wn=8u wp=3u $ opens and closes on L1N, about 70 fF of drawn wire on SA
+XSAB SA SAB VDD VSS clkgen_inv wn=2u wp=6u $ bootstrap off input only, rises right behind SA
 XHBB E1 HEN HBB VDD VSS clkgen_nand2 wn=14u wp=10u $ 32u INN switch, bootstrap off input and XHB
-XHB HBB HB VDD VSS clkgen_inv wn=4u wp=8u $ bootstrap on input and the 16u INN dummy
+XHB HBB HB VDD VSS clkgen_inv wn=12u wp=12u $ bootstrap on input, the 20u INN dummy and about 60 fF of drawn wire; a wide NMOS so that HB does not set the gap
 
 * drivers, phase 2 group
 XSBEP A2N UN SBEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ mirror of XSAEP
 XSBEB SBEP SBEB VDD VSS clkgen_inv wn=3u wp=6u $ mirror of XSAEB
-XSB A2N L2N ULN SB VDD VSS clkgen_nand3 wn=2.5u wp=2u $ mirror of XSA
-XSBB SB SBB VDD VSS clkgen_inv wn=1u wp=2u
+XSB L2N ULN SB VDD VSS clkgen_nand2 wn=8u wp=3u $ mirror of XSA
+XSBB SB SBB VDD VSS clkgen_inv wn=2u wp=6u
 XHAB E2 HEN HAB VDD VSS clkgen_nand2 wn=14u wp=10u $ mirror of XHBB
-XHA HAB HA VDD VSS clkgen_inv wn=4u wp=8u
+XHA HAB HA VDD VSS clkgen_inv wn=12u wp=12u
 
 * drivers, unity gain
 XUGS ULN UGS VDD VSS clkgen_inv wn=1u wp=2u $ 4u NMOS and XUGSB
