@@ -1,7 +1,7 @@
 .subckt clkgen CLK UG PD SA SAB SAEB HA HAB SB SBB SBEB HB HBB UGS UGSB VDD VSS
 
 * input gating, CLK stops in the first gate in power-down
-* early path (copy for the code delay): CLK > clkgen_nand2 2u/2u (XCKN) > clkgen_inv 1u/2u (XCKP, falling edge only) > clkgen_nand2 2u/2u (XA1, XA2 is clkgen_nand3 3u/2u) > clkgen_nand2 1.5u/1.5u (XSAEP) > clkgen_inv 3u/6u (XSAEB) > SAEB, about 70 fF
+* early path (copy for the code delay): CLK > clkgen_nand2 2u/2u (XCKN) > clkgen_inv 1u/2u (XCKP, falling edge only) > clkgen_nand2 2u/2u (XA1, XA2 is clkgen_nand3 3u/2u) > clkgen_nand2 1.5u/1.5u (XSAEP) > clkgen_inv 3u/6u (XSAEB) > SAEB, about 90 fF
 XPDB PD PDB VDD VSS clkgen_inv wn=0.5u wp=1u $ static in every mode
 XCKN CLK PDB CKN VDD VSS clkgen_nand2 wn=2u wp=2u $ early path
 XCKP CKN CKP VDD VSS clkgen_inv wn=1u wp=2u $ early path
@@ -45,7 +45,7 @@ XHEN UG UD HEN VDD VSS clkgen_nor2 wn=0.5u wp=2u $ holds wait for UGS to open
 
 * drivers, phase 1 group
 XSAEP A1N UN SAEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ early path, fanout 3 into XSAEB
-XSAEB SAEP SAEB VDD VSS clkgen_inv wn=3u wp=6u $ 28u VCM switch plus wire, about 70 fF
+XSAEB SAEP SAEB VDD VSS clkgen_inv wn=3u wp=6u $ 35u VCM switch and its drawn wire, about 90 fF
 XSA L1N ULN SA VDD VSS clkgen_nand2 wn=8u wp=3u $ opens and closes on L1N, about 70 fF of drawn wire on SA
 XSAB SA SAB VDD VSS clkgen_inv wn=2u wp=6u $ bootstrap off input only, rises right behind SA
 XHBB E1 HEN HBB VDD VSS clkgen_nand2 wn=14u wp=10u $ 32u INN switch, bootstrap off input and XHB
