@@ -42,3 +42,38 @@ The gap at ff_hot and the edge to hold at ss_hot are close to their limits toget
 ## Code-delay figure taken by the VCM kick
 
 With the 35 um VCM switches the opening edge kicks the 2 ohm VCM source, and through the sampling capacitor VLAD, by about 0.9 mV at ff_hot. r2r_delay took that kick for the code leaving its level by 0.5 LSB and printed a margin of -0.21 ns, while the leg drives moved about 1 ns later. The bench now takes the code as arrived at 2 LSB, which the code edge passes about 25 ps after 0.5 LSB.
+
+## Drivers for the drawn switch load
+
+The drawn sdh_network puts far more wire on the drive nets than the 5 to 10 fF estimated for the schematic. The extracted netlist (`signoff extract`) gives about 72 fF on SA and SB, 28 fF of it beside HA and HB, 61 fF on HA and HB, 38 fF on HAB and HBB and 21 fF on SAEB and SBEB. With that load the first cut gave the figures below (clkgen_timing, extracted sdh_network, clkgen schematic). The NAND3 XSA took 0.33 ns from L1N to SA at ss_hot, so SAB became the last drive of the ending group and ate the gap at every corner.
+
+| corner | gap_ns | edge_to_hold_ns | early_lead_ns | vcm_lead_ns |
+|---|---|---|---|---|
+| tt | 0.188 | 1.163 | 0.281 | 0.148 |
+| ss_cold | 0.195 | 1.764 | 0.431 | 0.234 |
+| ss_hot | 0.264 | 1.803 | 0.434 | 0.231 |
+| ff_hot | 0.179 | 0.877 | 0.213 | 0.105 |
+
+A nanosecond of gap taken from the gap chain at ff_hot costs about 1.55 ns of edge to hold at ss_hot, and one taken from logic stages costs about 2.1 ns, so lengthening the gap chain alone cannot meet both rows. The margin came from the ending drives and the lead chain instead.
+
+- XSA and XSB are NAND2 gates of L1N and ULN with an 8 um NMOS, and XSAB and XSBB have a 6 um PMOS. The sampling switch now closes on L1N as well, four stages after the early tap, which only shortens sampling by about 0.3 ns. A1N and A2N lose the XSA and XSB inputs.
+- XL11 to XL14 (and XL21 to XL24) are tapered up to 1.5u/3u where they drive XE1 and XSA. This moves the whole lead chain earlier and costs early and VCM lead, now 77 ps at ff_hot.
+- XHA and XHB are 12u/12u, so HA and HB fall right behind HAB and HBB.
+- The two gap chains differ. The rising CLK edge starts phase 1 through the NAND2 XA1, which turns faster than the NAND3 XA2, so XK21 to XK24 have L = 0.285 um and XK11 to XK14 have L = 0.275 um.
+
+Taking PDB out of XA2 (a NOR in place of XK14) and wider XE1, XE2, XHAB and XHBB were also tried. Each made A1N or A2N slower or cost more edge to hold than it gave in gap. The hold bootstrap itself takes 0.23 ns from HA to a boost of half the supply at ss_hot, which a faster HA does not shorten.
+
+The resized drivers give (clkgen_timing, extracted sdh_network, clkgen schematic):
+
+| corner | gap_ns | edge_to_hold_ns | early_lead_ns | vcm_lead_ns | ug_gap_ns |
+|---|---|---|---|---|---|
+| tt | 0.376 | 1.063 | 0.107 | 0.107 | 0.659 |
+| ss_cold | 0.503 | 1.602 | 0.166 | 0.164 | 0.965 |
+| ss_hot | 0.573 | 1.646 | 0.165 | 0.165 | 1.011 |
+| ff_hot | 0.322 | 0.809 | 0.077 | 0.077 | 0.506 |
+
+pd_ok is 1 at every corner. chain_step at tt (extracted core) is unchanged within a few tenths of a percent: settle 0.117 LSB (0.118 before), memory 4.26 LSB (4.35), overshoot 4.75 % (4.65), power 1.038 mW (1.034). Every held level moved by about -0.12 mV, so level_err_mv went from 8.02 to 8.19 mV. The worst level is the 0 to 255 step, which the memory row covers.
+
+## Planted fault on the early phase
+
+The planted fault clkgen_late_early_phase takes XSAEP from L1N in place of A1N, so SAEB opens after SA. With the slow NAND3 XSA of the first cut and the extracted load, SA trailed SAEB even then and the fault went unseen. With the resized drivers the patched clkgen gives early_lead_ns from -0.139 ns (ss_hot) to -0.061 ns (ff_hot) at the four corners (`signoff run signoff/bonhold.toml --only faults`, its patched run of clk_early_lead), against 0.077 to 0.166 ns without the patch. vcm_lead_ns goes negative with it.
