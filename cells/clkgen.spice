@@ -49,7 +49,7 @@ XSAEB SAEP SAEB VDD VSS clkgen_inv wn=3u wp=6u $ 35u VCM switch and its drawn wi
 XSA L1N ULN SA VDD VSS clkgen_nand2 wn=8u wp=3u $ opens and closes on L1N, about 70 fF of drawn wire on SA
 XSAB SA SAB VDD VSS clkgen_inv wn=2u wp=6u $ bootstrap off input only, rises right behind SA
 XHBB E1 HEN HBB VDD VSS clkgen_nand2 wn=14u wp=10u $ 32u INN switch, bootstrap off input and XHB
-XHB HBB HB VDD VSS clkgen_inv wn=12u wp=12u $ bootstrap on input, the 20u INN dummy and about 60 fF of drawn wire; a wide NMOS so that HB does not set the gap
+XHB HBB HB VDD VSS clkgen_inv wn=12u wp=12u $ bootstrap on input, 20u INN dummy and about 60 fF of drawn wire, wide NMOS so that HB does not set the gap
 
 * drivers, phase 2 group
 XSBEP A2N UN SBEP VDD VSS clkgen_nand2 wn=1.5u wp=1.5u $ mirror of XSAEP

@@ -76,4 +76,4 @@ pd_ok is 1 at every corner. chain_step at tt (extracted core) is unchanged withi
 
 ## Planted fault on the early phase
 
-The planted fault clkgen_late_early_phase takes XSAEP from L1N in place of A1N, so SAEB opens after SA. With the slow NAND3 XSA of the first cut and the extracted load, SA trailed SAEB even then and the fault went unseen. With the resized drivers the patched clkgen gives early_lead_ns from -0.139 ns (ss_hot) to -0.061 ns (ff_hot) at the four corners (`signoff run signoff/bonhold.toml --only faults`, its patched run of clk_early_lead), against 0.077 to 0.166 ns without the patch. vcm_lead_ns goes negative with it.
+The planted fault clkgen_late_early_phase takes XSAEP from L1N in place of A1N, so SAEB opens after SA. With the slow NAND3 XSA of the first cut and the extracted load, SA trailed SAEB even then and the fault went unseen. With the resized drivers the patched clkgen gives early_lead_ns from -0.139 ns (ss_hot) to -0.061 ns (ff_hot) at the four corners (`signoff run signoff/bonhold.toml --only faults`, its patched run of clk_early_lead), against 0.077 to 0.166 ns without the patch. A copy of the clkgen_timing deck gives vcm_lead_ns of -0.061 ns at ff_hot and -0.144 ns at ss_cold with the patch.
