@@ -73,6 +73,7 @@ The resized drivers give (clkgen_timing, extracted sdh_network, clkgen schematic
 | ff_hot | 0.322 | 0.809 | 0.077 | 0.077 | 0.506 |
 
 pd_ok is 1 at every corner. chain_step at tt (extracted core) is unchanged within a few tenths of a percent: settle 0.117 LSB (0.118 before), memory 4.26 LSB (4.35), overshoot 4.75 % (4.65), power 1.038 mW (1.034). Every held level moved by about -0.12 mV, so level_err_mv went from 8.02 to 8.19 mV. The worst level is the 0 to 255 step, which the memory row covers.
+The shift stays with XHA and XHB at their former 6u/12u (8.20 mV, chain_step at tt), so it comes from the new sampling drive edges and not from the hold drives. On the schematic sdh_network the resized clkgen gives a gap of 0.343 ns at ff_hot and an edge to hold of 1.535 ns at ss_hot (clkgen_timing --schematic).
 
 ## Planted fault on the early phase
 
