@@ -39,10 +39,9 @@ x5 n4 y vdd vss r2r_dac_inv wn=3u wp=6u $ XSAEB
 * loads
 xl1 n1 vdd vss r2r_dac_load wn=3u wp=2u $ XA2 input
 xl3a n3 vdd vss r2r_dac_load wn=4u wp=6u $ XE1
-xl3b n3 vdd vss r2r_dac_load wn=0.5u wp=1u $ XL11
-xl3c n3 vdd vss r2r_dac_load wn=2.5u wp=2u $ XSA input
+xl3b n3 vdd vss r2r_dac_load wn=1u wp=2u $ XL11
 XMY vdd y vdd vdd sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u $ gate of the VCM switch (sdh_network XMEA)
-XCW y vss cparasitic c=10f
+XCW y vss cparasitic c=31f $ drawn SAEB wire in sdh_network (21 fF extracted) and the estimate between the blocks
 .ends r2r_dac_early
 
 * leg switch pair, fingers = 1 or even, each finger one LSB unit
