@@ -223,7 +223,7 @@ def mos(cell, kind, x, y, w, l, ng=1, flip=False):
     left = min(fingers[0][0], centre - 0.25)
     right = max(fingers[-1][2], centre + 0.25)
     rect(cell, "GatPoly", *at(fingers[0][0], -0.48, fingers[-1][2], -0.17))
-    via(cell, *at(left, -0.48, right, -0.18), "GatPoly", "Metal1")
+    via(cell, *at(centre - 0.25, -0.48, centre + 0.25, -0.18), "GatPoly", "Metal1")
     gate = at(centre - 0.25, -0.48, centre + 0.25, -0.18)
     via(cell, *gate, "Metal1", "Metal3")
 

@@ -46,6 +46,7 @@ PMOS_ROW = [
     [("XMLN1", 1), ("XMLN2", 1), ("XMIP", 1), ("XMUP", 1), "D"],
 ]
 PORTS = ["INN", "OUT", "INP", "IBIAS", "PD", "VDD", "VSS"]
+QUIET = {"INP", "IBIAS", "PD", "VDD", "VSS", "VBP", "VBPC", "VBN2", "VBNC"}
 
 
 def schematic():
@@ -96,8 +97,27 @@ class Band:
                 rows.append(high)
                 self.row[net] = len(rows) - 1
         self.count = len(rows)
-        self.y = {net: round(bottom + order * TRACK * index, 3) for net, index in self.row.items()}
+        self.bottom, self.order = bottom, order
+        self.place()
         return self.count
+
+    def place(self):
+        self.y = {net: round(self.bottom + self.order * TRACK * index, 3) for net, index in self.row.items()}
+
+    def swap(self, first, second):
+        """Exchange the tracks of two nets, with every net that shares either track."""
+        a, b = self.row[first], self.row[second]
+        for net, index in self.row.items():
+            if index in (a, b):
+                self.row[net] = b if index == a else a
+        self.place()
+
+    def neighbours(self, net):
+        """Nets on the tracks either side of a net, where their spans meet its span."""
+        low, high = self.spans[net]
+        return {other for other, index in self.row.items()
+                if abs(index - self.row[net]) == 1
+                and self.spans[other][0] <= high and self.spans[other][1] >= low}
 
 
 def main(filename):
@@ -271,6 +291,14 @@ def main(filename):
         band_n.use(nets[1], xb)
 
     count_n = band_n.assign(band_n_bottom)
+
+    # INN and OUT apart, with quiet tracks between and beside them: a capacitance between the two
+    # lies across the flip-around capacitor of sdh_network and carries part of one hold into the next
+    band_n.swap("OUT", "IBIAS")
+    for net in ("INN", "OUT"):
+        loud = band_n.neighbours(net) - QUIET
+        if loud:
+            raise SystemExit(f"{net} track beside {sorted(loud)}")
     band_n_top = band_n_bottom + TRACK * (count_n - 1)
     band_p_bottom = band_n_top + 1.2
     count_p = band_p.assign(band_p_bottom)

@@ -20,11 +20,11 @@ TRACK = 0.6
 # the upper ones, so that their wires never cross; a net of both rows has a track in each (NAME and
 # NAME+), joined where no device is. G and TOP, which carry the bootstrap charge, lie next to their
 # devices and have only nets that follow them as neighbours; empty names keep the rest away.
-TRACKS = ["G", "", "BOT", "D", "P", "", "VSS", "LA", "VLAD", "VOUT", "SAB", "SA", "HA", "HAB", "VDD", "",
-          "XA", "VCM", "INN", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
+TRACKS = ["G", "", "BOT", "D", "P", "", "LA", "VLAD", "SAB", "SA", "HA", "HAB", "VSS", "", "VOUT", "", "VDD", "",
+          "XA", "INN", "VCM", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
 LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
-SHARED_TRACKS = ["VSS", "INN", "N", "SA", "SB", "VOUT", "UGS", "PD", "VREFL",
-                 "VOUT+", "", "VDD", "UGSB", "INN+"]
+SHARED_TRACKS = ["N", "SA", "SB", "VSS", "VREFL", "PD", "VOUT",
+                 "VOUT+", "VDD", "UGSB", "UGS", "U", "VCM", "INN"]
 
 TIE = 0.3              # substrate tie of the nmos row, below its source and drain bars
 GAP = 0.6              # between the pads of neighbouring devices
@@ -307,7 +307,7 @@ def main(filename):
     spine = max(right + 4.0, left_spine + branch({})[2] + 8.0)
     # INN and VOUT lie far apart: a capacitance between them would carry charge from one hold
     # into the next
-    spine_nets = ["INN", "VSS", "VDD", "VCM", "SA", "SB", "N", "VOUT"]
+    spine_nets = ["INN", "VCM", "SA", "SB", "VSS", "N", "VDD", "VOUT"]
     spine_x = {net: spine + 0.5 + 0.8 * i for i, net in enumerate(spine_nets)}
     spine_end = spine + 0.8 * len(spine_nets) + 0.5
     links = {"INN": [2.0], "N": [-2.0], "VOUT": [column + 0.6, -column - 0.6]}
@@ -352,17 +352,31 @@ def main(filename):
         dv.via(top, link + 1.9, track_y("LA", sign) - 0.15, link + 2.4, track_y("LA", sign) + 0.15,
                "Metal2", "Metal4")
 
-    # shared devices right of the spine: ground switches of N, unity gain and power-down switches
+    # shared devices right of the spine: ground switches of N, power-down clamp and the unity-gain T.
+    # The T is drawn VOUT, U, U, INN from the left, so that U stands between INN and VOUT, and the
+    # VCM switch of U lies on the INN side.
     shared = gdstk.Cell("sdh_shared")
     srows = Rows(shared, SHARED_TRACKS, 4.0)
     start = spine_end - spine + 0.5
     x, _ = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
-                           (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
-                           (4, 0.35, 1, ("INN", "UGS", "VOUT")),    # XMUN
-                           (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
-    x = max(x, srows.pmos(start, "VDD", [(24, 0.13, 4, ("INN", "UGSB", "VOUT"))]))  # XMUP
+                              (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
+                              (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
+    x = max(x, srows.pmos(start, "VDD", [(40, 0.13, 8, ("U", "UGSB", "VOUT")),   # XMUP2
+                                         (40, 0.13, 8, ("INN", "UGSB", "U")),    # XMUP1
+                                         (1, 0.13, 1, ("U", "UGS", "VCM"))]))    # XMUS
     shared_end = spine + x + 1.0
-    srows.tracks(0.0, x + 1.0, [name for name in SHARED_TRACKS if name])
+
+    # tracks of spine nets start at their spine wire, port tracks end at their labels
+    for name in SHARED_TRACKS:
+        if not name:
+            continue
+        xs = list(srows.landings[name])
+        net = name.rstrip("+")
+        if net in spine_x:
+            xs.append(spine_x[net] - spine)
+        elif net != "U":
+            xs.append(x + 1.0 - 0.25)
+        srows.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
     shared_y = 3.3 - srows.first
     dv.place(top, shared, spine, shared_y)
 
@@ -386,7 +400,8 @@ def main(filename):
         dv.rect(top, "Metal4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
         for y, layer in found:
             dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, layer, "Metal4")
-    dv.label(top, "Metal4", spine_x["VCM"] - 0.15, -0.5, spine_x["VCM"] + 0.15, 0.5, "VCM")
+    for net in ("INN", "VCM", "VOUT"):
+        dv.label(top, "Metal4", spine_x[net] - 0.15, -0.5, spine_x[net] + 0.15, 0.5, net)
 
     # left spine: ladder input and supplies between the two branches
     for i, net in enumerate(LEFT):
@@ -405,7 +420,7 @@ def main(filename):
         for track, name in zip(["SA", "SAB", "SAEB", "HA", "HAB"], names):
             y = track_y(track, sign)
             dv.label(top, "Metal2", left_spine + 3.0, y - 0.15, left_spine + 3.6, y + 0.15, name)
-    for name in ("INN", "VOUT", "UGS", "UGSB", "PD", "VREFL"):
+    for name in ("UGS", "UGSB", "PD", "VREFL"):
         y = shared_y + srows.track[name]
         dv.label(top, "Metal2", shared_end - 0.6, y - 0.15, shared_end, y + 0.15, name)
 
