@@ -51,7 +51,7 @@ XMH P G BOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 XMU P ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, only holds P high
 XMD1 G VDD D VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, keeps XMD2 below VDD when G is boosted
 XMD2 D OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls G down through XMD1
-XCB TOP BOT cap_cmim w=10u l=10u $ 150 fF, about five times the G node
+XCB TOP BOT cap_cmim w=12u l=12u $ 216 fF, against the wiring of G and TOP in the drawn cell
 .ends sdh_network_samp
 
 .subckt sdh_network_hold IN OUT ON OFF VDD VSS
@@ -65,5 +65,5 @@ XMH P G BOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 XMU P ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD1 G VDD D VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD2 D OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCB TOP BOT cap_cmim w=10u l=10u $ 150 fF, as in the sampling switch
+XCB TOP BOT cap_cmim w=12u l=12u $ as in the sampling switch
 .ends sdh_network_hold

@@ -6,7 +6,7 @@ import devices as dv
 
 UNIT = 8.165           # C1 unit
 SMALL = 8.165          # Cx and Cy unit
-BOOST = 10.0           # bootstrap capacitor XCB
+BOOST = 12.0           # bootstrap capacitor XCB
 CHANNEL = 4.8          # between array columns: one TopMetal1 and one Metal4 wire
 ROW_GAP = 2.0
 PITCH_X = UNIT + CHANNEL
@@ -20,7 +20,7 @@ TRACK = 0.6
 # the upper ones, so that their wires never cross; a net of both rows has a track in each (NAME and
 # NAME+), joined where no device is. G and TOP, which carry the bootstrap charge, lie next to their
 # devices and have only nets that follow them as neighbours; empty names keep the rest away.
-TRACKS = ["G", "", "BOT", "D", "P", "", "LA", "VLAD", "SAB", "SA", "HA", "HAB", "VSS", "", "VOUT", "", "VDD", "",
+TRACKS = ["G", "", "BOT", "D", "P", "", "LA", "VLAD", "", "SAB", "SA", "HA", "HAB", "VSS", "", "VOUT", "", "VDD", "",
           "XA", "INN", "VCM", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
 LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
 SHARED_TRACKS = ["N", "SA", "SB", "VSS", "VREFL", "PD", "VOUT",
@@ -28,7 +28,8 @@ SHARED_TRACKS = ["N", "SA", "SB", "VSS", "VREFL", "PD", "VOUT",
 
 TIE = 0.3              # substrate tie of the nmos row, below its source and drain bars
 GAP = 0.6              # between the pads of neighbouring devices
-LEFT = ["VLAD", "VDD", "VSS"]   # nets of the left spine, VSS nearest the array
+# left spine, VSS nearest the array; VLAD stands off the supplies because its load slows sampling
+LEFT = {"VLAD": -1.0, "VDD": 1.5, "VSS": 2.5}
 CLEAR = 0.75           # between a pmos wire's via and an nmos wire of the same band
 
 
@@ -203,6 +204,14 @@ def branch(reach):
         # G apart from the other two joins, which it would otherwise charge
         for offset, net in ((0.6, "G"), (2.6, "P"), (3.4, "BOT")):
             rows.join(gap + offset, net, "Metal4")
+        # the plate drops to the array bus between G and P of the hold switch, so that the plate's
+        # track and bus, which load the ladder in sampling, end there
+        if on == "HA":
+            plate = gap + 1.6
+            y = rows.track["LA"]
+            dv.rect(cell, "Metal4", plate - 0.15, -4.0, plate + 0.15, y + 0.15)
+            dv.via(cell, plate - 0.25, y - 0.15, plate + 0.25, y + 0.15, "Metal2", "Metal4")
+            rows.landings["LA"].append(plate)
         for net, devices in wells:
             x = rows.pmos(x, net, devices) + 2.6
         x = rows.boost(x - 1.6, "TOP", "BOT")
@@ -217,12 +226,12 @@ def branch(reach):
     # joins beyond the devices and the array links; global tracks only as long as needed
     for i, net in enumerate(["SA", "HA", "VDD"]):
         rows.join(x + 4.5 + 0.8 * i, net, "Metal3")
-    reach = dict(reach, XA=[x + 1.0], LA=[x + 3.15])
+    reach = dict(reach, XA=[x + 1.0])
     for name in TRACKS:
         if name and name not in LOCAL:
             xs = rows.landings[name] + reach.get(name, [])
             rows.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
-    return cell, rows, x
+    return cell, rows, x, plate
 
 
 def main(filename):
@@ -318,11 +327,11 @@ def main(filename):
     # branch A above the array, branch B its mirror image below
     reach = {net: [spine_x[net] - left_spine] for net in ("VSS", "VDD", "VCM", "INN", "VOUT")}
     reach["SA"] = [spine_x["SA"] - left_spine, spine_x["SB"] - left_spine]
-    for i, net in enumerate(LEFT):
-        reach.setdefault(net, []).append(0.5 + 1.0 * i)
+    for net, offset in LEFT.items():
+        reach.setdefault(net, []).append(offset)
     for net in ("SA", "SAB", "SAEB", "HA", "HAB"):
         reach.setdefault(net, []).append(3.0)
-    cell, rows, end = branch(reach)
+    cell, rows, end, plate = branch(reach)
     base = ring_top + 7.0
     dv.place(top, cell, left_spine, base)
     dv.place(top, cell, left_spine, -base, mirror=True)
@@ -337,7 +346,9 @@ def main(filename):
         bus_l = (edge + 3.0, edge + 4.0)
         bus_x = (edge + 4.3, edge + 6.3)
         xs = [unit_x(k) - CHANNEL / 2 for k in channels]
-        dv.rect(top, "Metal4", xs[0] - 0.4, sign * bus_l[0], link + 2.5, sign * bus_l[1])
+        plate_x = left_spine + plate
+        dv.rect(top, "Metal4", min(xs[0], plate_x) - 0.4, sign * bus_l[0], max(xs[-1], plate_x) + 0.4,
+                sign * bus_l[1])
         dv.rect(top, "TopMetal1", xs[0] - 1, sign * bus_x[0], link + 1.0, sign * bus_x[1])
         start = unit_y(1) + UNIT / 2 if sign > 0 else unit_y(0) + UNIT / 2
         for x in xs:
@@ -347,9 +358,6 @@ def main(filename):
                "Metal4", "TopMetal1")
         dv.rect(top, "Metal4", link - 0.15, sign * bus_x[0], link + 0.15, track_y("XA", sign))
         dv.via(top, link - 0.25, track_y("XA", sign) - 0.15, link + 0.25, track_y("XA", sign) + 0.15,
-               "Metal2", "Metal4")
-        dv.rect(top, "Metal4", link + 2.0, sign * bus_l[0], link + 2.3, track_y("LA", sign))
-        dv.via(top, link + 1.9, track_y("LA", sign) - 0.15, link + 2.4, track_y("LA", sign) + 0.15,
                "Metal2", "Metal4")
 
     # shared devices right of the spine: ground switches of N, power-down clamp and the unity-gain T.
@@ -404,14 +412,14 @@ def main(filename):
         dv.label(top, "Metal4", spine_x[net] - 0.15, -0.5, spine_x[net] + 0.15, 0.5, net)
 
     # left spine: ladder input and supplies between the two branches
-    for i, net in enumerate(LEFT):
-        x = left_spine + 0.5 + 1.0 * i
+    for net, offset in LEFT.items():
+        x = left_spine + offset
         dv.rect(top, "Metal4", x - 0.15, track_y(net, -1) - 0.15, x + 0.15, track_y(net, 1) + 0.15)
         for sign in (1, -1):
             y = track_y(net, sign)
             dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal4")
         dv.label(top, "Metal4", x - 0.15, -0.5, x + 0.15, 0.5, net)
-    x = left_spine + 0.5 + 1.0 * LEFT.index("VSS")
+    x = left_spine + LEFT["VSS"]
     dv.rect(top, "Metal4", x - 0.15, -0.25, ring_left - 0.7, 0.25)
     dv.via(top, ring_left - 2.5, -1, ring_left - 0.7, 1, "Metal4", "Metal5")
 
