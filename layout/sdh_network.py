@@ -6,8 +6,10 @@ import devices as dv
 
 UNIT = 8.165           # C1 unit
 SMALL = 8.165          # Cx and Cy unit
-BOOST = 12.0           # bootstrap capacitor XCB
+SAMPLE_BOOST = 14.0    # bootstrap capacitor XCB of each switch
+HOLD_BOOST = 12.0
 CHANNEL = 4.8          # between array columns: one TopMetal1 and one Metal4 wire
+WIRE = 0.2             # half width of the plate channels and bus, narrow against their load on the ladder
 ROW_GAP = 2.0
 PITCH_X = UNIT + CHANNEL
 PITCH_Y = UNIT + ROW_GAP
@@ -33,7 +35,7 @@ LEFT = {"VLAD": -1.0, "VDD": 1.5, "VSS": 2.5}
 CLEAR = 0.75           # between a pmos wire's via and an nmos wire of the same band
 
 
-def boot(inside, outside, on, off, middle, turn_on):
+def boot(inside, outside, on, off, middle, turn_on, main):
     """Bootstrapped switch: nmos row, pmos wells by body net, nets as (drain, gate, source).
 
     The devices on G sit side by side, and the TOP well and the capacitor follow, so that G and TOP,
@@ -50,7 +52,7 @@ def boot(inside, outside, on, off, middle, turn_on):
         (0.5, 0.13, 1, nets("P", "G", "BOT")),       # XMH
         None,
         (4, 0.13, 1, nets("IN", "G", "BOT")),        # XMB
-        (10, 0.13, 2, nets(middle, "G", outer)),     # XMS
+        main + (nets(middle, "G", outer),),          # XMS
         (2, 0.13, 1, nets("G", "VDD", "D")),         # XMD1
         (2, 0.13, 1, nets("D", "OFF", "VSS")),       # XMD2
     ]
@@ -157,7 +159,7 @@ class Rows:
         self.down(tie, self.upper(net), "Metal4")
         return x + 0.4
 
-    def boost(self, x, top, bottom):
+    def boost(self, x, top, bottom, size):
         """Bootstrap capacitor from x, top plate through an island on its left, bottom plate below."""
         top, bottom = self.upper(top), self.upper(bottom)
         while not self.clear([(x + 0.7, top), (x + 3.6, bottom)]):
@@ -165,15 +167,15 @@ class Rows:
         x = round(x, 2)
         y = self.pmos_row
         island = (x, y + 3, x + 1.4, y + 5)
-        dv.rect(self.cell, "TopMetal1", x, y + 3, x + 2.6 + BOOST / 2, y + 5)
+        dv.rect(self.cell, "TopMetal1", x, y + 3, x + 2.6 + size / 2, y + 5)
         dv.via(self.cell, *island, "Metal4", "TopMetal1")
         self.down(island, top, "Metal4")
-        dv.place(self.cell, dv.pcell("cmim", w=f"{BOOST}u", l=f"{BOOST}u"), x + 2.6, y)
+        dv.place(self.cell, dv.pcell("cmim", w=f"{size}u", l=f"{size}u"), x + 2.6, y)
         dv.rect(self.cell, "Metal5", x + 3.1, y - 1.2, x + 4.1, y - 0.3)
         plate = (x + 3.1, y - 1.2, x + 4.1, y - 0.7)
         dv.via(self.cell, *plate, "Metal4", "Metal5")
         self.down(plate, bottom, "Metal4")
-        return x + 3.2 + BOOST
+        return x + 3.2 + size
 
     def tracks(self, x0, x1, names):
         for name in names:
@@ -192,14 +194,15 @@ def branch(reach):
     """One branch's switches (drawn as branch A); reach gives the x that each global track must reach
     beyond its own vias, for the spines and the port labels."""
     cell = gdstk.Cell("sdh_branch")
-    rows = Rows(cell, TRACKS, 5.0)
+    rows = Rows(cell, TRACKS, 8.0)
 
     x = 4.0
-    # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes
-    for inside, outside, on, off, middle, turn_on in [
-            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1))),
-            ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)))]:
-        nmos, wells = boot(inside, outside, on, off, middle, turn_on)
+    # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes, of the
+    # main device and of the bootstrap capacitor
+    for inside, outside, on, off, middle, turn_on, main, size in [
+            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1)), (16, 0.13, 2), SAMPLE_BOOST),
+            ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)), (10, 0.13, 2), HOLD_BOOST)]:
+        nmos, wells = boot(inside, outside, on, off, middle, turn_on, main)
         end, (gap,) = rows.nmos(x, nmos)
         # G apart from the other two joins, which it would otherwise charge
         for offset, net in ((0.6, "G"), (2.6, "P"), (3.4, "BOT")):
@@ -214,7 +217,7 @@ def branch(reach):
             rows.landings["LA"].append(plate)
         for net, devices in wells:
             x = rows.pmos(x, net, devices) + 2.6
-        x = rows.boost(x - 1.6, "TOP", "BOT")
+        x = rows.boost(x - 1.6, "TOP", "BOT", size)
         x = max(x, end) + 1.5
         rows.local(LOCAL)
 
@@ -259,9 +262,9 @@ def main(filename):
                 channel = unit_x(column) - CHANNEL / 2 if left else unit_x(column + 1) - CHANNEL / 2
                 dv.rect(top, "TopMetal1", xc, yc - 1, channel, yc + 1)
                 edge = x if left else x + UNIT
-                far = channel - 0.4 if left else channel + 0.4
+                far = channel - WIRE if left else channel + WIRE
                 dv.rect(top, "Metal5", edge, yc - 1, far, yc + 1)
-                dv.via(top, channel - 0.4, yc - 1, channel + 0.4, yc + 1, "Metal4", "Metal5")
+                dv.via(top, channel - WIRE, yc - 1, channel + WIRE, yc + 1, "Metal4", "Metal5")
                 continue
             # dummy: top plate to the bottom plate through a tab onto the outer band
             if row == -1:
@@ -343,17 +346,17 @@ def main(filename):
     link = left_spine + end + 1.0
     for sign, channels in ((1, (0, 2, 4)), (-1, (1, 3))):
         edge = ring_top if sign > 0 else -ring_bottom
-        bus_l = (edge + 3.0, edge + 4.0)
+        bus_l = (edge + 3.5 - WIRE, edge + 3.5 + WIRE)
         bus_x = (edge + 4.3, edge + 6.3)
         xs = [unit_x(k) - CHANNEL / 2 for k in channels]
         plate_x = left_spine + plate
-        dv.rect(top, "Metal4", min(xs[0], plate_x) - 0.4, sign * bus_l[0], max(xs[-1], plate_x) + 0.4,
+        dv.rect(top, "Metal4", min(xs[0], plate_x) - WIRE, sign * bus_l[0], max(xs[-1], plate_x) + WIRE,
                 sign * bus_l[1])
         dv.rect(top, "TopMetal1", xs[0] - 1, sign * bus_x[0], link + 1.0, sign * bus_x[1])
         start = unit_y(1) + UNIT / 2 if sign > 0 else unit_y(0) + UNIT / 2
         for x in xs:
             dv.rect(top, "TopMetal1", x - 1, start - 1 * sign, x + 1, sign * bus_x[1])
-            dv.rect(top, "Metal4", x - 0.4, start - 1 * sign, x + 0.4, sign * bus_l[1])
+            dv.rect(top, "Metal4", x - WIRE, start - 1 * sign, x + WIRE, sign * bus_l[1])
         dv.via(top, link - 0.7, sign * (bus_x[0] + 0.2), link + 0.7, sign * (bus_x[1] - 0.2),
                "Metal4", "TopMetal1")
         dv.rect(top, "Metal4", link - 0.15, sign * bus_x[0], link + 0.15, track_y("XA", sign))
