@@ -8,7 +8,7 @@ UNIT = 8.165           # C1 unit
 SMALL = 8.165          # Cx and Cy unit
 SAMPLE_BOOST = 14.0    # bootstrap capacitor XCB of each switch
 HOLD_BOOST = 12.0
-CHANNEL = 4.8          # between array columns: one TopMetal1 and one Metal4 wire
+CHANNEL = 6.4          # between array columns: one TopMetal2 and one Metal4 wire
 WIRE = 0.2             # half width of the plate channels and bus, narrow against their load on the ladder
 ROW_GAP = 2.0
 PITCH_X = UNIT + CHANNEL
@@ -248,6 +248,7 @@ def main(filename):
         return ROW_GAP / 2 - row * PITCH_Y
 
     unit = dv.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    users = {}
     ring_left, ring_right = unit_x(-1), unit_x(4) + UNIT
     ring_bottom, ring_top = unit_y(2), unit_y(-1) + UNIT
     for row in range(-1, 3):
@@ -260,7 +261,11 @@ def main(filename):
                 # each unit reaches the channel of its own branch: A in even channels, B in odd ones
                 left = (column % 2 == 0) == (side == "A")
                 channel = unit_x(column) - CHANNEL / 2 if left else unit_x(column + 1) - CHANNEL / 2
-                dv.rect(top, "TopMetal1", xc, yc - 1, channel, yc + 1)
+                users.setdefault(column if left else column + 1, []).append(yc)
+                # top plate up to TopMetal2 over its own unit, so that no TopMetal1 enters the channel
+                inner = x + 0.5 if left else x + UNIT - 2.4
+                dv.via(top, inner, yc - 1, inner + 2.0, yc + 1, "TopMetal1", "TopMetal2")
+                dv.rect(top, "TopMetal2", inner, yc - 1, channel, yc + 1)
                 edge = x if left else x + UNIT
                 far = channel - WIRE if left else channel + WIRE
                 dv.rect(top, "Metal5", edge, yc - 1, far, yc + 1)
@@ -353,10 +358,14 @@ def main(filename):
         dv.rect(top, "Metal4", min(xs[0], plate_x) - WIRE, sign * bus_l[0], max(xs[-1], plate_x) + WIRE,
                 sign * bus_l[1])
         dv.rect(top, "TopMetal1", xs[0] - 1, sign * bus_x[0], link + 1.0, sign * bus_x[1])
-        start = unit_y(1) + UNIT / 2 if sign > 0 else unit_y(0) + UNIT / 2
-        for x in xs:
-            dv.rect(top, "TopMetal1", x - 1, start - 1 * sign, x + 1, sign * bus_x[1])
+        # each channel ends at its last unit, so that it passes as few plates of the other branch as it can
+        for k, x in zip(channels, xs):
+            start = min(users[k]) if sign > 0 else max(users[k])
+            # amplifier plates on TopMetal2 in the channel, far above the ladder plates they pass
+            dv.rect(top, "TopMetal2", x - 1.0, start - 1 * sign, x + 1.0, sign * bus_x[1])
+            dv.via(top, x - 1.0, sign * bus_x[0], x + 1.0, sign * bus_x[1], "TopMetal1", "TopMetal2")
             dv.rect(top, "Metal4", x - WIRE, start - 1 * sign, x + WIRE, sign * bus_l[1])
+
         dv.via(top, link - 0.7, sign * (bus_x[0] + 0.2), link + 0.7, sign * (bus_x[1] - 0.2),
                "Metal4", "TopMetal1")
         dv.rect(top, "Metal4", link - 0.15, sign * bus_x[0], link + 0.15, track_y("XA", sign))
