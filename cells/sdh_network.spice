@@ -41,7 +41,7 @@ XDB INN HB INN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=
 * a DC operating point with ON high leaves G near VDD - |Vtp| and the switch nearly off.
 
 .subckt sdh_network_samp IN OUT ON OFF VDD VSS
-XMS OUT G IN VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ wider than the hold's, the wiring of the drawn plate leaves less of the 2 ns to the switch
+XMS OUT G IN VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 220 ohm worst over 0.4 to 0.8 V at ss_cold (sdh_static), tau_samp 1.89 ns
 XMB IN G BOT VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ at 2u BOT trailed IN and the hold turned on 0.15 ns late at ss_hot (clkgen_timing)
 XMC BOT OFF VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak on purpose, limits the IN to VSS current before G has fallen
 XMR TOP G VDD TOP sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges XCB within a phase
@@ -51,7 +51,7 @@ XMH P G BOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 XMU P ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, only holds P high
 XMD1 G VDD D VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, keeps XMD2 below VDD when G is boosted
 XMD2 D OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls G down through XMD1
-XCB TOP BOT cap_cmim w=14u l=14u $ 294 fF, against the wider XMS and the wiring of G and TOP in the drawn cell
+XCB TOP BOT cap_cmim w=10u l=10u $ 150 fF, about five times the G node; a larger XCB or XMS gained under 10 ps of tau_samp on the drawn cell and kicked VOUT harder (midscale)
 .ends sdh_network_samp
 
 .subckt sdh_network_hold IN OUT ON OFF VDD VSS
@@ -65,5 +65,5 @@ XMH P G BOT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 XMU P ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD1 G VDD D VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD2 D OFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCB TOP BOT cap_cmim w=12u l=12u $ as in the sampling switch
+XCB TOP BOT cap_cmim w=12u l=12u $ 216 fF, against the wiring of G and TOP in the drawn cell, 410 ohm at ss_cold (sdh_static, extracted)
 .ends sdh_network_hold

@@ -6,7 +6,7 @@ import devices as dv
 
 UNIT = 8.165           # C1 unit
 SMALL = 8.165          # Cx and Cy unit
-SAMPLE_BOOST = 14.0    # bootstrap capacitor XCB of each switch
+SAMPLE_BOOST = 10.0    # bootstrap capacitor XCB of each switch
 HOLD_BOOST = 12.0
 CHANNEL = 6.4          # between array columns: one TopMetal2 and one Metal4 wire
 WIRE = 0.2             # half width of the plate channels and bus, narrow against their load on the ladder
@@ -194,13 +194,13 @@ def branch(reach):
     """One branch's switches (drawn as branch A); reach gives the x that each global track must reach
     beyond its own vias, for the spines and the port labels."""
     cell = gdstk.Cell("sdh_branch")
-    rows = Rows(cell, TRACKS, 8.0)
+    rows = Rows(cell, TRACKS, 5.0)
 
     x = 4.0
     # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes, of the
     # main device and of the bootstrap capacitor
     for inside, outside, on, off, middle, turn_on, main, size in [
-            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1)), (16, 0.13, 2), SAMPLE_BOOST),
+            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1)), (10, 0.13, 2), SAMPLE_BOOST),
             ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)), (10, 0.13, 2), HOLD_BOOST)]:
         nmos, wells = boot(inside, outside, on, off, middle, turn_on, main)
         end, (gap,) = rows.nmos(x, nmos)

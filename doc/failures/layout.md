@@ -1,6 +1,6 @@
 # Layout failures
 
-The drawn sdh_network is one gdstk script (layout/sdh_network.py) on the kit's PCells. The twelve 0.1 pF units of the two branches sit in one array, rows ABBA over BAAB, inside a ring of shorted dummy units whose plates meet on a Metal5 band tied to the substrate at its corners. Each unit reaches a channel of its own branch between the columns, top plate on TopMetal1 and bottom plate on Metal4, with branch A's channels joined above the array and branch B's below it. Cx and the two Cy units stand in a column on the amplifier side. The switches of branch A are drawn above the array, and branch B is the same cell mirrored below it. The ground switches of N and the unity-gain and power-down switches stand right of a vertical spine on the amplifier side, where INN and VOUT are labelled.
+The drawn sdh_network is one gdstk script (layout/sdh_network.py) on the kit's PCells. The twelve 0.1 pF units of the two branches sit in one array, rows ABBA over BAAB, inside a ring of shorted dummy units whose plates meet on a Metal5 band tied to the substrate at its corners. Each unit reaches a channel of its own branch between the columns, top plate on TopMetal2 and bottom plate on Metal4, with branch A's channels joined above the array and branch B's below it. Each channel ends at the last unit that uses it. Cx and the two Cy units stand in a column on the amplifier side. The switches of branch A are drawn above the array, and branch B is the same cell mirrored below it. The ground switches of N, the power-down clamp and the unity-gain T stand right of a vertical spine on the amplifier side, where INN, VCM and VOUT are labelled.
 
 The failures below were found by `signoff run` (drc and lvs) on the drawn cell and by sdh_static on the netlist that `signoff extract` writes.
 
