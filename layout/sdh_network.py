@@ -360,6 +360,8 @@ def main(filename):
         dv.rect(top, "TopMetal1", xs[0] - 1, sign * bus_x[0], link + 1.0, sign * bus_x[1])
         # each channel ends at its last unit, so that it passes as few plates of the other branch as it can
         for k, x in zip(channels, xs):
+            if k not in users:
+                continue
             start = min(users[k]) if sign > 0 else max(users[k])
             # amplifier plates on TopMetal2 in the channel, far above the ladder plates they pass
             dv.rect(top, "TopMetal2", x - 1.0, start - 1 * sign, x + 1.0, sign * bus_x[1])

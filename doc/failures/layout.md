@@ -34,23 +34,55 @@ Cause: the boosted gate G and the capacitor's top plate TOP share the charge of 
 
 Fix: the nmos rows are flipped so that their gates face the tracks, local tracks are only as long as their vias, G and TOP lie next to their own devices with only nets that follow them as neighbours, and the global tracks end where they are last used. The three joins through the track band stand apart, G's first, and G's track has an empty track beside it. G now carries about 12 fF and TOP about 14 fF, of which the capacitance between the two and from TOP to BOT costs no charge. About 1.4 fF of TOP's capacitance to the substrate belongs to the MIM itself (a 10 um unit extracted alone).
 
-With the present circuit, sdh_static on the extracted netlist gives:
+With the first 10 um XCB, sdh_static (extracted, ss_cold) gave a hold loop of 530 ohm with a boost of 0.78 to 0.81 V, over the 500 ohm of sw_hold_ron, against 459 ohm on the schematic. The wiring left on G and TOP is about 10 fF that does not follow them, most of it to the substrate. The hold switch's XCB is now 12 um by 12 um, and sdh_static on the extracted netlist gives:
 
-| Corner | Hold loop, extracted | Boost of the hold switch | tau_samp |
+| Corner | Hold loop, extracted | Boost of the hold switch | tau_samp, extracted |
 |---|---|---|---|
-| ss_cold | 530 ohm | 0.78 to 0.81 V | 2.18 ns |
-| ss_hot | 474 ohm | 0.78 to 0.81 V | 2.21 ns |
-| tt | 328 ohm | 0.85 to 0.88 V | 1.81 ns |
-| ff_hot | 252 ohm | 0.89 to 0.94 V | 1.52 ns |
+| ss_cold | 413 ohm | 0.86 to 0.87 V | 2.06 ns |
+| ss_hot | 392 ohm | 0.86 to 0.88 V | 2.09 ns |
+| tt | 284 ohm | 0.94 to 0.96 V | 1.70 ns |
+| ff_hot | 228 ohm | 0.99 to 1.03 V | 1.42 ns |
 
-The schematic gives 459 ohm at ss_cold (sdh_static, schematic), so sw_hold_ron (at most 500 ohm) is still missed at ss_cold on the drawn cell. The wiring left on G and TOP is about 10 fF that does not follow them, most of it to the substrate. A trial with XCB of 12 um by 12 um in both the circuit and the layout, made before the INN dummies were added, gave 411 ohm at ss_cold (sdh_static, extracted) and 383 ohm on the schematic, which would meet the row.
+A 14 um XCB with a 16 um XMS in the sampling switch took its resistance from 187 to 101 ohm but tau_samp only from 2.096 to 2.089 ns (sdh_static, extracted, ss_hot), and it raised the glitch (see below), so the sampling switch keeps its 10 um XMS and 10 um XCB.
 
 ## Coupling from INN to VOUT
 
-Cause: the INN and VOUT spine wires ran side by side for about 100 um, and the shared switches' INN and VOUT tracks were neighbours. The extracted netlist had 21.5 fF between INN and VOUT. Such a capacitance is not reset between samples, so it carries part of the previous held level into the next hold.
+Cause: a capacitance between INN and VOUT lies across the flip-around capacitor and is never reset, so each held level keeps C/(0.4 pF) of the previous one. The first drawing had the INN and VOUT spine wires side by side (21.5 fF). With those apart, 3.76 fF remained in sdh_network, 2.8 fF of it between the interleaved source and drain strips of the unity-gain PMOS, and 0.93 fF in ota, where the INN and OUT tracks were neighbours. chain_step (tt, extracted) gave a memory of 3.9 to 4.8 LSB.
 
-Fix: INN is the first spine wire and VOUT the last, and no INN track of the shared switches lies next to a VOUT track. About 3.8 fF remain (extracted), of which 2.8 fF lie between the interleaved source and drain strips of XMUP (the device extracted alone).
+Fix: the unity-gain switch is a T (XMUP1, XMUP2, with U parked at VCM by XMUS), drawn VOUT, U, U, INN from the left, so that U stands between INN and VOUT. The spine runs INN, VCM, SA, SB, VSS, N, VDD, VOUT. Every track of the shared switches starts at its spine wire or ends at its label, and INN is the track next to the pmos row, with UGS, UGSB and VCM between it and VOUT. In each branch the VOUT track lies between empty tracks and VSS and VDD, and INN between XA and VCM. In ota the INN and OUT tracks are exchanged with IBIAS and VDD, and the script stops if either one has a track beside it that is not quiet. The gate straps of every device are contacted only at their centre, which took HAB to INN from 0.60 to 0.45 fF.
+
+| Extracted capacitance | Before | After |
+|---|---|---|
+| INN to VOUT, sdh_network | 3.76 fF | 0.29 fF |
+| XA (XB) to VOUT, sdh_network | 0.06 fF | 0.06 fF |
+| INN to OUT, ota | 0.93 fF | 0.001 fF |
+| INN to U, U to VOUT | | 5.0 fF each, U held at VCM |
+
+## Amplifier plate against the other branch's ladder plate
+
+Cause: a capacitance between XA and LB (or XB and LA) is also never reset. LB moves from the held level before branch A samples to the next code's ladder level while A holds, so A's held level carries C/(0.4 pF) of that difference. With 1.02 and 0.96 fF in the extracted array, chain_step (tt, extracted) gave a memory of 1.54 LSB, and 0.28 LSB with only these two capacitances taken out of the same netlist. In the array each channel passes units of the other branch, and the TopMetal1 channel wire of the amplifier plate faced their Metal5 bottom plates.
+
+Fix: the amplifier plates leave each unit on TopMetal2 over the unit itself and run on TopMetal2 in the channel, the channels are 6.4 um wide, and each channel ends at its last unit, so that branch A's outer channels no longer pass the lower row. Grounded Metal5 strips between a channel and the other branch's plates took only 0.04 fF more and added 2.4 fF to the ladder plate, so they were not kept. XA to LB is now 0.40 fF and XB to LA 0.40 fF, of which about 0.18 fF lies between the rows, where every column has plates of both branches face to face. chain_step (tt, extracted) gives a memory of @@MEM@@ LSB, still over 0.5 LSB.
+
+## Drive coupling onto VOUT and INN
+
+Cause: in the non-overlap gaps VOUT is held only by Cx in series with Cy, so a drive coupled to INN or VOUT moves VOUT at each edge. The first drawing had 7.73 fF from SB, 3.83 fF from SA and 3.61 fF from UGS to VOUT, where the SA and SB spine wires and shared tracks lay beside VOUT's.
+
+Fix: the new spine and track order above. The capacitances of the drives, extracted, are:
+
+| Drive | to VOUT, before | to VOUT, after | to INN, before | to INN, after |
+|---|---|---|---|---|
+| SA, SB | 3.83, 7.73 fF | 0.16, 0.18 fF | 0.67, 0.66 fF | 0.13, 0.12 fF |
+| HA, HB | 0.002 fF | 0.08 fF | 1.01 fF | 0.90 fF |
+| HAB, HBB | 0.05 fF | 0.07 fF | 0.60 fF | 0.45 fF |
+| UGS | 3.61 fF | 0.00 fF | 0.24 fF | 0.00 fF |
+| UGSB | 0.37 fF | 0.63 fF | 3.60 fF | 0.53 fF |
+| PD | 0.48 fF | 0.65 fF | 0.03 fF | 0.00 fF |
+
+HA to INN lies inside the dummy XDA, whose source and drain are both INN, and is part of its purpose. UGS, UGSB and PD do not move while the buffer runs. midscale (tt, extracted, no mismatch) gives a glitch of 25.3 mV, against 23.5 mV with the first drawing. The 12 um XCB of the hold switch raises it: the same extracted netlist with 10 um capacitors in both switches gives 19.2 mV, and with the 14 um XCB and 16 um XMS in the sampling switch as well it was 30.7 mV. The glitch row (10 mV) is missed on the schematic too (29.0 mV with the 12 um hold XCB and the wider sampling switch, midscale, schematic, tt).
 
 ## Sampling plates
 
-The ladder plates carry 67 fF (LA) and 62 fF (LB) in the extracted netlist, 43 fF and 39 fF of it to the substrate, most of which is the units' own Metal5 bottom plates. The difference comes from the third channel of branch A, because five channels cannot be shared evenly between two branches. tau_samp comes out at 2.18 ns at ss_cold (sdh_static, extracted) against 1.81 ns on the schematic. This is still open.
+Cause: the ladder charges the plate, its channels and bus, VLAD and the bootstrap nodes of the sampling switch, which follow the plate. The first drawing had 67 fF on LA and 62 fF on LB, and tau_samp came out at 2.18 ns at ss_cold and 2.21 ns at ss_hot (sdh_static, extracted), against 1.83 ns on the schematic at ss_hot.
+
+Fix: the plate's track no longer runs beside VSS, it drops to the array bus at the hold switch so that track and bus end there, the channels and bus are 0.4 um wide, and the VLAD spine wire stands 2.5 um off the supplies with an empty track between VLAD and SAB. LA now carries 39 fF and LB 35 fF, VLAD 16 fF (extracted). With the wiring taken out of the extracted netlist one part at a time (sdh_static, ss_hot, 16 um sampling switch), the plate's wiring cost 0.15 ns, the bootstrap nodes of the sampling switch 0.07 ns, VLAD 0.05 ns and XA 0.03 ns, and the switch itself is no longer the limit: a 24 um XMS or a 20 um XCB moved tau by under 7 ps. sw_tau_samp is still missed at the slow corners.
