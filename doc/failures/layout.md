@@ -60,9 +60,9 @@ Fix: the unity-gain switch is a T (XMUP1, XMUP2, with U parked at VCM by XMUS), 
 
 ## Amplifier plate against the other branch's ladder plate
 
-Cause: a capacitance between XA and LB (or XB and LA) is also never reset. LB moves from the held level before branch A samples to the next code's ladder level while A holds, so A's held level carries C/(0.4 pF) of that difference. With 1.02 and 0.96 fF in the extracted array, chain_step (tt, extracted) gave a memory of 1.54 LSB, and 0.28 LSB with only these two capacitances taken out of the same netlist. In the array each channel passes units of the other branch, and the TopMetal1 channel wire of the amplifier plate faced their Metal5 bottom plates.
+Cause: a capacitance between XA and LB (or XB and LA) is also never reset. LB moves from the held level before branch A samples to the next code's ladder level while A holds, so A's held level carries C/(0.4 pF) of that difference. With 1.02 and 0.96 fF in the extracted array of an intermediate drawing, chain_step (tt, extracted, no mismatch) gave a memory of 1.54 LSB, and 0.28 LSB with only these two capacitances taken out of the same netlist. In the array each channel passes units of the other branch, and the TopMetal1 channel wire of the amplifier plate faced their Metal5 bottom plates.
 
-Fix: the amplifier plates leave each unit on TopMetal2 over the unit itself and run on TopMetal2 in the channel, the channels are 6.4 um wide, and each channel ends at its last unit, so that branch A's outer channels no longer pass the lower row. Grounded Metal5 strips between a channel and the other branch's plates took only 0.04 fF more and added 2.4 fF to the ladder plate, so they were not kept. XA to LB is now 0.40 fF and XB to LA 0.40 fF, of which about 0.18 fF lies between the rows, where every column has plates of both branches face to face. chain_step (tt, extracted) gives a memory of @@MEM@@ LSB, still over 0.5 LSB.
+Fix: the amplifier plates leave each unit on TopMetal2 over the unit itself and run on TopMetal2 in the channel, the channels are 6.4 um wide, and each channel ends at its last unit, so that branch A's outer channels no longer pass the lower row. Grounded Metal5 strips between a channel and the other branch's plates took only 0.04 fF more and added 2.4 fF to the ladder plate, so they were not kept. XA to LB is now 0.40 fF and XB to LA 0.40 fF, of which about 0.18 fF lies between the rows, where every column has plates of both branches face to face. chain_step (tt, extracted, no mismatch) now gives a memory of 0.79 LSB, still over 0.5 LSB, with a settle error of 0.09 LSB, a level error of 2.1 mV and a step overshoot of 4.3 %.
 
 ## Drive coupling onto VOUT and INN
 
@@ -79,10 +79,10 @@ Fix: the new spine and track order above. The capacitances of the drives, extrac
 | UGSB | 0.37 fF | 0.63 fF | 3.60 fF | 0.53 fF |
 | PD | 0.48 fF | 0.65 fF | 0.03 fF | 0.00 fF |
 
-HA to INN lies inside the dummy XDA, whose source and drain are both INN, and is part of its purpose. UGS, UGSB and PD do not move while the buffer runs. midscale (tt, extracted, no mismatch) gives a glitch of 25.3 mV, against 23.5 mV with the first drawing. The 12 um XCB of the hold switch raises it: the same extracted netlist with 10 um capacitors in both switches gives 19.2 mV, and with the 14 um XCB and 16 um XMS in the sampling switch as well it was 30.7 mV. The glitch row (10 mV) is missed on the schematic too (29.0 mV with the 12 um hold XCB and the wider sampling switch, midscale, schematic, tt).
+HA to INN lies inside the dummy XDA, whose source and drain are both INN, and is part of its purpose. UGS, UGSB and PD do not move while the buffer runs. midscale (tt, extracted, no mismatch) gives a glitch of 25.3 mV, against 23.5 mV with the first drawing. The 12 um XCB of the hold switch raises it: an intermediate extracted netlist gave 19.2 mV with 10 um capacitors in both switches, 25.3 mV with the 12 um hold XCB, and 30.7 mV with the 14 um XCB and 16 um XMS in the sampling switch as well. The hold XCB stays at 12 um for sw_hold_ron. The glitch row (10 mV) is missed on the schematic too (29.0 mV with the 12 um hold XCB and the wider sampling switch, midscale, schematic, tt).
 
 ## Sampling plates
 
-Cause: the ladder charges the plate, its channels and bus, VLAD and the bootstrap nodes of the sampling switch, which follow the plate. The first drawing had 67 fF on LA and 62 fF on LB, and tau_samp came out at 2.18 ns at ss_cold and 2.21 ns at ss_hot (sdh_static, extracted), against 1.83 ns on the schematic at ss_hot.
+Cause: the ladder charges the plate, its channels and bus, VLAD and the bootstrap nodes of the sampling switch, which follow the plate. The first drawing had 67 fF on LA and 62 fF on LB, and tau_samp came out at 2.18 ns at ss_cold and 2.21 ns at ss_hot (sdh_static, extracted), against 1.95 ns on the schematic at ss_hot.
 
 Fix: the plate's track no longer runs beside VSS, it drops to the array bus at the hold switch so that track and bus end there, the channels and bus are 0.4 um wide, and the VLAD spine wire stands 2.5 um off the supplies with an empty track between VLAD and SAB. LA now carries 39 fF and LB 35 fF, VLAD 16 fF (extracted). With the wiring taken out of the extracted netlist one part at a time (sdh_static, ss_hot, 16 um sampling switch), the plate's wiring cost 0.15 ns, the bootstrap nodes of the sampling switch 0.07 ns, VLAD 0.05 ns and XA 0.03 ns, and the switch itself is no longer the limit: a 24 um XMS or a 20 um XCB moved tau by under 7 ps. sw_tau_samp is still missed at the slow corners.
