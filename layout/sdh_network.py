@@ -6,8 +6,10 @@ import devices as dv
 
 UNIT = 8.165           # C1 unit
 SMALL = 8.165          # Cx and Cy unit
-BOOST = 10.0           # bootstrap capacitor XCB
-CHANNEL = 4.8          # between array columns: one TopMetal1 and one Metal4 wire
+SAMPLE_BOOST = 10.0    # bootstrap capacitor XCB of each switch
+HOLD_BOOST = 12.0
+CHANNEL = 6.4          # between array columns: one TopMetal2 and one Metal4 wire
+WIRE = 0.2             # half width of the plate channels and bus, narrow against their load on the ladder
 ROW_GAP = 2.0
 PITCH_X = UNIT + CHANNEL
 PITCH_Y = UNIT + ROW_GAP
@@ -20,19 +22,20 @@ TRACK = 0.6
 # the upper ones, so that their wires never cross; a net of both rows has a track in each (NAME and
 # NAME+), joined where no device is. G and TOP, which carry the bootstrap charge, lie next to their
 # devices and have only nets that follow them as neighbours; empty names keep the rest away.
-TRACKS = ["G", "", "BOT", "D", "P", "", "VSS", "LA", "VLAD", "VOUT", "SAB", "SA", "HA", "HAB", "VDD", "",
-          "XA", "VCM", "INN", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
+TRACKS = ["G", "", "BOT", "D", "P", "", "LA", "VLAD", "", "SAB", "SA", "HA", "HAB", "VSS", "", "VOUT", "", "VDD", "",
+          "XA", "INN", "VCM", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
 LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
-SHARED_TRACKS = ["VSS", "INN", "N", "SA", "SB", "VOUT", "UGS", "PD", "VREFL",
-                 "VOUT+", "", "VDD", "UGSB", "INN+"]
+SHARED_TRACKS = ["N", "SA", "SB", "VSS", "VREFL", "PD", "VOUT",
+                 "VOUT+", "VDD", "UGSB", "UGS", "U", "VCM", "INN"]
 
 TIE = 0.3              # substrate tie of the nmos row, below its source and drain bars
 GAP = 0.6              # between the pads of neighbouring devices
-LEFT = ["VLAD", "VDD", "VSS"]   # nets of the left spine, VSS nearest the array
+# left spine, VSS nearest the array; VLAD stands off the supplies because its load slows sampling
+LEFT = {"VLAD": -1.0, "VDD": 1.5, "VSS": 2.5}
 CLEAR = 0.75           # between a pmos wire's via and an nmos wire of the same band
 
 
-def boot(inside, outside, on, off, middle, turn_on):
+def boot(inside, outside, on, off, middle, turn_on, main):
     """Bootstrapped switch: nmos row, pmos wells by body net, nets as (drain, gate, source).
 
     The devices on G sit side by side, and the TOP well and the capacitor follow, so that G and TOP,
@@ -49,7 +52,7 @@ def boot(inside, outside, on, off, middle, turn_on):
         (0.5, 0.13, 1, nets("P", "G", "BOT")),       # XMH
         None,
         (4, 0.13, 1, nets("IN", "G", "BOT")),        # XMB
-        (10, 0.13, 2, nets(middle, "G", outer)),     # XMS
+        main + (nets(middle, "G", outer),),          # XMS
         (2, 0.13, 1, nets("G", "VDD", "D")),         # XMD1
         (2, 0.13, 1, nets("D", "OFF", "VSS")),       # XMD2
     ]
@@ -156,7 +159,7 @@ class Rows:
         self.down(tie, self.upper(net), "Metal4")
         return x + 0.4
 
-    def boost(self, x, top, bottom):
+    def boost(self, x, top, bottom, size):
         """Bootstrap capacitor from x, top plate through an island on its left, bottom plate below."""
         top, bottom = self.upper(top), self.upper(bottom)
         while not self.clear([(x + 0.7, top), (x + 3.6, bottom)]):
@@ -164,15 +167,15 @@ class Rows:
         x = round(x, 2)
         y = self.pmos_row
         island = (x, y + 3, x + 1.4, y + 5)
-        dv.rect(self.cell, "TopMetal1", x, y + 3, x + 2.6 + BOOST / 2, y + 5)
+        dv.rect(self.cell, "TopMetal1", x, y + 3, x + 2.6 + size / 2, y + 5)
         dv.via(self.cell, *island, "Metal4", "TopMetal1")
         self.down(island, top, "Metal4")
-        dv.place(self.cell, dv.pcell("cmim", w=f"{BOOST}u", l=f"{BOOST}u"), x + 2.6, y)
+        dv.place(self.cell, dv.pcell("cmim", w=f"{size}u", l=f"{size}u"), x + 2.6, y)
         dv.rect(self.cell, "Metal5", x + 3.1, y - 1.2, x + 4.1, y - 0.3)
         plate = (x + 3.1, y - 1.2, x + 4.1, y - 0.7)
         dv.via(self.cell, *plate, "Metal4", "Metal5")
         self.down(plate, bottom, "Metal4")
-        return x + 3.2 + BOOST
+        return x + 3.2 + size
 
     def tracks(self, x0, x1, names):
         for name in names:
@@ -194,18 +197,27 @@ def branch(reach):
     rows = Rows(cell, TRACKS, 5.0)
 
     x = 4.0
-    # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes
-    for inside, outside, on, off, middle, turn_on in [
-            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1))),
-            ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)))]:
-        nmos, wells = boot(inside, outside, on, off, middle, turn_on)
+    # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes, of the
+    # main device and of the bootstrap capacitor
+    for inside, outside, on, off, middle, turn_on, main, size in [
+            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1)), (10, 0.13, 2), SAMPLE_BOOST),
+            ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)), (10, 0.13, 2), HOLD_BOOST)]:
+        nmos, wells = boot(inside, outside, on, off, middle, turn_on, main)
         end, (gap,) = rows.nmos(x, nmos)
         # G apart from the other two joins, which it would otherwise charge
         for offset, net in ((0.6, "G"), (2.6, "P"), (3.4, "BOT")):
             rows.join(gap + offset, net, "Metal4")
+        # the plate drops to the array bus between G and P of the hold switch, so that the plate's
+        # track and bus, which load the ladder in sampling, end there
+        if on == "HA":
+            plate = gap + 1.6
+            y = rows.track["LA"]
+            dv.rect(cell, "Metal4", plate - 0.15, -4.0, plate + 0.15, y + 0.15)
+            dv.via(cell, plate - 0.25, y - 0.15, plate + 0.25, y + 0.15, "Metal2", "Metal4")
+            rows.landings["LA"].append(plate)
         for net, devices in wells:
             x = rows.pmos(x, net, devices) + 2.6
-        x = rows.boost(x - 1.6, "TOP", "BOT")
+        x = rows.boost(x - 1.6, "TOP", "BOT", size)
         x = max(x, end) + 1.5
         rows.local(LOCAL)
 
@@ -217,12 +229,12 @@ def branch(reach):
     # joins beyond the devices and the array links; global tracks only as long as needed
     for i, net in enumerate(["SA", "HA", "VDD"]):
         rows.join(x + 4.5 + 0.8 * i, net, "Metal3")
-    reach = dict(reach, XA=[x + 1.0], LA=[x + 3.15])
+    reach = dict(reach, XA=[x + 1.0])
     for name in TRACKS:
         if name and name not in LOCAL:
             xs = rows.landings[name] + reach.get(name, [])
             rows.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
-    return cell, rows, x
+    return cell, rows, x, plate
 
 
 def main(filename):
@@ -236,6 +248,7 @@ def main(filename):
         return ROW_GAP / 2 - row * PITCH_Y
 
     unit = dv.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    users = {}
     ring_left, ring_right = unit_x(-1), unit_x(4) + UNIT
     ring_bottom, ring_top = unit_y(2), unit_y(-1) + UNIT
     for row in range(-1, 3):
@@ -248,11 +261,15 @@ def main(filename):
                 # each unit reaches the channel of its own branch: A in even channels, B in odd ones
                 left = (column % 2 == 0) == (side == "A")
                 channel = unit_x(column) - CHANNEL / 2 if left else unit_x(column + 1) - CHANNEL / 2
-                dv.rect(top, "TopMetal1", xc, yc - 1, channel, yc + 1)
+                users.setdefault(column if left else column + 1, []).append(yc)
+                # top plate up to TopMetal2 over its own unit, so that no TopMetal1 enters the channel
+                inner = x + 0.5 if left else x + UNIT - 2.4
+                dv.via(top, inner, yc - 1, inner + 2.0, yc + 1, "TopMetal1", "TopMetal2")
+                dv.rect(top, "TopMetal2", inner, yc - 1, channel, yc + 1)
                 edge = x if left else x + UNIT
-                far = channel - 0.4 if left else channel + 0.4
+                far = channel - WIRE if left else channel + WIRE
                 dv.rect(top, "Metal5", edge, yc - 1, far, yc + 1)
-                dv.via(top, channel - 0.4, yc - 1, channel + 0.4, yc + 1, "Metal4", "Metal5")
+                dv.via(top, channel - WIRE, yc - 1, channel + WIRE, yc + 1, "Metal4", "Metal5")
                 continue
             # dummy: top plate to the bottom plate through a tab onto the outer band
             if row == -1:
@@ -307,7 +324,7 @@ def main(filename):
     spine = max(right + 4.0, left_spine + branch({})[2] + 8.0)
     # INN and VOUT lie far apart: a capacitance between them would carry charge from one hold
     # into the next
-    spine_nets = ["INN", "VSS", "VDD", "VCM", "SA", "SB", "N", "VOUT"]
+    spine_nets = ["INN", "VCM", "SA", "SB", "VSS", "N", "VDD", "VOUT"]
     spine_x = {net: spine + 0.5 + 0.8 * i for i, net in enumerate(spine_nets)}
     spine_end = spine + 0.8 * len(spine_nets) + 0.5
     links = {"INN": [2.0], "N": [-2.0], "VOUT": [column + 0.6, -column - 0.6]}
@@ -318,11 +335,11 @@ def main(filename):
     # branch A above the array, branch B its mirror image below
     reach = {net: [spine_x[net] - left_spine] for net in ("VSS", "VDD", "VCM", "INN", "VOUT")}
     reach["SA"] = [spine_x["SA"] - left_spine, spine_x["SB"] - left_spine]
-    for i, net in enumerate(LEFT):
-        reach.setdefault(net, []).append(0.5 + 1.0 * i)
+    for net, offset in LEFT.items():
+        reach.setdefault(net, []).append(offset)
     for net in ("SA", "SAB", "SAEB", "HA", "HAB"):
         reach.setdefault(net, []).append(3.0)
-    cell, rows, end = branch(reach)
+    cell, rows, end, plate = branch(reach)
     base = ring_top + 7.0
     dv.place(top, cell, left_spine, base)
     dv.place(top, cell, left_spine, -base, mirror=True)
@@ -334,35 +351,54 @@ def main(filename):
     link = left_spine + end + 1.0
     for sign, channels in ((1, (0, 2, 4)), (-1, (1, 3))):
         edge = ring_top if sign > 0 else -ring_bottom
-        bus_l = (edge + 3.0, edge + 4.0)
+        bus_l = (edge + 3.5 - WIRE, edge + 3.5 + WIRE)
         bus_x = (edge + 4.3, edge + 6.3)
         xs = [unit_x(k) - CHANNEL / 2 for k in channels]
-        dv.rect(top, "Metal4", xs[0] - 0.4, sign * bus_l[0], link + 2.5, sign * bus_l[1])
+        plate_x = left_spine + plate
+        dv.rect(top, "Metal4", min(xs[0], plate_x) - WIRE, sign * bus_l[0], max(xs[-1], plate_x) + WIRE,
+                sign * bus_l[1])
         dv.rect(top, "TopMetal1", xs[0] - 1, sign * bus_x[0], link + 1.0, sign * bus_x[1])
-        start = unit_y(1) + UNIT / 2 if sign > 0 else unit_y(0) + UNIT / 2
-        for x in xs:
-            dv.rect(top, "TopMetal1", x - 1, start - 1 * sign, x + 1, sign * bus_x[1])
-            dv.rect(top, "Metal4", x - 0.4, start - 1 * sign, x + 0.4, sign * bus_l[1])
+        # each channel ends at its last unit, so that it passes as few plates of the other branch as it can
+        for k, x in zip(channels, xs):
+            if k not in users:
+                continue
+            start = min(users[k]) if sign > 0 else max(users[k])
+            # amplifier plates on TopMetal2 in the channel, far above the ladder plates they pass
+            dv.rect(top, "TopMetal2", x - 1.0, start - 1 * sign, x + 1.0, sign * bus_x[1])
+            dv.via(top, x - 1.0, sign * bus_x[0], x + 1.0, sign * bus_x[1], "TopMetal1", "TopMetal2")
+            dv.rect(top, "Metal4", x - WIRE, start - 1 * sign, x + WIRE, sign * bus_l[1])
+
         dv.via(top, link - 0.7, sign * (bus_x[0] + 0.2), link + 0.7, sign * (bus_x[1] - 0.2),
                "Metal4", "TopMetal1")
         dv.rect(top, "Metal4", link - 0.15, sign * bus_x[0], link + 0.15, track_y("XA", sign))
         dv.via(top, link - 0.25, track_y("XA", sign) - 0.15, link + 0.25, track_y("XA", sign) + 0.15,
                "Metal2", "Metal4")
-        dv.rect(top, "Metal4", link + 2.0, sign * bus_l[0], link + 2.3, track_y("LA", sign))
-        dv.via(top, link + 1.9, track_y("LA", sign) - 0.15, link + 2.4, track_y("LA", sign) + 0.15,
-               "Metal2", "Metal4")
 
-    # shared devices right of the spine: ground switches of N, unity gain and power-down switches
+    # shared devices right of the spine: ground switches of N, power-down clamp and the unity-gain T.
+    # The T is drawn VOUT, U, U, INN from the left, so that U stands between INN and VOUT, and the
+    # VCM switch of U lies on the INN side.
     shared = gdstk.Cell("sdh_shared")
     srows = Rows(shared, SHARED_TRACKS, 4.0)
     start = spine_end - spine + 0.5
     x, _ = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
-                           (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
-                           (4, 0.35, 1, ("INN", "UGS", "VOUT")),    # XMUN
-                           (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
-    x = max(x, srows.pmos(start, "VDD", [(24, 0.13, 4, ("INN", "UGSB", "VOUT"))]))  # XMUP
+                              (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
+                              (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
+    x = max(x, srows.pmos(start, "VDD", [(40, 0.13, 8, ("U", "UGSB", "VOUT")),   # XMUP2
+                                         (40, 0.13, 8, ("INN", "UGSB", "U")),    # XMUP1
+                                         (1, 0.13, 1, ("U", "UGS", "VCM"))]))    # XMUS
     shared_end = spine + x + 1.0
-    srows.tracks(0.0, x + 1.0, [name for name in SHARED_TRACKS if name])
+
+    # tracks of spine nets start at their spine wire, port tracks end at their labels
+    for name in SHARED_TRACKS:
+        if not name:
+            continue
+        xs = list(srows.landings[name])
+        net = name.rstrip("+")
+        if net in spine_x:
+            xs.append(spine_x[net] - spine)
+        elif net != "U":
+            xs.append(x + 1.0 - 0.25)
+        srows.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
     shared_y = 3.3 - srows.first
     dv.place(top, shared, spine, shared_y)
 
@@ -386,17 +422,18 @@ def main(filename):
         dv.rect(top, "Metal4", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
         for y, layer in found:
             dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, layer, "Metal4")
-    dv.label(top, "Metal4", spine_x["VCM"] - 0.15, -0.5, spine_x["VCM"] + 0.15, 0.5, "VCM")
+    for net in ("INN", "VCM", "VOUT"):
+        dv.label(top, "Metal4", spine_x[net] - 0.15, -0.5, spine_x[net] + 0.15, 0.5, net)
 
     # left spine: ladder input and supplies between the two branches
-    for i, net in enumerate(LEFT):
-        x = left_spine + 0.5 + 1.0 * i
+    for net, offset in LEFT.items():
+        x = left_spine + offset
         dv.rect(top, "Metal4", x - 0.15, track_y(net, -1) - 0.15, x + 0.15, track_y(net, 1) + 0.15)
         for sign in (1, -1):
             y = track_y(net, sign)
             dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal4")
         dv.label(top, "Metal4", x - 0.15, -0.5, x + 0.15, 0.5, net)
-    x = left_spine + 0.5 + 1.0 * LEFT.index("VSS")
+    x = left_spine + LEFT["VSS"]
     dv.rect(top, "Metal4", x - 0.15, -0.25, ring_left - 0.7, 0.25)
     dv.via(top, ring_left - 2.5, -1, ring_left - 0.7, 1, "Metal4", "Metal5")
 
@@ -405,7 +442,7 @@ def main(filename):
         for track, name in zip(["SA", "SAB", "SAEB", "HA", "HAB"], names):
             y = track_y(track, sign)
             dv.label(top, "Metal2", left_spine + 3.0, y - 0.15, left_spine + 3.6, y + 0.15, name)
-    for name in ("INN", "VOUT", "UGS", "UGSB", "PD", "VREFL"):
+    for name in ("UGS", "UGSB", "PD", "VREFL"):
         y = shared_y + srows.track[name]
         dv.label(top, "Metal2", shared_end - 0.6, y - 0.15, shared_end, y + 0.15, name)
 
