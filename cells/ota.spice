@@ -9,7 +9,7 @@ XMPB2 VBP VBPC NBP VDD sg13_lv_pmos w=20u l=0.18u ng=2 as=6.8p ad=3.8p ps=41.36u
 XMPB1 NBP VBP VDD VDD sg13_lv_pmos w=30u l=0.3u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ source replica, tenth of MP1
 XMPB3 NBN VBP VDD VDD sg13_lv_pmos w=30u l=0.3u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ about 28 uA into the nmos bias branch
 XMPB4 VBNC VBPC NBN VDD sg13_lv_pmos w=20u l=0.18u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ cascode, keeps MPB3 at the same drain voltage as MPB1
-XRN VBNC VBN2 VSS rppd w=1u l=36u b=0 $ 9.4 kOhm, 0.27 V, sets S1 and S2 near 0.25 V
+XRN VBNC VBN2 VSS rppd w=1u l=40u b=0 $ 10.4 kOhm, 0.29 V, sets S1 and S2 near 0.27 V; at 36u the gain at 0.6 V fell to 65.2 dB with ss devices and bcs resistors
 XMNB2 VBN2 VBNC SNB VSS sg13_lv_nmos w=3.5u l=0.3u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ cascode replica of MN3
 XMNB1 SNB VBN2 VSS VSS sg13_lv_nmos w=4.6u l=0.7u ng=1 as=1.564p ad=1.564p ps=9.88u pd=9.88u $ sink replica, quarter of MN1
 
