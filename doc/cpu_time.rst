@@ -24,8 +24,14 @@ Each figure is the user CPU time of one ``signoff sim signoff/bonhold.toml BENCH
    * - wake
      - 564
      - 4 corners
-   * - loop
+   * - loop, eight copies of the core (before the two-copy deck)
      - 43
+     - none now
+   * - loop, two copies, schematic
+     - 16
+     - none, the sign-off simulates the extracted core
+   * - loop, two copies, ota and sdh_network extracted
+     - 62
      - 4 corners
    * - clkgen_timing (block)
      - 61
@@ -38,6 +44,9 @@ Each figure is the user CPU time of one ``signoff sim signoff/bonhold.toml BENCH
      - 4 corners
    * - ota_ac (block)
      - 15
+     - none, the sign-off simulates the extracted ota
+   * - ota_ac, ota extracted
+     - 79
      - 4 corners
    * - r2r_dc (block)
      - 18
