@@ -13,7 +13,7 @@ rpd pd_src pd 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 run
 
 * active power over 16 whole CLK periods

@@ -64,7 +64,7 @@ xmup inn ugb out vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save v(out) v(inn) v(xota.gp) v(xota.gn) v(xota.f1) v(xota.f2) v(xota.s1) v(xota.s2)
 tran 0.02n 575n
 set failed = 0
