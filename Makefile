@@ -25,7 +25,7 @@ build/seq/seq.spice build/seq/seq_run.ic &: build/seq/seq.json scripts/seq_netli
 # drawn core: one gdstk script a cell, GDS in build/layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.py layout/devices.py
+build/layout/%.gds: layout/%.py layout/devices.py cells/%.spice
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
