@@ -100,4 +100,4 @@ The plate pairs float between their switches and are pulled by 0.3 V as a pair b
 
 The glitch row (10 mV) is missed, and the ladder-plate dummies are not kept because the first spike sets the figure. Every part comes from the gate charge of the large PMOS switches on the amplifier plate (XMEA 35 um, XMIA 32 um) and of the bootstrapped switches on the floating plates. A bootstrapped NMOS INN switch of about a third of the width, or a ladder-plate precharge before the hold closes, are the candidates left.
 
-On the drawn cell the hold switch's bootstrap capacitor decides between the glitch and the hold loop. With it back at 10 um on the final drawing, midscale at tt (extracted, no mismatch) gives 19.0 mV, against about 26 mV with 12 um, but sdh_static gives 532 ohm at ss_cold (extracted), over the 500 ohm of sw_hold_ron. 12 um is kept, so sw_hold_ron is met and the glitch stays missed.
+On the drawn cell the hold switch's bootstrap capacitor decides between the glitch and the hold loop. With it back at 10 um on the final drawing, midscale at tt (extracted, no mismatch) gives 19.0 mV, against 25.3 mV with 12 um, but sdh_static gives 532 ohm at ss_cold (extracted), over the 500 ohm of sw_hold_ron. 12 um is kept, so sw_hold_ron is met and the glitch stays missed.
