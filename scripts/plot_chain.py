@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build/signoff/bonhold.sim.chain_seq/spec/chain_seq/tt/chain.txt"
+RUN = ROOT / "build/signoff/bonhold/spec/chain_seq/tt/chain.txt"
 
 
 def main():
@@ -26,7 +26,7 @@ def main():
     axes.plot([], [], color="tab:orange", label="ideal held level")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("VOUT (V)")
-    axes.set_title("chain_seq at tt, schematic: 32 pseudo-random codes")
+    axes.set_title("chain_seq at tt, extracted ota and sdh_network: 32 pseudo-random codes")
     axes.set_ylim(0.35, 0.9)
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(alpha=0.3)

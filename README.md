@@ -13,32 +13,52 @@ bonhold is an 8-bit, 40 MS/s voltage DAC hard macro for IHP SG13G2 that drives o
 
 ## Results
 
-The table below is the first cut's (schematic, from its clean-clone CI run). ota and sdh_network are now drawn (layout/ota.py, layout/sdh_network.py, pictures in doc/layout_ota.png and doc/layout_sdh_network.png) and pass DRC and LVS in `signoff run signoff/bonhold_core.toml`, and signoff/bonhold.toml simulates both extracted. The first sign-off run with the extracted core (`signoff run signoff/bonhold.toml` in the work tree after the merge, extracted ota and sdh_network, the other blocks schematic) gave, at the four corners: settle 0.12 to 0.48 LSB (worst ss_hot), level error 7.0 to 8.7 mV, overshoot of the mid-range step 4.2 to 6.8 %, memory 3.9 to 4.8 LSB (missed), and glitch 21.8 to 25.2 mV over 30 samples at tt (missed). Every miss of that run stands in signoff/pending with its figure. The model is not built yet.
+The figures below come from `signoff run signoff/bonhold.toml` on the merged tree (work tree, SIGNOFF OPEN, 1749 s of wall time). ota and sdh_network are simulated from their extracted layouts, and r2r_dac, clkgen and the sequencer's standard-cell netlist from their schematics. Every row of a chain bench therefore sees the drawn core. The margin is taken at the worst corner.
 
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| function_typ, held error of 32 pseudo-random codes | at most 10 mV | 5.57 mV | (tt only) | chain_seq |
-| function_corners, held error of the step pattern | at most 10 mV | 6.25 mV | 8.23 mV at ff_hot | chain_step |
-| settle, error from 12 ns to the end of the hold | at most 0.5 LSB | 0.13 LSB | 0.57 LSB at ss_hot (missed) | chain_step |
-| power at 40 MS/s | at most 2.5 mW | 0.93 mW | (tt only) | chain_step |
-| pm_hold, OTA phase margin in hold | at least 60 deg | 73.9 deg | 70.7 deg at ss_cold | loop |
-| pm_unity, unity-gain phase margin | at least 45 deg | 60.1 deg | 60.1 deg at tt | loop |
-| wake, release to READY and VOUT within 1 LSB | at most 1.5 us | 0.76 us | 0.76 us at ss_hot | wake |
-| offset, mean and 3 sigma over 30 samples | within 10 mV | -6.2 to +5.8 mV | (tt only) | midscale |
-| f20, 20 MHz component, 30 samples | at most 3 mV (stretch 1 mV) | 2.53 mV worst sample | (tt only) | midscale |
-| pd_current, stretch | at most 5 uA at ff_hot | (ff_hot only) | 7.8 uA at ff_hot (stretch, missed) | wake |
-| inl, model | at most 0.75 LSB | not built yet | | model |
-| model_agree | at most 0.8 mV | not built yet | | ramp16 |
-| sequencer bench failures | 0 | 0 | | seq_tb |
-| sequencer outputs unknown after reset | 0 | 0 | | seq_reset |
-| routing violations of the stock flow | 0 | 0 | | seq_flow |
-| slack at the slow and fast library corners, 5 % derate | at least 0 ns | 0.59 ns and 0.10 ns | | seq_flow |
+| Row | Limit | tt | Worst corner | Margin | Bench |
+|---|---|---|---|---|---|
+| function_typ, held error of 32 pseudo-random codes | at most 10 mV | 1.92 mV | (tt only) | 8.08 mV | chain_seq |
+| function_corners, held error of the step pattern | at most 10 mV | 2.21 mV | 2.79 mV at ss_cold | 7.21 mV | chain_step |
+| settle, error from 12 ns to the end of the hold | at most 0.5 LSB | 0.086 LSB | 0.317 LSB at ss_hot | 0.183 LSB | chain_step |
+| power at 40 MS/s | at most 2.5 mW | 1.04 mW | (tt only) | 1.46 mW | chain_step |
+| pm_hold, OTA phase margin in hold | at least 60 deg | 65.9 deg | 63.5 deg at ss_cold | 3.5 deg | loop |
+| pm_unity, unity-gain phase margin | at least 45 deg | 49.8 deg | 49.8 deg at tt | 4.8 deg | loop |
+| wake, release to READY and VOUT within 1 LSB | at most 1.5 us | 0.753 us | 0.753 us at ss_hot (rerun, see below) | 0.75 us | wake |
+| offset, mean and 3 sigma over 30 samples | within 10 mV | -6.46 to +5.31 mV | (tt only) | 3.54 mV | midscale |
+| f20, 20 MHz component, 30 samples | at most 3 mV (stretch 1 mV) | 1.25 mV worst sample | (tt only) | 1.75 mV, stretch missed | midscale |
+| pd_current, stretch | at most 5 uA at ff_hot | (ff_hot only) | 8.60 uA at ff_hot | stretch missed | wake |
+| inl, model | at most 0.75 LSB | not built yet | | | model |
+| model_agree | at most 0.8 mV | not built yet | | | ramp16 |
+| sequencer bench failures, reset unknowns, flow violations | 0 | 0, 0, 0 | | | seq_tb, seq_reset, seq_flow |
+| slack at the slow and fast library corners, 5 % derate | at least 0 ns | 0.59 ns and 0.10 ns | | 0.10 ns | seq_flow |
 
-The full table of the last sign-off run, with every corner and the project's own block rows, is written by `signoff run` to build/signoff/bonhold/spec/table.md. Rows not met stand in signoff/pending with their figure and reason.
+The project's own rows from the design review, from the same run:
+
+| Row | Limit | tt | Worst corner | Margin | Bench |
+|---|---|---|---|---|---|
+| glitch, VOUT from its held level at a constant code, 30 samples | at most 10 mV | 27.6 to 31.8 mV | (tt only) | missed by 21.8 mV | midscale |
+| memory, one code reached from different previous codes | at most 0.5 LSB | 0.68 LSB | 0.81 LSB at ff_hot | missed by 0.31 LSB | chain_step |
+| step_overshoot, mid-range step | at most 9 % | 4.24 % | 5.29 % at ss_cold | 3.7 % | chain_step |
+| sw_hold_ron, hold loop over 0.4 to 0.8 V | at most 500 ohm | 284 ohm | 413 ohm at ss_cold | 87 ohm | sdh_static |
+| sw_tau_samp, sampling time constant | at most 2 ns | 1.70 ns | 2.09 ns at ss_hot | missed by 0.09 ns | sdh_static |
+| sw_unity_ron, unity-gain switch at VCM | at most 400 ohm | 254 ohm | 329 ohm at ss_cold | 71 ohm | sdh_static |
+| ota_gain_mid, at VOUT = 0.6 V | at least 66 dB | 73.3 dB | 68.7 dB at ss_hot | 2.7 dB | ota_gain |
+| ota_gain_top, at VOUT = 0.8 V | at least 54 dB | 71.5 dB | 54.7 dB at ss_hot | 0.7 dB | ota_gain |
+| ota_restart, bias restart from power-down | at most 400 ns | 57.4 ns | 63.5 ns at ss_hot | 337 ns | ota_ac |
+| clk_gap, non-overlap gap | at least 0.3 ns | 0.375 ns | 0.321 ns at ff_hot | 0.021 ns | clkgen_timing |
+| clk_edge_to_hold | at most 1.7 ns | 1.05 ns | 1.62 ns at ss_hot | 0.08 ns | clkgen_timing |
+| clk_early_lead and clk_vcm_lead | at least 0 ns | 0.106 ns | 0.076 ns at ff_hot | 0.076 ns | clkgen_timing |
+| ladder_switch_inl, leg switches alone | at most 0.25 LSB | 0.185 LSB | 0.185 LSB at tt | 0.065 LSB | r2r_dc |
+| ladder_msb_match | at most 7.5 ohm | 4.50 ohm | 4.50 ohm at tt | 3.0 ohm | r2r_dc |
+| code_delay_margin | at least 0.5 ns | 0.685 ns | 0.611 ns at ff_hot | 0.111 ns | r2r_delay |
+
+In that run wake gave no value at ss_hot, because two time points of its waveform were written with the same seven-digit time. The chain benches now write ten digits, and a rerun of wake at ss_hot alone (`signoff sim signoff/bonhold.toml wake --corner ss_hot`, extracted core) gave 0.753 us. The fault clkgen_late_early_phase is caught at every corner. `signoff run signoff/bonhold_core.toml` judges DRC, LVS and the extracted netlists of ota and sdh_network (doc/layout_ota.png, doc/layout_sdh_network.png). The crossings of the operating ranges are in doc/crossings.rst.
+
+The full table of the last sign-off run, with every corner, is written by `signoff run` to build/signoff/bonhold/spec/table.md. Rows not met stand in signoff/pending with their figure and reason.
 
 ## Known limits of this cut
 
-VOUT shows a glitch of about 22 to 25 mV after each CLK edge on the extracted core (64 mV in the first cut), from the kick of the INN and hold switches in the non-overlap gap. The held level after 12 ns is flat within the settle row at tt, but it carries a few millivolts that depend on the previous code (doc/failures/chain.md). Settling is missed at ss_hot, and the sampling time constant is 2 % over its 2 ns budget at the slow corners. Both stand in signoff/pending.
+VOUT shows a glitch of 28 to 32 mV after each CLK edge on the extracted core (16 mV on the schematic at tt), from the gate charge of the large switches on the amplifier plates and of the bootstrapped switches on the floating plate pairs (doc/failures/sdh_network.md). The held level from 12 ns on is flat within the settle row at every corner, but it keeps 0.65 to 0.81 LSB of the neighbouring codes through the capacitance left between the amplifier plates and the other branch's ladder plate in the drawn array (doc/failures/layout.md). The sampling time constant is 3 to 5 % over its 2 ns budget at the slow corners. All three stand in signoff/pending.
 
 ![VOUT of chain_seq at tt](doc/chain_seq_tt.png)
 
