@@ -78,19 +78,19 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Blocks settle, sw_tau_samp
      - Bootstrapped NMOS hold switches (sdh_network_hold). The loop deck stands the bootstrap charge by a bench-only source at the lowest boost of the switch, and chain_step prints the overshoot of the mid-range step beside pm_hold.
      - sdh_static, loop and chain_step at every corner (rows sw_hold_ron, sw_tau_samp, pm_hold, step_overshoot).
-     - Schematic: hold loop 465 ohm at ss_cold, sampling time constant 1.92 ns at ss_cold and 1.95 ns at ss_hot (sdh_static), overshoot 1.1 to 1.8 % against pm_hold of 71 to 74 degrees (doc/failures/loop.md). Extracted figures are those of the last sign-off run, with every miss in signoff/pending.
+     - Extracted core, merged sign-off run: hold loop 413 ohm at ss_cold with a 12 um bootstrap capacitor, pm_hold 63.5 to 66.8 deg and step overshoot 3.8 to 5.3 % (loop with two copies, chain_step). The sampling time constant is 2.06 ns at ss_cold and 2.09 ns at ss_hot, missed and in signoff/pending (doc/failures/layout.md).
    * - R11
      - A 120 mV glitch at every edge at constant code, and an offset figure that averaged the glitch into the held-level error.
      - Risks offset, f20
      - offset_mv is taken on the held level (12 ns after each edge to the end of the hold); glitch_mv and glitch_area_mv are printed. PMOS dummies on INN (XDA, XDB) take the charge of the INN switches in the gap.
      - midscale (rows offset, f20, glitch); tests/test_measure.py holds the figures to known answers.
-     - Before: offset 3.06 mV on the held level (0.01 mV on the period mean), glitch 64 mV (midscale at tt, schematic, nominal). After: glitch 17 to 18 mV at tt (midscale, schematic, mismatch samples). The glitch row is missed and stands in signoff/pending.
+     - Before: offset 3.06 mV on the held level (0.01 mV on the period mean), glitch 64 mV (midscale at tt, schematic, nominal). After: glitch 16.1 mV at tt on the schematic, 27.6 to 31.8 mV over 30 samples on the extracted core (merged sign-off run), offset -6.46 to +5.31 mV. Ten further variants are recorded in doc/failures/sdh_network.md. The glitch row is missed and stands in signoff/pending.
    * - R12
      - The ending hold gate opened while the VCM switch of the ending sample was still closing, so the held level depended on the previous code by 3 to 4 LSB.
      - Misses the flat hold
      - The hold drive opens behind the VCM switch (vcm_lead_ns). chain_step prints memory_lsb and branch_mv; the step pattern has same-code pairs of both directions in both branches.
      - clkgen_timing (row clk_vcm_lead); chain_step (row memory).
-     - VCM lead 0.10 ns at ff_hot to 0.23 ns at ss_cold (clkgen_timing, schematic). memory_lsb was 3.76 LSB before (chain_step at tt, schematic) and stays above 0.5 LSB: it is open in signoff/pending.
+     - VCM lead 0.076 ns at ff_hot to 0.164 ns at ss_cold (clkgen_timing, extracted load). memory_lsb was 3.76 LSB before (chain_step at tt, schematic) and is 0.31 LSB at tt and 0.16 LSB at ss_hot on the schematic after the repair. On the extracted core it read 3.9 to 4.8 LSB, from capacitance between INN and VOUT and between each amplifier plate and the other branch's ladder plate. The unity-gain T switch and the redrawn array took it to 0.65 to 0.81 LSB (merged sign-off run), still missed and in signoff/pending.
    * - R13
      - A creep of about 1 mV from 10 to 25 ns after each step at ss_hot set the settle figure.
      - Blocks settle
@@ -114,7 +114,7 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Risks the 30-minute aim
      - Model runs from DC block runs; the chain from PD high is a make target.
      - doc/cpu_time.rst and the time printed by .ci/run.
-     - chain_step at tt took 447 s of CPU on the extracted core against 445 s on the schematic. The model is not built yet.
+     - chain_step at tt took 447 s of CPU on the extracted core against 445 s on the schematic. The loop deck with eight copies of the extracted core ran past signoff's 30 minutes, and the two-copy deck takes 62 s. The merged sign-off run took 1749 s. The model is not built yet.
    * - R17
      - The offset budget is overtaken by the OTA's measured sigma and the held-level error.
      - Risks offset
@@ -132,7 +132,7 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Risks settle
      - sdh_static drives the plate from rppd units of the ladder's size.
      - sdh_static at every corner (row sw_tau_samp).
-     - Fixed; 1.95 ns at ss_hot (schematic).
+     - Fixed; 1.95 ns at ss_hot on the schematic and 2.09 ns extracted (row missed, signoff/pending).
    * - R20
      - A full-scale step's overshoot can pass a low margin.
      - Risks pm_hold
