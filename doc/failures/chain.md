@@ -35,3 +35,16 @@ The first `signoff run signoff/bonhold.toml` with both drawn cells extracted (wo
 | loop, pm_hold and pm_unity | no value | 71 to 74 deg, 53 to 60 deg | the eight copies of the extracted core made the deck run past signoff's 30 minutes | open, the deck must take fewer copies |
 | wake at tt | no value | met | the operating point at PD high fell back to a transient one, because the plates, INN and N float in power-down (R15) | open |
 | ota_ac restart_ns | no value | met | the deck probes an inner device by its schematic name, which the extracted netlist does not keep | open |
+
+## States after the repairs
+
+The second sign-off run on the merged tree (`signoff run signoff/bonhold.toml`, work tree, extracted ota and sdh_network) settled the rows of the table above as follows.
+
+| Figure | Extracted, second run | Fix | State |
+|---|---|---|---|
+| memory_lsb, chain_step | 0.65 to 0.81 LSB | the cause is capacitance that is never reset, between INN and VOUT and between each amplifier plate and the other branch's ladder plate; unity-gain T switch and a redrawn array (doc/failures/layout.md) | open |
+| glitch_mv, midscale, 30 samples at tt | 27.6 to 31.8 mV | none found, variants in doc/failures/sdh_network.md; the 12 um hold bootstrap capacitor adds about 6 mV | open |
+| clkgen_timing gap_ns, edge_to_hold_ns | 0.321 ns at ff_hot, 1.62 ns at ss_hot | drivers sized for the drawn load (doc/failures/clkgen.md) | met |
+| loop, pm_hold and pm_unity | 63.5 deg at ss_cold, 49.8 deg at tt | two copies with the cells at the deck's top level (doc/failures/loop.md) | met |
+| wake | 0.753 us at every corner | the operating point converges without the fallback; at ss_hot two equal times in the written waveform stopped the measurement, so the chain benches now write ten digits | met |
+| ota_ac restart_ns | 57 to 64 ns | the inner-device probe was removed (doc/failures/ota.md) | met |
