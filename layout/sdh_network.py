@@ -15,7 +15,7 @@ PITCH_X = UNIT + CHANNEL
 PITCH_Y = UNIT + ROW_GAP
 
 # array plan, top row first; the ring of dummies is added around it
-PLAN = ["ABBA", "BAAB"]
+PLAN = ["ABBA", "ABBA"]
 
 TRACK = 0.6
 # Tracks from the nmos row upwards. The nmos row reaches only the lower ones and the pmos wells only

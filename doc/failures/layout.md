@@ -1,6 +1,6 @@
 # Layout failures
 
-The drawn sdh_network is one gdstk script (layout/sdh_network.py) on the kit's PCells. The twelve 0.1 pF units of the two branches sit in one array, rows ABBA over BAAB, inside a ring of shorted dummy units whose plates meet on a Metal5 band tied to the substrate at its corners. Each unit reaches a channel of its own branch between the columns, top plate on TopMetal2 and bottom plate on Metal4, with branch A's channels joined above the array and branch B's below it. Each channel ends at the last unit that uses it. Cx and the two Cy units stand in a column on the amplifier side. The switches of branch A are drawn above the array, and branch B is the same cell mirrored below it. The ground switches of N, the power-down clamp and the unity-gain T stand right of a vertical spine on the amplifier side, where INN, VCM and VOUT are labelled.
+The drawn sdh_network is one gdstk script (layout/sdh_network.py) on the kit's PCells. The twelve 0.1 pF units of the two branches sit in one array, rows ABBA over ABBA, inside a ring of shorted dummy units whose plates meet on a Metal5 band tied to the substrate at its corners. Each unit reaches a channel of its own branch between the columns, top plate on TopMetal2 and bottom plate on Metal4, with branch A's channels joined above the array and branch B's below it. Each channel ends at the last unit that uses it. Cx and the two Cy units stand in a column on the amplifier side. The switches of branch A are drawn above the array, and branch B is the same cell mirrored below it. The ground switches of N, the power-down clamp and the unity-gain T stand right of a vertical spine on the amplifier side, where INN, VCM and VOUT are labelled.
 
 The failures below were found by `signoff run` (drc and lvs) on the drawn cell and by sdh_static on the netlist that `signoff extract` writes.
 
@@ -86,3 +86,18 @@ HA to INN lies inside the dummy XDA, whose source and drain are both INN, and is
 Cause: the ladder charges the plate, its channels and bus, VLAD and the bootstrap nodes of the sampling switch, which follow the plate. The first drawing had 67 fF on LA and 62 fF on LB, and tau_samp came out at 2.18 ns at ss_cold and 2.21 ns at ss_hot (sdh_static, extracted), against 1.95 ns on the schematic at ss_hot.
 
 Fix: the plate's track no longer runs beside VSS, it drops to the array bus at the hold switch so that track and bus end there, the channels and bus are 0.4 um wide, and the VLAD spine wire stands 2.5 um off the supplies with an empty track between VLAD and SAB. LA now carries 39 fF and LB 35 fF, VLAD 16 fF (extracted). With the wiring taken out of the extracted netlist one part at a time (sdh_static, ss_hot, 16 um sampling switch), the plate's wiring cost 0.15 ns, the bootstrap nodes of the sampling switch 0.07 ns, VLAD 0.05 ns and XA 0.03 ns, and the switch itself is no longer the limit: a 24 um XMS or a 20 um XCB moved tau by under 7 ps. sw_tau_samp is still missed at the slow corners.
+
+## Branches face to face between the rows
+
+Cause: with the rows ABBA over BAAB, every column had a unit of each branch face to face across the row gap, which left about 0.18 fF of the 0.40 fF between each amplifier plate and the other branch's ladder plate. chain_step (extracted, no mismatch) gave a memory of 0.68 LSB at tt and 0.81 LSB at ff_hot in the sign-off run of the merged tree.
+
+Fix: both rows are ABBA, so a unit faces a unit of its own branch across the gap, and each branch's centroid still lies at the centre of the array in both directions. XA to LB is now 0.10 fF and XB to LA 0.17 fF (extracted). XB to LA stays larger because both channels of branch B run between its own units and those of branch A, while branch A's channels lie at the array's outer edges. chain_step (extracted, no mismatch) gives:
+
+| Corner | memory_lsb | settle_lsb | level_err_mv | overshoot_pct |
+|---|---|---|---|---|
+| tt | 0.404 | 0.086 | 1.58 | 4.12 |
+| ss_cold | 0.393 | 0.108 | 2.29 | 5.19 |
+| ss_hot | 0.428 | 0.316 | 1.20 | 3.66 |
+| ff_hot | 0.502 | 0.175 | 1.28 | 3.95 |
+
+The memory row is met at three corners and missed by 0.002 LSB at ff_hot, where branch B holds code 255 0.78 mV lower after code 0 than after code 255. midscale (tt, extracted, no mismatch) gives a glitch of 28.4 mV and an offset of -1.0 mV. sdh_static and clkgen_timing give the same figures as before within 10 ps and 1 ohm. The planted layout fault follows the new plan.
