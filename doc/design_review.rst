@@ -90,7 +90,7 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Misses the flat hold
      - The hold drive opens behind the VCM switch (vcm_lead_ns). chain_step prints memory_lsb and branch_mv; the step pattern has same-code pairs of both directions in both branches.
      - clkgen_timing (row clk_vcm_lead); chain_step (row memory).
-     - VCM lead 0.076 ns at ff_hot to 0.164 ns at ss_cold (clkgen_timing, extracted load). memory_lsb was 3.76 LSB before (chain_step at tt, schematic) and is 0.31 LSB at tt and 0.16 LSB at ss_hot on the schematic after the repair. On the extracted core it read 3.9 to 4.8 LSB, from capacitance between INN and VOUT and between each amplifier plate and the other branch's ladder plate. The unity-gain T switch and the redrawn array took it to 0.65 to 0.81 LSB (merged sign-off run), still missed and in signoff/pending.
+     - VCM lead 0.076 ns at ff_hot to 0.164 ns at ss_cold (clkgen_timing, extracted load). memory_lsb was 3.76 LSB before (chain_step at tt, schematic) and is 0.31 LSB at tt and 0.16 LSB at ss_hot on the schematic after the repair. On the extracted core it read 3.9 to 4.8 LSB, from capacitance between INN and VOUT and between each amplifier plate and the other branch's ladder plate. The unity-gain T switch and the redrawn array took it to 0.65 to 0.81 LSB (merged sign-off run), and both array rows ABBA to 0.39 to 0.50 LSB (chain_step at each corner, extracted), missed by 0.002 LSB at ff_hot and in signoff/pending.
    * - R13
      - A creep of about 1 mV from 10 to 25 ns after each step at ss_hot set the settle figure.
      - Blocks settle

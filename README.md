@@ -37,7 +37,7 @@ The project's own rows from the design review, from the same run:
 | Row | Limit | tt | Worst corner | Margin | Bench |
 |---|---|---|---|---|---|
 | glitch, VOUT from its held level at a constant code, 30 samples | at most 10 mV | 27.6 to 31.8 mV | (tt only) | missed by 21.8 mV | midscale |
-| memory, one code reached from different previous codes | at most 0.5 LSB | 0.68 LSB | 0.81 LSB at ff_hot | missed by 0.31 LSB | chain_step |
+| memory, one code reached from different previous codes | at most 0.5 LSB | 0.68 LSB | 0.81 LSB at ff_hot | missed by 0.31 LSB (0.50 LSB at ff_hot after the array change, see below) | chain_step |
 | step_overshoot, mid-range step | at most 9 % | 4.24 % | 5.29 % at ss_cold | 3.7 % | chain_step |
 | sw_hold_ron, hold loop over 0.4 to 0.8 V | at most 500 ohm | 284 ohm | 413 ohm at ss_cold | 87 ohm | sdh_static |
 | sw_tau_samp, sampling time constant | at most 2 ns | 1.70 ns | 2.09 ns at ss_hot | missed by 0.09 ns | sdh_static |
@@ -52,13 +52,13 @@ The project's own rows from the design review, from the same run:
 | ladder_msb_match | at most 7.5 ohm | 4.50 ohm | 4.50 ohm at tt | 3.0 ohm | r2r_dc |
 | code_delay_margin | at least 0.5 ns | 0.685 ns | 0.611 ns at ff_hot | 0.111 ns | r2r_delay |
 
-In that run wake gave no value at ss_hot, because two time points of its waveform were written with the same seven-digit time. The chain benches now write ten digits, and a rerun of wake at ss_hot alone (`signoff sim signoff/bonhold.toml wake --corner ss_hot`, extracted core) gave 0.753 us. The fault clkgen_late_early_phase is caught at every corner. `signoff run signoff/bonhold_core.toml` judges DRC, LVS and the extracted netlists of ota and sdh_network (doc/layout_ota.png, doc/layout_sdh_network.png). The crossings of the operating ranges are in doc/crossings.rst.
+In that run wake gave no value at ss_hot, because two time points of its waveform were written with the same seven-digit time. The chain benches now write ten digits, and a rerun of wake at ss_hot alone (`signoff sim signoff/bonhold.toml wake --corner ss_hot`, extracted core) gave 0.753 us. After that run both rows of the capacitor array were made ABBA, so that no unit faces one of the other branch across the row gap. chain_step on the redrawn core (`signoff sim signoff/bonhold.toml chain_step` at each corner, extracted, no mismatch) gives a memory of 0.40 LSB at tt, 0.39 at ss_cold, 0.43 at ss_hot and 0.50 at ff_hot, which misses the row by 0.002 LSB, with settle, level error and overshoot within their rows (doc/failures/layout.md). The fault clkgen_late_early_phase is caught at every corner. `signoff run signoff/bonhold_core.toml` judges DRC, LVS and the extracted netlists of ota and sdh_network (doc/layout_ota.png, doc/layout_sdh_network.png). The crossings of the operating ranges are in doc/crossings.rst.
 
 The full table of the last sign-off run, with every corner, is written by `signoff run` to build/signoff/bonhold/spec/table.md. Rows not met stand in signoff/pending with their figure and reason.
 
 ## Known limits of this cut
 
-VOUT shows a glitch of 28 to 32 mV after each CLK edge on the extracted core (16 mV on the schematic at tt), from the gate charge of the large switches on the amplifier plates and of the bootstrapped switches on the floating plate pairs (doc/failures/sdh_network.md). The held level from 12 ns on is flat within the settle row at every corner, but it keeps 0.65 to 0.81 LSB of the neighbouring codes through the capacitance left between the amplifier plates and the other branch's ladder plate in the drawn array (doc/failures/layout.md). The sampling time constant is 3 to 5 % over its 2 ns budget at the slow corners. All three stand in signoff/pending.
+VOUT shows a glitch of 28 to 32 mV after each CLK edge on the extracted core (16 mV on the schematic at tt), from the gate charge of the large switches on the amplifier plates and of the bootstrapped switches on the floating plate pairs (doc/failures/sdh_network.md). The held level from 12 ns on is flat within the settle row at every corner, but it keeps up to 0.50 LSB of the neighbouring codes through the capacitance left between the amplifier plates and the other branch's ladder plate in the drawn array (doc/failures/layout.md). The sampling time constant is 3 to 5 % over its 2 ns budget at the slow corners. All three stand in signoff/pending.
 
 ![VOUT of chain_seq at tt](doc/chain_seq_tt.png)
 
