@@ -61,4 +61,4 @@ Each figure is the user CPU time of one ``signoff sim signoff/bonhold.toml BENCH
      - 60
      - once
 
-The whole ``signoff run signoff/bonhold.toml`` in CI is timed by .ci/run and printed at its end. On a clean clone on this 8-core machine, with ota and sdh_network extracted, it took 1634 s and ``signoff run signoff/bonhold_core.toml`` 32 s, and all of .ci/run, with the build, the layouts and the project's tests, 1856 s, about 1 minute over the 30-minute aim. The critical path is the 30 mismatch samples of midscale and the four wake runs on the extracted core.
+The whole ``signoff run signoff/bonhold.toml`` in CI is timed by .ci/run and printed at its end. On a clean clone on this 8-core machine, with ota and sdh_network extracted, it took 1634 s and ``signoff run signoff/bonhold_core.toml`` 32 s, and all of .ci/run, with the build, the layouts and the project's tests, 1856 s, about 1 minute over the 30-minute aim. In the work-tree run of the same tree the four wake runs on the extracted core were the last benches to finish.
