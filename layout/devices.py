@@ -220,11 +220,9 @@ def mos(cell, kind, x, y, w, l, ng=1, flip=False):
 
     # gate strap and pad
     centre = (fingers[0][0] + fingers[-1][2]) / 2
-    left = min(fingers[0][0], centre - 0.25)
-    right = max(fingers[-1][2], centre + 0.25)
     rect(cell, "GatPoly", *at(fingers[0][0], -0.48, fingers[-1][2], -0.17))
-    via(cell, *at(centre - 0.25, -0.48, centre + 0.25, -0.18), "GatPoly", "Metal1")
     gate = at(centre - 0.25, -0.48, centre + 0.25, -0.18)
+    via(cell, *gate, "GatPoly", "Metal1")
     via(cell, *gate, "Metal1", "Metal3")
 
     # sources up to a Metal1 bar, pad on its left end
