@@ -12,8 +12,10 @@ module seq #(
     logic [1:0] release_sync;
     logic [COUNT_BITS-1:0] count;
     logic run;
+    logic gate_open;
+    logic gclk;
 
-    // release synchroniser, asserted asynchronously by PD
+    // release synchroniser, asserted asynchronously by PD; the only flops clocked in power-down
     always_ff @(posedge CLK or posedge PD) begin
         if (PD) release_sync <= 2'b00;
         else release_sync <= {release_sync[0], 1'b1};
@@ -21,13 +23,21 @@ module seq #(
 
     assign run = release_sync[1];
 
-    // unity-gain count, then ready
-    always_ff @(posedge CLK or posedge PD) begin
+    // clock gate: the latch is transparent while CLK is low, so the enable is stable while CLK is high;
+    // PD reaches it only through the synchroniser, so its gate is CLK alone
+    always_latch begin
+        if (!CLK) gate_open <= run;
+    end
+
+    assign gclk = CLK & gate_open;
+
+    // unity-gain count, then ready; clocked from the first edge that sees run
+    always_ff @(posedge gclk or posedge PD) begin
         if (PD) begin
             count <= '0;
             UG    <= 1'b0;
             READY <= 1'b0;
-        end else if (run) begin
+        end else begin
             if (count != COUNT_BITS'(UG_CYCLES)) count <= count + 1'b1;
             UG    <= count != COUNT_BITS'(UG_CYCLES);
             READY <= count == COUNT_BITS'(UG_CYCLES) && !UG;

@@ -7,8 +7,15 @@ from pathlib import Path
 
 PORT_ORDER = ["CLK", "PD", "UG", "READY"]
 SUPPLIES = ["VDD", "VSS"]
-# flop storage nodes of sg13g2_dfrbpq_1 and sg13g2_dfrbp_1 that hold Q (true) or its complement
+# storage nodes of each register cell that hold Q (true) or its complement, with D equal to Q in the run state
 FLOP_NODES = {"net5": True, "net4": True, "net6": False, "net2": False, "net1": False, "Db": False}
+LATCH_NODES = {"qint": True, "qint_b": False, "Db": False}
+STORAGE_NODES = {
+    "sg13g2_dfrbpq_1": FLOP_NODES,
+    "sg13g2_dfrbp_1": FLOP_NODES,
+    "sg13g2_dlhq_1": LATCH_NODES,
+    "sg13g2_dllrq_1": LATCH_NODES,
+}
 
 
 def kit_ports(spice_text):
@@ -55,9 +62,9 @@ def netlist(module, ports):
             if not bits or len(bits) != 1 or not isinstance(bits[0], int):
                 raise SystemExit(f"seq_netlist: pin {port} of {cell_name} ({kind}) is not one connected bit")
             nodes.append(names[bits[0]])
-        if kind.startswith("sg13g2_df"):
+        if kind.startswith(("sg13g2_df", "sg13g2_dl")):
             instance = "x" + names[cell["connections"]["Q"][0]]
-            flops[names[cell["connections"]["Q"][0]]] = instance
+            flops[names[cell["connections"]["Q"][0]]] = (instance, kind)
         else:
             instance = f"x{index}"
         lines.append(" ".join([instance, *nodes, kind]))
@@ -66,9 +73,9 @@ def netlist(module, ports):
 
 
 def run_state(cycles):
-    """Register values once the wake-up has ended: released, count saturated, UG low, READY high."""
+    """Register values once the wake-up has ended: released, clock gate open, count saturated, UG low, READY high."""
     width = max(1, (cycles).bit_length())
-    state = {"release_sync_0": 1, "release_sync_1": 1, "UG": 0, "READY": 1}
+    state = {"release_sync_0": 1, "release_sync_1": 1, "gate_open": 1, "UG": 0, "READY": 1}
     state |= {f"count_{bit}": (cycles >> bit) & 1 for bit in range(width)}
     return state
 
@@ -77,8 +84,10 @@ def initial_conditions(flops, state, prefix):
     if set(flops) != set(state):
         raise SystemExit(f"seq_netlist: flops {sorted(flops)} differ from the run state {sorted(state)}")
     lines = []
-    for net, instance in sorted(flops.items()):
-        for node, true in FLOP_NODES.items():
+    for net, (instance, kind) in sorted(flops.items()):
+        if kind not in STORAGE_NODES:
+            raise SystemExit(f"seq_netlist: the storage nodes of {kind} ({instance}) are not known")
+        for node, true in STORAGE_NODES[kind].items():
             level = "vdd" if bool(state[net]) == true else "0"
             lines.append(f".ic v({prefix}.{instance}.{node})={{{level}}}")
     return "\n".join(lines) + "\n"

@@ -6,7 +6,7 @@ module seq_tb;
     localparam int CYCLES = 4000;
 
     logic CLK = 1'b0;
-    logic PD = 1'b1;
+    logic PD;
     logic UG, READY;
     int failures = 0;
     int checks = 0;
@@ -48,8 +48,25 @@ module seq_tb;
         end
     end
 
+    // in power-down only the synchroniser is clocked: no edge of the gated clock once PD is high (R8)
+    realtime pd_rise = 0;
+    int gated_edges_in_pd = 0;
+
+    always @(posedge PD) pd_rise = $realtime;
+
+    always @(posedge dut.gclk) begin
+        if (PD && $realtime > pd_rise) begin
+            gated_edges_in_pd++;
+            failures++;
+            if (gated_edges_in_pd <= 10)
+                $display("gated clock edge in power-down at %0t ns", $time);
+        end
+    end
+
     // power-down pulses of random length at random times, half of them mid-phase
     initial begin
+        // asserted at time zero as an event, so that the asynchronous resets see it as the circuit does
+        PD = 1'b1;
         repeat (CYCLES / 40) begin
             #($urandom(seed) % 2000 + 1);
             PD = 1'b0;
@@ -67,6 +84,7 @@ module seq_tb;
             failures++;
             $display("no run state after the last wake: UG %b READY %b", UG, READY);
         end
+        $display("gated_edges_in_pd = %0d", gated_edges_in_pd);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
