@@ -9,8 +9,9 @@ vss VSS 0 0
 * clock 20 MHz, rising edges at 5 ns + k*50 ns
 vclk CLKS 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 24.8n 50n)
 rclk CLKS CLK 100
-* unity gain falls 0.3 ns after the edges at 55 ns and 305 ns, rises 1 ns after power-down
-vug UGS_SRC 0 pwl(0 {vdd} 55.2n {vdd} 55.4n 0 168n 0 168.2n {vdd} 305.2n {vdd} 305.4n 0)
+* unity gain falls 0.3 ns after the edges at 55 ns and 305 ns, stays low through power-down as the
+* sequencer holds it, and rises 0.3 ns after the edge at 255 ns
+vug UGS_SRC 0 pwl(0 {vdd} 55.2n {vdd} 55.4n 0 255.2n 0 255.4n {vdd} 305.2n {vdd} 305.4n 0)
 rug UGS_SRC UG 100
 * power-down released 3 ns into phase 2, asserted 12 ns into phase 1 and released 10 ns into phase 2
 vpd PDS 0 pwl(0 {vdd} 3n {vdd} 3.2n 0 167n 0 167.2n {vdd} 240n {vdd} 240.2n 0)
@@ -32,12 +33,16 @@ vinns INNS 0 0.8
 rinn INNS INN 10k
 x2 VLAD VCM INN VOUT VREFL PD SA SAB SAEB HA HAB SB SBB SBEB HB HBB UGS UGSB VDD VSS sdh_network
 
+* At ss_cold the first Newton attempt at the operating point in power-down fails, and gmin and source
+* stepping and the transient fallback fail after it; gmin stepping from the start finds it, as in the chain
+* fixture.
+.option noopiter itl1=1000
+
 .control
 set num_threads=1
 save clk ug pd sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd x1.ckn x2.xha.g x2.la x2.xhb.g x2.lb
-* uic because the operating point does not converge at ss_cold. The deck starts in power-down,
-* where every node settles within the first 3 ns.
-tran 0.01n 360n uic
+* the deck starts from the operating point in power-down, where the buffer is parked on driven nets
+tran 0.01n 360n
 let vsup = v(vdd)[0]
 let half = vsup/2
 let pmos_on = 0.3
@@ -166,23 +171,56 @@ foreach te 55 305
   end
 end
 
-* power-down: every drive open and the clock stopped at the first gate
-meas tran on_max max v(sa) from=172n to=238n
-meas tran on_max2 max v(sb) from=172n to=238n
-meas tran on_max3 max v(ha) from=172n to=238n
-meas tran on_max4 max v(hb) from=172n to=238n
-meas tran on_max5 max v(ugs) from=172n to=238n
-meas tran off_min min v(sab) from=172n to=238n
-meas tran off_min2 min v(saeb) from=172n to=238n
-meas tran off_min3 min v(hab) from=172n to=238n
-meas tran off_min4 min v(sbb) from=172n to=238n
-meas tran off_min5 min v(sbeb) from=172n to=238n
-meas tran off_min6 min v(hbb) from=172n to=238n
-meas tran off_min7 min v(ugsb) from=172n to=238n
+* power-down released 10 ns into phase 2 with unity gain low: the park ends as unity gain does, with
+* the VCM switch, the sampling switch and the unity-gain switch of branch A open before its hold
+* closes. Branch B goes on sampling, and a drive of branch B that opens and closes again on the way
+* counts as a gap of zero.
+unlet tpd e1 e2 e3 e4 e5 n1 n2
+meas tran tpd when v(pd)=$&half fall=1 from=239n
+meas tran e1 when v(ugs)=$&half fall=1 from=$&tpd
+meas tran e2 when v(ugsb)=$&half rise=1 from=$&tpd
+meas tran e3 when v(sa)=$&half fall=1 from=$&tpd
+meas tran e4 when v(sab)=$&half rise=1 from=$&tpd
+meas tran e5 when v(saeb)=$&half rise=1 from=$&tpd
+meas tran n1 when v(ha)=$&half rise=1 from=$&tpd
+meas tran n2 when v(hab)=$&half fall=1 from=$&tpd
+meas tran sb_dip min v(sb) from=239n to=254n
+meas tran sbb_rise max v(sbb) from=239n to=254n
+meas tran sbeb_rise max v(sbeb) from=239n to=254n
+meas tran hb_rise max v(hb) from=239n to=254n
+let tfirst = min(n1,n2)
+let park_gap_ns = (tfirst-max(max(max(e1,e2),max(e3,e4)),e5))*1e9
+let l = (min(e3,e4)-e5)*1e9
+let park_steady = (sb_dip gt half) * (sbb_rise lt half) * (sbeb_rise lt half) * (hb_rise lt half)
+if park_steady < 1
+  let park_gap_ns = 0
+end
+let g = park_gap_ns
+if g < $gap
+  set gap = $&g
+end
+if l < $lead
+  set lead = $&l
+end
+
+* power-down: the buffer parked with both branches sampling, unity-gain switch closed, holds open,
+* and the clock stopped at the first gate
+meas tran on_min min v(sa) from=172n to=238n
+meas tran on_min2 min v(sb) from=172n to=238n
+meas tran on_min3 min v(ugs) from=172n to=238n
+meas tran on_min4 min v(hab) from=172n to=238n
+meas tran on_min5 min v(hbb) from=172n to=238n
 meas tran ck_min min v(x1.ckn) from=172n to=238n
-let on_worst = max(max(max(on_max,on_max2),max(on_max3,on_max4)),on_max5)
-let off_worst = min(min(min(off_min,off_min2),min(off_min3,off_min4)),min(min(off_min5,off_min6),min(off_min7,ck_min)))
-let pd_ok = (on_worst lt 0.1*vsup) * (off_worst gt 0.9*vsup)
+meas tran off_max max v(sab) from=172n to=238n
+meas tran off_max2 max v(sbb) from=172n to=238n
+meas tran off_max3 max v(saeb) from=172n to=238n
+meas tran off_max4 max v(sbeb) from=172n to=238n
+meas tran off_max5 max v(ha) from=172n to=238n
+meas tran off_max6 max v(hb) from=172n to=238n
+meas tran off_max7 max v(ugsb) from=172n to=238n
+let high_worst = min(min(min(on_min,on_min2),min(on_min3,on_min4)),min(on_min5,ck_min))
+let low_worst = max(max(max(off_max,off_max2),max(off_max3,off_max4)),max(max(off_max5,off_max6),off_max7))
+let pd_ok = (high_worst gt 0.9*vsup) * (low_worst lt 0.1*vsup)
 
 let gap_ns = $gap
 let early_lead_ns = $lead
@@ -190,6 +228,6 @@ let edge_to_hold_ns = $e2h
 let edge_to_early_ns = $e2e
 let ug_gap_ns = $uggap
 let vcm_lead_ns = $vcmlead
-print gap_ns edge_to_hold_ns early_lead_ns vcm_lead_ns edge_to_early_ns ug_gap_ns pd_ok
+print gap_ns edge_to_hold_ns early_lead_ns vcm_lead_ns edge_to_early_ns ug_gap_ns park_gap_ns pd_ok
 .endc
 .end

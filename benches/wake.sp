@@ -28,10 +28,6 @@ rpd pd_src pd 100
 
 .tran 0.1n 2205n
 
-* the plates and INN float in power-down, so the operating point at ss_cold needs a 1 TOhm shunt on
-* every node as well as the fixture's gmin stepping from the start
-.option rshunt=1e12
-
 .control
 set num_threads=1
 set wr_singlescale

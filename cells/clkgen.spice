@@ -2,7 +2,18 @@
 
 * input gating, CLK stops in the first gate in power-down
 * early path (copy for the code delay): CLK > clkgen_nand2 2u/2u (XCKN) > clkgen_inv 1u/2u (XCKP, falling edge only) > clkgen_nand2 2u/2u (XA1, XA2 is clkgen_nand3 3u/2u) > clkgen_nand2 1.5u/1.5u (XSAEP) > clkgen_inv 3u/6u (XSAEB) > SAEB, about 90 fF
+* power-down parks the buffer in the unity-gain state (both branches sample, unity-gain switch closed,
+* holds open): LA, LB on VLAD, which the ladder holds at VREFL; XA, XB on VCM; N on VSS; INN and U on
+* VOUT, which XMPD ties to VREFL. This uses the switches that are there and adds nothing on INN or the
+* plates; dedicated park switches would add junction capacitance and leakage on them and a change of
+* the drawn sdh_network. The bootstrapped switches hold only a weak DC on-state (G near VDD - |Vtp|),
+* which still ties each plate to VLAD against leakage; after a power-up straight into power-down they
+* reach it only as leakage pulls BOT down. On release the park ends as unity gain does: VCM switch,
+* then sampling and unity-gain switch, then the hold behind the gap chain.
 XPDB PD PDB VDD VSS clkgen_inv wn=0.5u wp=1u $ static in every mode
+XPD1 PDB PD1 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u $ park release delay, lets A1N and A2N settle from the restarted CLK before UN rises
+XPD2 PD1 PD2 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
+XPD3 PD2 PDL VDD VSS clkgen_inv wn=0.5u wp=1u l=0.28u
 XCKN CLK PDB CKN VDD VSS clkgen_nand2 wn=2u wp=2u $ early path
 XCKP CKN CKP VDD VSS clkgen_inv wn=1u wp=2u $ early path
 
@@ -32,7 +43,7 @@ XK24 K23 Q2 VDD VSS clkgen_inv wn=0.5u wp=1u l=0.285u
 
 * unity gain
 XHOFF HA HB HOFF VDD VSS clkgen_nor2 wn=0.5u wp=2u $ UGS waits for both holds to open
-XUN UG PDB HOFF UN VDD VSS clkgen_nand3 wn=1.5u wp=1u
+XUN UG PDL HOFF UN VDD VSS clkgen_oai21 wn=1.5u wp=2u $ UN low in unity gain and in power-down, once both holds are open; series PMOS at twice the width of the NAND3's single one
 XU1 UN U1 VDD VSS clkgen_inv wn=0.5u wp=1u $ same lead as the phases when UG falls
 XU2 U1 U2 VDD VSS clkgen_inv wn=0.5u wp=1u
 XU3 U2 U3 VDD VSS clkgen_inv wn=0.5u wp=1u
@@ -101,3 +112,12 @@ XMN2 Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps
 XMP1 X A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMP2 Y B X VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends clkgen_nor2
+
+.subckt clkgen_oai21 A1 A2 B Y VDD VSS wn=1u wp=2u
+XMN1 Y A1 X VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN2 Y A2 X VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN3 X B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP1 Z A2 VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP2 Y A1 Z VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP3 Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clkgen_oai21

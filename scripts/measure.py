@@ -103,6 +103,17 @@ def ideal_level(wave, code, at):
     return low + code / LSB_SPAN * (high - low)
 
 
+def from_start(wave, start):
+    """The record from start on, with start as its time zero, so a pattern delayed by start is measured as the undelayed one."""
+    time = column(wave, "time")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the start {start * 1e9:.3f} ns lies outside the run ({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    first = next(index for index, at in enumerate(time) if at >= start)
+    cut = {name: values[first:] for name, values in wave.items()}
+    cut["time"] = [at - start for at in cut["time"]]
+    return cut
+
+
 def check_run_state(wave, vdd, start=0.0):
     """The sequencer must sit in its run state (READY high, UG low) from start to the end."""
     time = column(wave, "time")
@@ -304,11 +315,26 @@ def check_power_down_start(wave, vdd, log_text):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("step", "seq", "midscale", "wake"):
-        raise MeasureError("usage: measure.py step|seq|midscale|wake")
+    usage = "usage: measure.py step|seq|midscale|wake, or measure.py step --start SECONDS"
+    if len(argv) == 4 and argv[1] == "step" and argv[2] == "--start":
+        try:
+            start = float(argv[3])
+        except ValueError:
+            raise MeasureError(usage) from None
+    elif len(argv) == 2 and argv[1] in ("step", "seq", "midscale", "wake"):
+        start = None
+    else:
+        raise MeasureError(usage)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     wave = read_wrdata(folder / "chain.txt")
+    if start is not None:
+        # a step pattern after a wake: the run starts at PD high, as wake does
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log} is missing, so the operating point can't be checked")
+        check_power_down_start(wave, vdd, log.read_text(errors="replace"))
+        wave = from_start(wave, start)
     kind = argv[1]
     if kind in ("step", "seq", "midscale"):
         check_run_state(wave, vdd)

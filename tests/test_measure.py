@@ -190,6 +190,49 @@ def test_missing_column_fails():
         measure.level_error(wave, VDD)
 
 
+def delayed(wave, delay):
+    """wave after a wake of length delay: CLK running in phase, UG high and READY low, VOUT away from the pattern."""
+    before = {name: [] for name in wave}
+    for index in range(int(delay / STEP)):
+        at = index * STEP
+        for name in wave:
+            before[name].append(wave[name][0])
+        before["time"][-1] = at
+        before["clk"][-1] = VDD if at >= FIRST_EDGE and (at - FIRST_EDGE) % (2 * SLOT) < SLOT else 0.0
+        before["vout"][-1], before["ug"][-1], before["ready"][-1] = 0.55, VDD, 0.0
+    return {name: before[name] + ([at + delay for at in wave[name]] if name == "time" else wave[name]) for name in wave}
+
+
+def test_start_time_measures_a_delayed_pattern_as_the_undelayed_one():
+    codes = [128, 128, 0, 255, 255, 0, 0, 0, 48, 112, 112, 48, 48, 48]
+    wave = chain_wave(codes, tau=2e-9)
+    late = measure.from_start(delayed(wave, 1e-6), 1e-6)
+    measure.check_run_state(late, VDD)
+    assert measure.settling(late, VDD) == pytest.approx(measure.settling(wave, VDD), abs=1e-6)
+    assert measure.level_error(late, VDD) == pytest.approx(measure.level_error(wave, VDD), abs=1e-6)
+    levels, late_levels = measure.held_levels(wave, VDD), measure.held_levels(late, VDD)
+    assert [level[:3] for level in late_levels] == [level[:3] for level in levels]
+    assert measure.memory(late, late_levels) == pytest.approx(measure.memory(wave, levels), abs=1e-6)
+    with pytest.raises(measure.MeasureError, match="READY"):
+        measure.check_run_state(delayed(wave, 1e-6), VDD)
+
+
+def test_start_time_outside_the_run_fails():
+    wave = chain_wave([128] * 8)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.from_start(wave, 1e-3)
+
+
+def test_main_reads_a_start_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="usage"):
+        measure.main(["measure.py", "step", "--start", "soon"])
+    with pytest.raises(measure.MeasureError, match="usage"):
+        measure.main(["measure.py", "seq", "--start", "1e-6"])
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.main(["measure.py", "step", "--start", "1e-6"])
+
+
 def test_main_fails_without_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):

@@ -78,3 +78,43 @@ The shift stays with XHA and XHB at their former 6u/12u (8.20 mV, chain_step at 
 ## Planted fault on the early phase
 
 The planted fault clkgen_late_early_phase takes XSAEP from L1N in place of A1N, so SAEB opens after SA. With the slow NAND3 XSA of the first cut and the extracted load, SA trailed SAEB even then and the fault went unseen. With the resized drivers the patched clkgen gives early_lead_ns from -0.139 ns (ss_hot) to -0.061 ns (ff_hot) at the four corners (`signoff run signoff/bonhold.toml --only faults`, its patched run of clk_early_lead), against 0.077 to 0.166 ns without the patch. A copy of the clkgen_timing deck gives vcm_lead_ns of -0.061 ns at ff_hot and -0.144 ns at ss_cold with the patch.
+
+## Buffer floating in power-down
+
+In power-down every drive of sdh_network was open: CLK stopped at XCKN and XUN held UN high through PDB. LA, LB, XA, XB, INN and N then touched only open switches and capacitors, so the wake deck needed a 1 TOhm shunt on every node to find its operating point at PD high, and silicon would start each wake from levels set by leakage (design review R15).
+
+clkgen now drives the unity-gain state of the existing switches in power-down: XUN is an OAI21 of UG or a delayed PD, and HOFF, so UN falls once both holds are open. Both branches sample (LA and LB on VLAD, which the ladder holds at VREFL; XA and XB on VCM; N on VSS), and the unity-gain T joins INN and U to VOUT, which XMPD ties to VREFL. Small park switches in sdh_network gated by PD were the other way; they would add junction capacitance and leakage on INN and the plates and need the drawn cell and LVS to change, so they were not built.
+
+The release passes through the same gates as the end of unity gain. PD reaches XUN through XPDB and three inverters of L = 0.28 um (XPD1 to XPD3), so A1N and A2N settle from the restarted CLK before UN rises, and the branch that stays in sampling sees no drive open and close again. clkgen_timing releases PD 10 ns into phase 2 with UG low and prints park_gap_ns, the time from the last of the VCM, sampling and unity-gain drives of the ending branch to its hold; a dip of a drive of the other branch counts as a gap of zero. The park is checked in pd_ok. `signoff sim signoff/bonhold.toml clkgen_timing --corner tt,ss_cold,ss_hot,ff_hot` (extracted sdh_network, clkgen schematic):
+
+| corner | gap_ns | edge_to_hold_ns | early_lead_ns | vcm_lead_ns | ug_gap_ns | park_gap_ns | pd_ok |
+|---|---|---|---|---|---|---|---|
+| tt | 0.375 | 1.051 | 0.106 | 0.106 | 0.630 | 0.599 | 1 |
+| ss_cold | 0.502 | 1.573 | 0.164 | 0.164 | 0.927 | 0.882 | 1 |
+| ss_hot | 0.572 | 1.624 | 0.163 | 0.163 | 0.967 | 0.920 | 1 |
+| ff_hot | 0.321 | 0.801 | 0.076 | 0.076 | 0.484 | 0.465 | 1 |
+
+The planted fault clkgen_late_early_phase still applies (its context moved by ten lines and the patch was regenerated), and a patched copy gives early_lead_ns = -0.088 ns at tt (clkgen_timing at tt on the copy), so its row still fails.
+
+## Bootstrapped sampling switch parked from a cold start
+
+clkgen_timing started with uic, every node at 0 V, and 3 ns of power-down. With the park, the sampling switches are on from t = 0 and their bootstrap capacitors have had no off phase: the charging TOP drags the unheld BOT up through XCB, XMT stays off and the gate of XSA stayed at 0.01 V for 80 ns, with LA at 0.72 V in place of VLAD's 0.6 V. The first hold of branch A then closed on a plate at the wrong level, and edge_to_hold_ns rose from 1.049 to 1.061 ns at tt and from 1.62 to 1.644 ns at ss_hot (clkgen_timing with uic, extracted sdh_network). The deck now starts from the operating point in power-down, which converges at every corner now that no node floats (dynamic gmin or source stepping, no transient fallback), and gives the table above.
+
+In silicon a power-up straight into power-down leaves LA and LB held only by that off switch until leakage pulls BOT down and the switch reaches its DC on-state, a time that was not simulated. It does not reach the output: between the release and unity gain the phases run and give every bootstrap capacitor its charge before the first valid hold. The wake bench starts from the operating point, so it does not cover this start.
+
+wake without the shunt, `signoff sim signoff/bonhold.toml wake --corner tt`, then `--corner ss_cold`, `ss_hot` and `ff_hot` one at a time (extracted ota and sdh_network; clkgen, r2r_dac and the sequencer from their schematics). Each operating point at PD high converged by dynamic gmin stepping, with no transient fallback. The figures before the park come from the merged sign-off run with the shunt.
+
+| corner | wake_us | ipd_ua | ipd_ua before the park | VOUT between the second release and UG |
+|---|---|---|---|---|
+| tt | 0.7532 | 2.78 | 2.77 | 0.285 to 0.931 V (0.388 to 0.890 V before) |
+| ss_cold | 0.7533 | 2.41 | 2.36 | 0.295 to 0.872 V |
+| ss_hot | 0.7533 | 2.74 | 3.04 | 0.283 to 0.869 V |
+| ff_hot | 0.7531 | 8.55 | 8.60 | 0.275 to 0.954 V (0.350 to 0.925 V before) |
+
+VOUT sits at VREFL through each power-down, and between a release and the first UG edge it swings as the OTA restarts into the parked plates, somewhat wider than before, with READY low. pd_current is still missed at ff_hot (8.55 uA against the 5 uA stretch row), as before, because the counter flops are still clocked in power-down.
+
+## Operating point in power-down at ss_cold after the spine redraw
+
+Cause: clkgen_timing starts from the operating point in power-down. After the spine of sdh_network was redrawn, the extracted cell's bootstrap nodes left that point singular at ss_cold: dynamic and true gmin stepping, source stepping and ngspice's transient fallback all failed, and the four clock rows had no value at ss_cold in the sign-off run of .ci/run on a clean clone of commit 1bb5323. That also voided the fault clkgen_late_early_phase, whose row then failed without it.
+
+Fix: `.option noopiter itl1=1000`, gmin stepping from the start, as the chain fixture has. `signoff sim signoff/bonhold.toml clkgen_timing --corner ss_cold,tt` meets every row (gap 0.502 ns, edge to hold 1.573 ns, early lead 0.164 ns at ss_cold); the run folders of the sign-off run at ss_hot and ff_hot, rerun by hand with the option, give their figures unchanged; the fault applied by hand at tt gives an early lead of -0.088 ns.
