@@ -9,6 +9,11 @@ SMALL = 8.165          # Cx and Cy unit
 SAMPLE_BOOST = 10.0    # bootstrap capacitor XCB of each switch
 HOLD_BOOST = 12.0
 CHANNEL = 6.4          # between array columns: one TopMetal2 and one Metal4 wire
+# In a channel between a unit of each branch, the wires leave the channel for the column of the units
+# that use them, away from the other branch's plates: the amplifier plate's TopMetal2 wire runs over the
+# centre of its own units and the ladder plate's Metal4 wire under their edge.
+OVER_TM2 = CHANNEL / 2 + UNIT / 2
+UNDER_M4 = 4.0
 WIRE = 0.2             # half width of the plate channels and bus, narrow against their load on the ladder
 ROW_GAP = 2.0
 PITCH_X = UNIT + CHANNEL
@@ -25,14 +30,16 @@ TRACK = 0.6
 TRACKS = ["G", "", "BOT", "D", "P", "", "LA", "VLAD", "", "SAB", "SA", "HA", "HAB", "VSS", "", "VOUT", "", "VDD", "",
           "XA", "INN", "VCM", "SAEB", "SA+", "HA+", "VDD+", "", "P+", "", "BOT+", "TOP", "G+"]
 LOCAL = ["D", "BOT", "P", "G", "G+", "P+", "BOT+", "TOP"]
-SHARED_TRACKS = ["N", "SA", "SB", "VSS", "VREFL", "PD", "VOUT",
-                 "VOUT+", "VDD", "UGSB", "UGS", "U", "VCM", "INN"]
+# XMPD and XMUP2 share one VOUT track, so that only one VOUT track passes the INN spine wire
+SHARED_TRACKS = ["N", "SA", "SB", "VSS", "VREFL", "PD", "",
+                 "VOUT", "VDD", "UGSB", "UGS", "U", "VCM", "INN"]
 
 TIE = 0.3              # substrate tie of the nmos row, below its source and drain bars
 GAP = 0.6              # between the pads of neighbouring devices
 # left spine, VSS nearest the array; VLAD stands off the supplies because its load slows sampling
 LEFT = {"VLAD": -1.0, "VDD": 1.5, "VSS": 2.5}
 CLEAR = 0.75           # between a pmos wire's via and an nmos wire of the same band
+JUMP = 2.0             # Metal1 on either side of a crossing of INN and VOUT
 
 
 def boot(inside, outside, on, off, middle, turn_on, main):
@@ -190,6 +197,20 @@ class Rows:
             self.landings[name] = []
 
 
+def jumped(cell, x0, x1, y, crossings=()):
+    """A Metal2 track from x0 to x1 that passes under the wire at each x of crossings on a narrow
+    Metal1 jumper, which couples to that wire about half as much as the track would."""
+    x = x0
+    for cross in sorted(crossings):
+        a, b = max(cross - JUMP, x + 0.3), cross + JUMP
+        dv.rect(cell, "Metal2", x, y - 0.15, a + 0.3, y + 0.15)
+        dv.via(cell, a, y - 0.15, a + 0.3, y + 0.15, "Metal1", "Metal2")
+        dv.rect(cell, "Metal1", a + 0.15, y - 0.1, b - 0.15, y + 0.1)
+        dv.via(cell, b - 0.3, y - 0.15, b, y + 0.15, "Metal1", "Metal2")
+        x = b - 0.3
+    dv.rect(cell, "Metal2", x, y - 0.15, x1, y + 0.15)
+
+
 def branch(reach):
     """One branch's switches (drawn as branch A); reach gives the x that each global track must reach
     beyond its own vias, for the spines and the port labels."""
@@ -247,6 +268,22 @@ def main(filename):
     def unit_y(row):
         return ROW_GAP / 2 - row * PITCH_Y
 
+    def toward(k):
+        """+1 if channel k's own units stand right of it and the other branch's left, -1 the reverse."""
+        own = "A" if k % 2 == 0 else "B"
+        if not 0 < k < len(PLAN[0]):
+            return 0
+        if all(row[k] == own and row[k - 1] != own for row in PLAN):
+            return 1
+        if all(row[k - 1] == own and row[k] != own for row in PLAN):
+            return -1
+        return 0
+
+    def wire_x(k):
+        """x of channel k's TopMetal2 and Metal4 wires."""
+        centre = unit_x(k) - CHANNEL / 2
+        return centre + toward(k) * OVER_TM2, centre + toward(k) * UNDER_M4
+
     unit = dv.pcell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
     users = {}
     ring_left, ring_right = unit_x(-1), unit_x(4) + UNIT
@@ -260,12 +297,12 @@ def main(filename):
                 side = PLAN[row][column]
                 # each unit reaches the channel of its own branch: A in even channels, B in odd ones
                 left = (column % 2 == 0) == (side == "A")
-                channel = unit_x(column) - CHANNEL / 2 if left else unit_x(column + 1) - CHANNEL / 2
+                upper, channel = wire_x(column if left else column + 1)
                 users.setdefault(column if left else column + 1, []).append(yc)
                 # top plate up to TopMetal2 over its own unit, so that no TopMetal1 enters the channel
                 inner = x + 0.5 if left else x + UNIT - 2.4
                 dv.via(top, inner, yc - 1, inner + 2.0, yc + 1, "TopMetal1", "TopMetal2")
-                dv.rect(top, "TopMetal2", inner, yc - 1, channel, yc + 1)
+                dv.rect(top, "TopMetal2", inner, yc - 1, upper, yc + 1)
                 edge = x if left else x + UNIT
                 far = channel - WIRE if left else channel + WIRE
                 dv.rect(top, "Metal5", edge, yc - 1, far, yc + 1)
@@ -313,24 +350,35 @@ def main(filename):
     dv.rect(top, "TopMetal1", xq - 3.6, -column - 1, xq - 1.6, column + 1)
     dv.rect(top, "Metal5", xq - 3.6, -1, xq, 1)
     dv.via(top, xq - 3.6, -1, xq - 1.6, 1, "Metal5", "TopMetal1")
-    dv.rect(top, "TopMetal1", xq + SMALL / 2, 1, right + 2.6, 3)
-    dv.via(top, right + 1.2, 1, right + 2.6, 3, "Metal3", "TopMetal1")
-    dv.rect(top, "Metal5", right, -3, right + 2.6, -1)
-    dv.via(top, right + 1.2, -3, right + 2.6, -1, "Metal3", "Metal5")
+    # Cx's INN link leaves below its centre and N's above it, so that N stands between INN and the VOUT
+    # track of the shared devices
+    dv.rect(top, "TopMetal1", xq + SMALL / 2, -3, right + 2.6, -1)
+    dv.via(top, right + 1.2, -3, right + 2.6, -1, "Metal2", "TopMetal1")
+    dv.rect(top, "Metal5", right, 1, right + 2.6, 3)
+    dv.via(top, right + 1.2, 1, right + 2.6, 3, "Metal3", "Metal5")
 
     # right spine: vertical Metal4, one a net
     # the branch is drawn once to learn its length, which places the spine
     left_spine = ring_left - 2.6 - 4.2
-    spine = max(right + 4.0, left_spine + branch({})[2] + 8.0)
+    # the first spine wire (VOUT) stands more than the extraction's 8 um reach from the amplifier
+    # plate's bus and link
+    spine = max(right + 4.0, left_spine + branch({})[2] + 10.5)
     # INN and VOUT lie far apart: a capacitance between them would carry charge from one hold
-    # into the next
-    spine_nets = ["INN", "VCM", "SA", "SB", "VSS", "N", "VDD", "VOUT"]
+    # into the next. VOUT is the wire nearest the array, so that neither the Cy links nor the branch
+    # tracks of VOUT cross INN, and INN is the last, so that the INN track of the shared devices crosses
+    # no VOUT spine wire. INN crosses VOUT only where the Cx link passes the VOUT wire and where the
+    # one VOUT track of the shared devices passes the INN wire, both on Metal1 jumpers.
+    spine_nets = ["VOUT", "VDD", "N", "VSS", "SB", "SA", "VCM", "INN"]
     spine_x = {net: spine + 0.5 + 0.8 * i for i, net in enumerate(spine_nets)}
     spine_end = spine + 0.8 * len(spine_nets) + 0.5
-    links = {"INN": [2.0], "N": [-2.0], "VOUT": [column + 0.6, -column - 0.6]}
+    links = {"INN": [-2.0], "N": [2.0], "VOUT": [column + 0.6, -column - 0.6]}
+    link_layer = {"INN": "Metal2", "N": "Metal3", "VOUT": "Metal3"}
     for net, ys in links.items():
         for y in ys:
-            dv.rect(top, "Metal3", right + 1.2, y - 0.25, spine_x[net] + 0.25, y + 0.25)
+            if net == "INN":
+                jumped(top, right + 1.2, spine_x[net] + 0.25, y, [spine_x["VOUT"]])
+            else:
+                dv.rect(top, "Metal3", right + 1.2, y - 0.25, spine_x[net] + 0.25, y + 0.25)
 
     # branch A above the array, branch B its mirror image below
     reach = {net: [spine_x[net] - left_spine] for net in ("VSS", "VDD", "VCM", "INN", "VOUT")}
@@ -353,19 +401,21 @@ def main(filename):
         edge = ring_top if sign > 0 else -ring_bottom
         bus_l = (edge + 3.5 - WIRE, edge + 3.5 + WIRE)
         bus_x = (edge + 4.3, edge + 6.3)
-        xs = [unit_x(k) - CHANNEL / 2 for k in channels]
+        xs = [wire_x(k)[1] for k in channels]
         plate_x = left_spine + plate
         dv.rect(top, "Metal4", min(xs[0], plate_x) - WIRE, sign * bus_l[0], max(xs[-1], plate_x) + WIRE,
                 sign * bus_l[1])
         dv.rect(top, "TopMetal1", xs[0] - 1, sign * bus_x[0], link + 1.0, sign * bus_x[1])
         # each channel ends at its last unit, so that it passes as few plates of the other branch as it can
-        for k, x in zip(channels, xs):
+        for k in channels:
             if k not in users:
                 continue
+            upper, x = wire_x(k)
             start = min(users[k]) if sign > 0 else max(users[k])
-            # amplifier plates on TopMetal2 in the channel, far above the ladder plates they pass
-            dv.rect(top, "TopMetal2", x - 1.0, start - 1 * sign, x + 1.0, sign * bus_x[1])
-            dv.via(top, x - 1.0, sign * bus_x[0], x + 1.0, sign * bus_x[1], "TopMetal1", "TopMetal2")
+            # amplifier plates on TopMetal2, in the channel or over their own units, far above the ladder
+            # plates they pass
+            dv.rect(top, "TopMetal2", upper - 1.0, start - 1 * sign, upper + 1.0, sign * bus_x[1])
+            dv.via(top, upper - 1.0, sign * bus_x[0], upper + 1.0, sign * bus_x[1], "TopMetal1", "TopMetal2")
             dv.rect(top, "Metal4", x - WIRE, start - 1 * sign, x + WIRE, sign * bus_l[1])
 
         dv.via(top, link - 0.7, sign * (bus_x[0] + 0.2), link + 0.7, sign * (bus_x[1] - 0.2),
@@ -375,20 +425,22 @@ def main(filename):
                "Metal2", "Metal4")
 
     # shared devices right of the spine: ground switches of N, power-down clamp and the unity-gain T.
-    # The T is drawn VOUT, U, U, INN from the left, so that U stands between INN and VOUT, and the
-    # VCM switch of U lies on the INN side.
+    # The T is drawn U, INN, U, VOUT from the left, so that U stands between INN and VOUT and the INN
+    # track ends before it reaches any VOUT wire of the T.
     shared = gdstk.Cell("sdh_shared")
     srows = Rows(shared, SHARED_TRACKS, 4.0)
     start = spine_end - spine + 0.5
     x, _ = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
                               (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
                               (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
-    x = max(x, srows.pmos(start, "VDD", [(40, 0.13, 8, ("U", "UGSB", "VOUT")),   # XMUP2
-                                         (40, 0.13, 8, ("INN", "UGSB", "U")),    # XMUP1
+    x = max(x, srows.pmos(start, "VDD", [(40, 0.13, 8, ("INN", "UGSB", "U")),    # XMUP1
+                                         (40, 0.13, 8, ("VOUT", "UGSB", "U")),   # XMUP2
                                          (1, 0.13, 1, ("U", "UGS", "VCM"))]))    # XMUS
     shared_end = spine + x + 1.0
 
-    # tracks of spine nets start at their spine wire, port tracks end at their labels
+    # tracks of spine nets start at their spine wire, port tracks end at their labels. The VOUT track
+    # passes under the INN spine wire on a jumper.
+    crossings = {"VOUT": [spine_x["INN"] - spine]}
     for name in SHARED_TRACKS:
         if not name:
             continue
@@ -398,7 +450,7 @@ def main(filename):
             xs.append(spine_x[net] - spine)
         elif net != "U":
             xs.append(x + 1.0 - 0.25)
-        srows.tracks(min(xs) - 0.25, max(xs) + 0.25, [name])
+        jumped(shared, min(xs) - 0.25, max(xs) + 0.25, srows.track[name], crossings.get(name, []))
     shared_y = 3.3 - srows.first
     dv.place(top, shared, spine, shared_y)
 
@@ -412,10 +464,8 @@ def main(filename):
         if net not in srows.track:
             continue
         points[net].append((shared_y + srows.track[net], "Metal2"))
-        if net + "+" in srows.track:
-            points[net].append((shared_y + srows.track[net + "+"], "Metal2"))
     for net, ys in links.items():
-        points[net] += [(y, "Metal3") for y in ys]
+        points[net] += [(y, link_layer[net]) for y in ys]
     for net, found in points.items():
         x = spine_x[net]
         ys = [y for y, _ in found]

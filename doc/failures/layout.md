@@ -101,3 +101,52 @@ Fix: both rows are ABBA, so a unit faces a unit of its own branch across the gap
 | ff_hot | 0.502 | 0.175 | 1.28 | 3.95 |
 
 The memory row is met at three corners and missed by 0.002 LSB at ff_hot, where branch B holds code 255 0.78 mV lower after code 0 than after code 255. midscale (tt, extracted, no mismatch) gives a glitch of 28.4 mV and an offset of -1.0 mV. sdh_static and clkgen_timing give the same figures as before within 10 ps and 1 ohm. The planted layout fault follows the new plan.
+
+## Wires of INN and VOUT that cross, and plate wires beside the other branch
+
+This is the fifth recorded attempt on the memory row.
+
+Cause: the 0.29 fF left between INN and VOUT came from wires that cross. Magic counts the fringe of a crossing out to 8 um from each edge: a 0.3 um Metal2 wire under a 0.3 um Metal4 wire gives 0.031 fF and a 0.5 um Metal3 wire 0.079 fF. A grounded Metal3 shield between them helps little, because most of the fringe lies beyond it: of the 0.045 fF of a 0.5 um Metal2 wire under a Metal4 wire, a square shield 1 um wide left 0.037 fF, 6 um 0.012 fF and 12 um 0.003 fF (Magic on the crossing alone). With the spine drawn INN, VCM, SA, SB, VSS, N, VDD, VOUT from the array side, both Cy links (Metal3) and the VOUT track of each branch crossed the INN spine wire, and the INN track of the shared devices crossed the VOUT spine wire and the VOUT wire of XMUP2. Taking the wires off one at a time gave 0.19 fF for the two Cy links, 0.04 fF for the branch tracks and 0.08 fF for the shared INN track. In the array, the channels of branch B each run between a unit of branch B and a unit of branch A, and the amplifier plate's TopMetal2 wire in the middle of the channel stood 2.2 um from the branch A unit's plates, the ladder plate's Metal4 wire 3 um. These gave most of XB to LA, XA to LB and XA to XB.
+
+Fix:
+
+- The spine runs VOUT, VDD, N, VSS, SB, SA, VCM, INN from the array side. The Cy links and the VOUT tracks of the branches end before the INN wire, and the INN track of the shared devices starts after the VOUT wire. In each branch the INN track lies further from the array than the VOUT track, so the VOUT spine wire ends before it reaches the INN tracks.
+- XMPD and XMUP2 share one VOUT track, the only VOUT wire that passes the INN spine wire. The T is drawn U, INN, U, VOUT from the left (XMUP1 first), so that the INN track of the shared devices ends at XMUP1 before any VOUT wire of the T.
+- Cx's INN link leaves below Cx on Metal2 and N's above it, so that N's link lies between INN and the VOUT track of the shared devices. The two crossings that remain (the Cx link under the VOUT spine wire, the VOUT track under the INN spine wire) pass under the other wire on 0.2 um Metal1 jumpers 4 um long, which took INN to VOUT from 0.087 to 0.075 fF.
+- The spine stands 2.5 um further from the array, so that the VOUT spine wire is more than 8 um from the amplifier plate's bus and link: at 7.5 um, XA to VOUT had risen from 0.057 to 0.069 fF.
+- In the two channels that lie between a unit of each branch (those of branch B), the amplifier plate's TopMetal2 wire runs over the centre of its own units and the ladder plate's Metal4 wire 0.8 um inside their edge, so that the channel holds no plate wire beside the branch A units.
+
+Extracted capacitance of sdh_network (`signoff extract signoff/bonhold_core.toml sdh_network`, the wires 'Cw' between the two nets summed; totals are the wiring of each net):
+
+| Extracted capacitance | Before | Spine only | After |
+|---|---|---|---|
+| INN to VOUT | 0.288 fF | 0.075 fF | 0.075 fF |
+| XA to LB | 0.102 fF | 0.102 fF | 0.021 fF |
+| XB to LA | 0.171 fF | 0.171 fF | 0.030 fF |
+| XA to XB | 1.420 fF | 1.420 fF | 0.678 fF |
+| XA (XB) to VOUT | 0.057 fF | 0.057 fF | 0.057 fF |
+| SA, SB to VOUT | 0.16, 0.18 fF | 0.12, 0.12 fF | 0.12, 0.12 fF |
+| SA, SB to INN | 0.13, 0.12 fF | 0.12, 0.13 fF | 0.12, 0.13 fF |
+| UGSB to VOUT, INN | 0.63, 0.53 fF | 0.88, 0.45 fF | 0.88, 0.45 fF |
+| INN, total | 50.9 fF | 53.3 fF | 53.3 fF |
+| VOUT, total | 54.6 fF | 52.5 fF | 52.5 fF |
+| XA, XB, total | 41.0, 37.8 fF | 41.1, 37.9 fF | 40.5, 35.8 fF |
+| LA, LB, total | 36.0, 32.2 fF | 36.0, 32.2 fF | 35.6, 31.5 fF |
+| U, total | 15.6 fF | 18.4 fF | 18.4 fF |
+
+INN carries 2.4 fF (4.7 %) more wiring than before, from the longer INN tracks of the branches and the longer Cx link now that INN is the last spine wire. UGSB does not move while the buffer runs. The cell is 2.5 um wider (20503 um2 against 20163 um2).
+
+`signoff run signoff/bonhold_core.toml` passes drc, lvs, pex and its rows, and the planted layout fault still fails lvs:sdh_network. sdh_static (extracted, from that run) gives a hold loop of 413 ohm at ss_cold, 392 ohm at ss_hot, 284 ohm at tt and 228 ohm at ff_hot, and tau_samp 2.05, 2.08, 1.69 and 1.42 ns, against 2.06, 2.09, 1.70 and 1.42 ns before: sw_tau_samp is still missed at the slow corners.
+
+chain_step (extracted ota and sdh_network, no mismatch; `signoff sim signoff/bonhold.toml chain_step --corner ff_hot,tt --out build/runs/iv_step -j 2` and `--corner ss_cold,ss_hot --out build/runs/iv_step_ss -j 2`; the spine change alone in build/runs/iv_step_inn) gives:
+
+| Corner | memory_lsb before | spine only | after | settle_lsb | level_err_mv | overshoot_pct |
+|---|---|---|---|---|---|---|
+| tt | 0.404 | 0.267 | 0.119 | 0.084 | 1.26 | 4.06 |
+| ss_cold | 0.393 | | 0.113 | 0.107 | 1.97 | 5.12 |
+| ss_hot | 0.428 | | 0.154 | 0.323 | 0.95 | 3.60 |
+| ff_hot | 0.502 | 0.357 | 0.172 | 0.175 | 0.98 | 3.89 |
+
+The spine change alone was run at tt and ff_hot only. The memory row is now met at every corner with at least 0.33 LSB to spare, and settle, level error and overshoot stay within their rows (settle at ss_hot 0.323 LSB against 0.316 before).
+
+midscale (tt, extracted, no mismatch; `signoff sim signoff/bonhold.toml midscale --corner tt --samples 0 --out build/runs/iv_mid -j 1`) gives a glitch of 28.8 mV against 28.4 mV before and an offset of -0.9 mV against -1.0 mV. The glitch row (10 mV) is still missed, as before. The README's results and the memory row in signoff/pending still give the figures of the previous drawing until the next whole sign-off run.
