@@ -10,6 +10,8 @@ def test_committed_patterns_are_the_generator_output(tmp_path, monkeypatch):
     step = [128, 128] + write_patterns.STEP_CODES * 2 + [128, 128]
     text = write_patterns.deck(step, 0.1e-9, 5e-9, 2 + len(write_patterns.STEP_CODES))
     assert (ROOT / "benches/patterns/chain_step.spice").read_text() == text
+    from_pd = write_patterns.deck(step, 0.1e-9, 5e-9, 2 + len(write_patterns.STEP_CODES), write_patterns.FROM_PD_DELAY)
+    assert (ROOT / "benches/patterns/chain_from_pd.spice").read_text() == from_pd
     sequence = [128, 128] + write_patterns.lfsr_codes(32) + [128, 128]
     assert (ROOT / "benches/patterns/chain_seq.spice").read_text() == write_patterns.deck(sequence, 1e-9, 1e-9, len(sequence))
 
@@ -41,3 +43,14 @@ def test_step_pattern_has_same_code_pairs_in_both_branches():
     pairs = {(slot % 2, codes[slot]) for slot in range(1, len(codes)) if codes[slot] == codes[slot - 1]}
     assert pairs == {(parity, code) for parity in (0, 1) for code in (0, 255, 48, 112)}
     assert len(codes) % 2 == 0
+
+
+def test_from_pd_pattern_is_the_step_pattern_whole_periods_late():
+    step = [128, 128] + write_patterns.STEP_CODES * 2 + [128, 128]
+    swap = 2 + len(write_patterns.STEP_CODES)
+    early = write_patterns.launches(step, 0.1e-9, 5e-9, swap)
+    late = write_patterns.launches(step, 0.1e-9, 5e-9, swap, write_patterns.FROM_PD_DELAY)
+    periods = write_patterns.FROM_PD_DELAY / (2 * write_patterns.SLOT)
+    assert periods == round(periods)
+    assert [code for _, code in late] == [code for _, code in early]
+    assert all(abs(b - a - write_patterns.FROM_PD_DELAY) < 1e-15 for (a, _), (b, _) in zip(early, late))

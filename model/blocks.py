@@ -1,0 +1,277 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
+import sdh  # noqa: E402
+
+VCM = 0.8
+DECKS = ("ladder", "ota", "buffer")
+# the buffer deck's holds: slot 1 gives the levels before slot 2; in slots 2 to 7 each branch holds each
+# sampled level once
+BUFFER_SLOTS = range(1, 8)
+NETS = ("xa", "xb", "la", "lb", "inn", "vout", "vlad")
+# top-level names of the ports of the blocks whose capacitances the charge equation reads
+PORTS = {"sdh_network": {}, "ota": {"out": "vout", "inp": "vcm"}}
+
+
+class BlockError(Exception):
+    pass
+
+
+def environment():
+    """The run's folder, header, netlist, supply and temperature, from signoff's variables."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise BlockError(f"{missing.args[0]} is not set: the model runs as a signoff command bench") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BlockError(f"{path} is missing")
+    return folder, header, netlist, vdd, temp
+
+
+def simulate(name, folder, header, netlist, extra=None):
+    """Run one of the model's decks in its own folder under the run's folder; returns that folder."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    text = (Path(__file__).parent / f"{name}.sp").read_text()
+    text = text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@ROOT@", str(ROOT))
+    (work / "run.sp").write_text(text)
+    for file_name, content in (extra or {}).items():
+        (work / file_name).write_text(content)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(work / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (work / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise BlockError(f"ngspice failed on {name} (exit {done.returncode}), see {work / 'run.log'}")
+    for line in log_text.splitlines():
+        if re.match(r"\s*(Error|error:)", line) or "Transient op" in line:
+            raise BlockError(f"{name}: {line.strip()} (see {work / 'run.log'})")
+    return work
+
+
+def read_plain(path):
+    """A wrdata file whose first column is a sweep (DC, AC or noise), as {column: [values]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BlockError(f"{path} holds no data")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    wave = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(lines[0]):
+            raise BlockError(f"{path}:{number}: {len(words)} values for {len(lines[0])} columns")
+        values = []
+        for word in words:
+            try:
+                value = float(word)
+            except ValueError:
+                raise BlockError(f"{path}:{number}: {word!r} is not a number") from None
+            if not math.isfinite(value):
+                raise BlockError(f"{path}:{number}: {word} is not finite")
+            values.append(value)
+        # an AC column is written as real and imaginary parts under one name
+        seen = {}
+        for name, value in zip(names, values):
+            seen.setdefault(name, []).append(value)
+        for name, parts in seen.items():
+            wave[name].append(parts[0] if len(parts) == 1 else complex(parts[0], parts[1]))
+    return wave
+
+
+def ladder_levels(work, vdd):
+    """The ladder's level of each code, from the DC points in the order that the deck applied the codes."""
+    wave = read_plain(work / "ladder.txt")
+    names = ["vlad"] + [f"d{bit}" for bit in range(8)]
+    if any(name not in wave for name in names) or len(wave["vlad"]) != sdh.CODES:
+        raise BlockError(f"{work / 'ladder.txt'} does not hold {sdh.CODES} ladder levels with their bits")
+    levels = {}
+    for index, level in enumerate(wave["vlad"]):
+        bits = [wave[f"d{bit}"][index] for bit in range(8)]
+        if any(0.1 * vdd < value < 0.9 * vdd for value in bits):
+            raise BlockError(f"a bit of DC point {index} of the ladder is not at a rail")
+        levels[sum((value > vdd / 2) << bit for bit, value in enumerate(bits))] = level
+    if len(levels) != sdh.CODES:
+        raise BlockError(f"the ladder's DC points hold {len(levels)} different codes, not {sdh.CODES}")
+    return [levels[code] for code in range(sdh.CODES)]
+
+
+def ota_error(work):
+    """The OTA's static input error V(INP) - V(INN) as a function of its output, both relative to VCM."""
+    wave = read_plain(work / "ota.txt")
+    for name in ("inp", "inn", "out"):
+        if name not in wave:
+            raise BlockError(f"{work / 'ota.txt'} has no column {name}")
+    points = sorted((out - VCM, inp - inn) for inp, inn, out in zip(wave["inp"], wave["inn"], wave["out"]))
+    outs = [out for out, error in points]
+    if any(later <= earlier for earlier, later in zip(outs, outs[1:])):
+        raise BlockError("the OTA's output is not monotonic over its sweep")
+    if outs[0] > -0.4 or outs[-1] < 0.0:
+        raise BlockError(f"the OTA's sweep covers {outs[0] + VCM:.3f} to {outs[-1] + VCM:.3f} V, not 0.4 to 0.8 V")
+
+    errors = [error for out, error in points]
+
+    def error(y):
+        if not outs[0] <= y <= outs[-1]:
+            raise sdh.ModelError(f"the held level {y + VCM:.4f} V lies outside the OTA's sweep")
+        return measure.value_at(outs, errors, y)
+
+    return error
+
+
+def ota_noise(work):
+    """(frequencies, input-referred density, open-loop gain from INN) of the OTA at an output of 0.6 V."""
+    noise = read_plain(work / "ota_noise.txt")
+    gain = read_plain(work / "ota_ac.txt")
+    if "inoise_spectrum" not in noise or "out" not in gain:
+        raise BlockError("the OTA's noise or AC output is incomplete")
+    frequencies = noise["frequency"]
+    if gain["frequency"] != frequencies:
+        raise BlockError("the OTA's AC and noise runs have different frequencies")
+    return frequencies, noise["inoise_spectrum"], [-value for value in gain["out"]]
+
+
+def cap_factor(corner_cap):
+    """The kit's area capacitance of cap_cmim (F per um2) and its wiring factor at the corner's cap setting."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
+    text = library.read_text()
+    match = re.search(rf"^\.LIB cap_{corner_cap}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    if not match:
+        raise BlockError(f"{library} has no section cap_{corner_cap}")
+    values = {}
+    for name in ("cap_carea", "cap_cpara"):
+        found = re.search(rf"\.param\s+{name}\s*=\s*([0-9.eE*+-]+)", match[1])
+        if not found:
+            raise BlockError(f"{library}: cap_{corner_cap} sets no {name}")
+        value = 1.0
+        for factor in found[1].split("*"):
+            value *= float(factor)
+        values[name] = value
+    return values["cap_carea"], values["cap_cpara"]
+
+
+def spice_number(text):
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise BlockError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * units.get(match[2] or "", 1.0)
+
+
+def subcircuit(netlist_text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BlockError(f"the netlist has no subcircuit {name}")
+    return match[2]
+
+
+def capacitances(netlist, top, corner_cap):
+    """Capacitance between each pair of the buffer's nets that the charge equation follows, and from each of
+    them to all other nets together (sdh.FIXED), from the drawn or schematic netlist of sdh_network and ota and
+    the wires of the top cell. The junction and overlap capacitances of the MOSFETs are left out: they join INN
+    and the amplifier plates to the supplies and gates only, and enter through the OTA's gain alone."""
+    carea, cpara = cap_factor(corner_cap)
+    text = Path(netlist).read_text()
+    caps = {}
+
+    def add(first, second, value):
+        first, second = (net if net in NETS else sdh.FIXED for net in (first, second))
+        if first == second:
+            return
+        for key in ((first, second), (second, first)):
+            caps[key] = caps.get(key, 0.0) + value
+
+    for cell, ports in PORTS.items():
+        body = subcircuit(text, cell)
+        for line in body.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            nets = [ports.get(word.lower(), word.lower()) for word in words[1:3]]
+            parameters = dict(word.lower().split("=", 1) for word in words[3:] if "=" in word)
+            kind = words[3].lower() if len(words) > 3 else ""
+            if words[0][0] in "cC" and len(words) >= 4 and "=" not in words[3]:
+                add(*nets, spice_number(words[3]))
+            elif kind == "cap_cmim":
+                width, length = (spice_number(parameters[key]) * 1e6 for key in ("w", "l"))
+                add(*nets, carea * width * length + 40e-18 * 2 * (width + length))
+            elif kind == "cparasitic":
+                add(*nets, spice_number(parameters["c"]) * cpara)
+    for line in Path(top).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 5 and words[3].lower() == "cparasitic":
+            add(words[1].lower(), words[2].lower(), spice_number(words[4].split("=", 1)[1]) * cpara)
+    for branch in ("A", "B"):
+        if caps.get((sdh.PLATE[branch], sdh.LADDER_PLATE[branch]), 0.0) < 1e-13:
+            raise BlockError(f"the netlist gives branch {branch} no flip-around capacitor")
+    return caps
+
+
+def held_slots(wave, vdd, slots):
+    """(branch, sampled level, level the other branch samples, held VOUT, held INN) of each slot, relative to
+    VCM; the held levels are means over the settle window, as the chain benches take them."""
+    time, clk = measure.column(wave, "time"), measure.column(wave, "clk")
+    edges = measure.clock_edges(wave, vdd)
+    found = []
+    for slot in slots:
+        if slot < 1 or edges[slot] + measure.HOLD_END > time[-1]:
+            raise BlockError(f"the buffer run holds no whole slot {slot}")
+        edge = edges[slot]
+        branch = "B" if measure.value_at(time, clk, edge + 1e-9) > vdd / 2 else "A"
+        sampled = measure.value_at(time, measure.column(wave, "sig"), edges[slot - 1] + measure.CODE_AT) - VCM
+        now = measure.value_at(time, measure.column(wave, "sig"), edge + measure.CODE_AT) - VCM
+        y = measure.average(wave, "vout", edge + measure.SETTLE_FROM, edge + measure.HOLD_END, steps=250) - VCM
+        i = measure.average(wave, "inn", edge + measure.SETTLE_FROM, edge + measure.HOLD_END, steps=250) - VCM
+        found.append((branch, sampled, now, y, i))
+    return found
+
+
+def quadratic(points):
+    """The parabola through three (x, value) points, as a function."""
+    if len(points) != 3 or len({x for x, value in points}) != 3:
+        raise BlockError(f"three distinct levels are needed, not {points}")
+
+    def through(x):
+        total = 0.0
+        for index, (xi, value) in enumerate(points):
+            term = value
+            for other, (xj, _) in enumerate(points):
+                if other != index:
+                    term *= (x - xj) / (xi - xj)
+            total += term
+        return total
+
+    return through
+
+
+def charge_injection(buffer, slots):
+    """q of each branch at each of its three sampled levels, from the charge equation of each hold with the
+    levels the transient held (the slot before gives the previous levels), as functions of the level."""
+    points = {"A": [], "B": []}
+    for (branch0, sampled0, now0, y0, i0), (branch, sampled, now, y, i) in zip(slots, slots[1:]):
+        q = sdh.summing_charge(buffer, branch, sampled, now, y0, i0, y, i)
+        points[branch].append((sampled, q))
+    return {branch: quadratic(found) for branch, found in points.items()}, points
+
+
+def top_cell():
+    """cells/bonhold.spice without its includes, for decks that take the blocks from signoff's netlist."""
+    lines = (ROOT / "cells" / "bonhold.spice").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
