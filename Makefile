@@ -6,14 +6,14 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := ota sdh_network
 CONFIG := signoff/bonhold.toml
 
-.PHONY: all seq tables layout layout-png crossings patterns seq-tb seq-reset test chain signoff plots clean
+.PHONY: all seq tables layout layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet clean
 
 all: seq tables layout
 
 # sequencer: synthesis to the kit's cells, then a SPICE subcircuit
 seq: build/seq/seq.spice build/seq/seq_run.ic
 
-build/seq/seq.json: rtl/seq.sv scripts/synth_seq.ys
+build/seq/seq.json: rtl/seq.sv scripts/synth_seq.ys scripts/seq_latch_map.v
 	mkdir -p build/seq
 	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcell.lib
 	TMPDIR=/tmp yosys -q -s scripts/synth_seq.ys -l build/seq/synth.log > /dev/null
@@ -66,6 +66,10 @@ test: seq
 chain: seq
 	signoff sim $(CONFIG) chain_step chain_seq --corner tt
 
+# chain_step from power-down at typical, outside CI: the sequencer wakes the chain before the pattern
+chain-from-pd: seq layout
+	signoff sim benches/chain_from_pd.toml chain_from_pd --corner tt --out build/chain_from_pd
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -76,9 +80,18 @@ crossings: all
 	signoff sim benches/crossings.toml r2r_dc ota_gain sdh_static clkgen_timing --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim benches/crossings.toml chain_seq --corner ss_cold --out build/crossings/chain_seq
 
+# power-down current of each block from each supply pin at ff_hot, outside CI (benches/pd.toml includes nothing locked)
+pd-breakdown: seq layout
+	signoff sim benches/pd.toml pd_breakdown --corner ff_hot --out build/pd_breakdown
+
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.11.2
 	$(PYTHON) scripts/plot_chain.py
+
+# datasheet and its curves from the last whole sign-off run in build/signoff, committed beside their generator
+datasheet:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.11.2 gdstk==1.0.2
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -92,6 +92,8 @@ vboost xsdh_h.xha.top xsdh_h.xha.bot {0.70*vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 set worst_vout = 0
 set worst_inn = 0
@@ -155,6 +157,7 @@ foreach level 0.40 0.55 0.80
   let magu = db(tu)
   let phh = 180 + 180/pi*cph(th)
   let phu = 180 + 180/pi*cph(tu)
+  wrdata loop_ac_{$level}.txt magh phh
   let ugfh = 1e99
   meas ac ugfh when magh=0 fall=1
   if ugfh > 1e98

@@ -92,6 +92,8 @@ Results
      - 2.49 mV at ss_cold
      - met
 
+With the buffer parked in power-down and the deck starting from its operating point, ``signoff sim benches/crossings.toml clkgen_timing --corner fast_hot_low,slow_bcs,fast_wcs`` (extracted sdh_network, clkgen schematic) gives a gap of 0.321 ns at fast_wcs, an edge to hold of 1.635 ns at slow_bcs and a lead of 0.076 ns at fast_wcs, with pd_ok = 1 and park_gap_ns of 0.466 to 0.919 ns; each operating point converged by source stepping. chain_seq at ss_cold was not rerun after the park.
+
 Failures found and mended
 -------------------------
 

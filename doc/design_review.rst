@@ -24,13 +24,13 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Blocks inl
      - Leg switches scale by two from leg to leg with a termination dummy equal to the LSB leg, so every ladder node sees equal resistance on both sides. The NMOS length of 0.3 um comes from vth_length.csv.
      - r2r_dc at every corner (rows ladder_switch_inl, ladder_msb_match); model.inl_lsb once the model exists.
-     - Met at every corner (0.21 LSB and 3.8 ohm at ss_hot). The model is not built yet.
+     - Met at every corner (0.21 LSB and 3.8 ohm at ss_hot). model.inl_lsb with 20 mismatch samples at each corner: 0.09 to 0.35 LSB against 0.75 (model, ``signoff sim signoff/bonhold.toml model`` at each corner; ss_cold with 19 of its 20 samples, the 20th rerun after the ladder deck's start was mended), of which the ladder alone gives 0.09 to 0.34 LSB.
    * - R3
      - A code change right after a CLK edge races the end of sampling, and settle_lsb cannot see the error.
      - Blocks function rows, model_agree
      - Every bit passes a copy of the clock generator's path from CLK to the early phase, plus at least 0.5 ns.
      - chain_step launches D 0.1 ns after one edge and 5 ns after the other and swaps halfway; r2r_delay (row code_delay_margin).
-     - Met at every corner (margin 0.58 ns at ff_hot).
+     - Met at every corner (margin 0.58 ns at ff_hot). model_agree: the model and the chain agree within 0.115 mV on the held levels of the 16-code ramp (ramp16 at tt, extracted core).
    * - R4
      - The settling budget left out the VOUT node's own load, the second pole and the clock generator's delay at ss_hot.
      - Risks settle
@@ -54,13 +54,13 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Risks settle, function rows, offset, f20, wake
      - Chain benches start the sequencer in its run state by initial conditions and fail unless READY = 1 and UG = 0 throughout. The wake bench changes the code on the last UG edge, asserts PD 5 ns into a hold and wakes twice.
      - scripts/measure.py run-state check in chain_step, chain_seq and midscale; wake at every corner.
-     - Fixed. The single chain run from PD high at typical is not built yet (pending).
+     - Fixed. The chain run from PD high at typical (``make chain-from-pd``, extracted core) gives the figures of chain_step at tt within 0.002 LSB of settle and memory and 0.012 mV of level error (Chain run from power-down).
    * - R8
      - Power-down left the bias pin without a DC path and the clock running.
      - Risks wake, misses pd_current
-     - IBIAS is shunted to VSS in power-down and CLK stops in the first gate of the clock generator. The sequencer's counter is still clocked in power-down (held in reset).
-     - wake fails unless its operating point at PD high converged and the sequencer outputs sit at a rail at t = 0; ipd_ua over whole CLK periods at ff_hot.
-     - Partly fixed. ipd_ua is 7.8 uA at ff_hot against the 5 uA stretch row. Clock gating of the counter flops is not built yet (pending).
+     - IBIAS is shunted to VSS in power-down and CLK stops in the first gate of the clock generator. In the sequencer only the two synchroniser flops see CLK in power-down: a latch transparent while CLK is low passes the synchroniser's output to an AND gate on CLK, which clocks the counter and the UG and READY flops.
+     - wake fails unless its operating point at PD high converged and the sequencer outputs sit at a rail at t = 0; ipd_ua over whole CLK periods at ff_hot. seq_tb fails on any edge of the gated clock while PD is high. pd_breakdown splits the current by block and pin (doc/pd_current.rst).
+     - Partly fixed. With the clock gate ipd_ua is 6.32 uA at ff_hot (``signoff sim signoff/bonhold.toml wake --corner ff_hot``, extracted core; 8.60 uA in the last merged sign-off run), and the 5 uA stretch row is still missed. doc/pd_current.rst splits the figure by block and pin.
    * - R9
      - Whole-chain runs, mismatch samples, corners and faults could exceed the CI time.
      - Risks the 30-minute aim
@@ -90,7 +90,7 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Misses the flat hold
      - The hold drive opens behind the VCM switch (vcm_lead_ns). chain_step prints memory_lsb and branch_mv; the step pattern has same-code pairs of both directions in both branches.
      - clkgen_timing (row clk_vcm_lead); chain_step (row memory).
-     - VCM lead 0.076 ns at ff_hot to 0.164 ns at ss_cold (clkgen_timing, extracted load). memory_lsb was 3.76 LSB before (chain_step at tt, schematic) and is 0.31 LSB at tt and 0.16 LSB at ss_hot on the schematic after the repair. On the extracted core it read 3.9 to 4.8 LSB, from capacitance between INN and VOUT and between each amplifier plate and the other branch's ladder plate. The unity-gain T switch and the redrawn array took it to 0.65 to 0.81 LSB (merged sign-off run), and both array rows ABBA to 0.39 to 0.50 LSB (chain_step at each corner, extracted), missed by 0.002 LSB at ff_hot and in signoff/pending.
+     - VCM lead 0.076 ns at ff_hot to 0.164 ns at ss_cold (clkgen_timing, extracted load). memory_lsb was 3.76 LSB before (chain_step at tt, schematic) and is 0.31 LSB at tt and 0.16 LSB at ss_hot on the schematic after the repair. On the extracted core it read 3.9 to 4.8 LSB, from capacitance between INN and VOUT and between each amplifier plate and the other branch's ladder plate. The unity-gain T switch and the redrawn array took it to 0.65 to 0.81 LSB (merged sign-off run), and both array rows ABBA to 0.39 to 0.50 LSB (chain_step at each corner, extracted), missed by 0.002 LSB at ff_hot and in signoff/pending. The Python model explains it (doc/model.rst): on the codes of chain_step it gives 0.45 LSB at tt against 0.40 LSB from the transistors, of which INN to VOUT (0.29 fF) carries 0.18 LSB and the amplifier plates to the other ladder plates (0.10 and 0.17 fF) 0.21 LSB (ramp16 at tt).
    * - R13
      - A creep of about 1 mV from 10 to 25 ns after each step at ss_hot set the settle figure.
      - Blocks settle
@@ -106,15 +106,15 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
    * - R15
      - Plates, INN and N float in power-down.
      - Risks wake
-     - Park them at defined levels in power-down.
-     - wake without rshunt at every corner.
-     - Not built yet (signoff/pending).
+     - Park them at defined levels in power-down: clkgen drives the unity-gain state of the existing switches, both branches sampling the ladder (held at VREFL), amplifier plates on VCM, N on VSS, INN and U on VOUT (tied to VREFL). The release passes the same non-overlap gates as the end of unity gain.
+     - wake without rshunt at every corner; clkgen_timing checks the parked drives (pd_ok) and the release (park_gap_ns in the gap row).
+     - Fixed. wake without the shunt: 0.753 us at every corner, operating point at PD high converged (``signoff sim signoff/bonhold.toml wake`` at each corner, extracted core). park_gap_ns 0.465 ns at ff_hot and pd_ok = 1 at every corner (clkgen_timing). After a power-up straight into power-down the ladder plates reach their park only by leakage; not simulated (clkgen design failures, section Bootstrapped sampling switch parked from a cold start).
    * - R16
      - CI time grows with the model, its fault and the extracted chain.
      - Risks the 30-minute aim
-     - Model runs from DC block runs; the chain from PD high is a make target.
+     - Model runs from DC block runs; the chain from PD high is a make target (``make chain-from-pd``) with a configuration of its own, outside CI.
      - doc/cpu_time.rst and the time printed by .ci/run.
-     - chain_step at tt took 447 s of CPU on the extracted core against 445 s on the schematic. The loop deck with eight copies of the extracted core ran past signoff's 30 minutes, and the two-copy deck takes 62 s. The merged sign-off run took 1749 s. The model is not built yet.
+     - chain_step at tt took 447 s of CPU on the extracted core against 445 s on the schematic. The loop deck with eight copies of the extracted core ran past signoff's 30 minutes, and the two-copy deck takes 62 s. The merged sign-off run took 1749 s. A model run takes about 90 s at tt and ss_cold and 50 s at the hot corners, 60 s of it the ladder's 256 DC points, each of which needs about 200 Newton iterations at 27 C and below as one gate chain flips; the 80 runs of inl and the 80 of the model fault add about 3 CPU-hours to CI. .ci/run on a clean clone of commit 1bb5323 took 5689 s, the aim missed by a factor of three (doc/cpu_time.rst).
    * - R17
      - The offset budget is overtaken by the OTA's measured sigma and the held-level error.
      - Risks offset

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/bonhold/spec/chain_seq/tt/chain.txt"
 
 
-def main():
-    wave = measure.read_wrdata(RUN)
+def draw(run, out):
+    wave = measure.read_wrdata(run)
     vdd = 1.2
     time = [at * 1e9 for at in wave["time"]]
     figure, axes = plt.subplots(figsize=(8, 3.2), dpi=100)
@@ -31,7 +31,12 @@ def main():
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/chain_seq_tt.png")
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main():
+    draw(RUN, ROOT / "doc/chain_seq_tt.png")
 
 
 if __name__ == "__main__":
