@@ -29,7 +29,7 @@ XMNB N SB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 
 * unity gain, INN dummies and power-down
 XMUP1 INN UGSB U VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=54.55u pd=43.8u $ two in series, about 330 ohm at VCM and ss_cold, limit 400 ohm
-XMUP2 U UGSB VOUT VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=54.55u pd=43.8u
+XMUP2 VOUT UGSB U VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=54.55u pd=43.8u $ drain on VOUT, the inner strips, as drawn
 XMUS U UGS VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks U at VCM, so the drain-source capacitance of the unity-gain switch does not join INN to VOUT
 XMPD VOUT PD VREFL VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ power-down clamp, resistance uncritical
 XDA INN HA INN VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ turns on as XMIA turns off, so the edge does not kick INN while only Cx and Cy hold VOUT; 20u sets the glitch between tt and ss_cold

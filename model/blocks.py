@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -70,30 +69,18 @@ def read_plain(path):
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    try:
+        header, rows = measure.parse_rows(path.read_text(), path)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from None
+    if len(rows) < 2:
         raise BlockError(f"{path} holds no data")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
-    wave = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(lines[0]):
-            raise BlockError(f"{path}:{number}: {len(words)} values for {len(lines[0])} columns")
-        values = []
-        for word in words:
-            try:
-                value = float(word)
-            except ValueError:
-                raise BlockError(f"{path}:{number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise BlockError(f"{path}:{number}: {word} is not finite")
-            values.append(value)
-        # an AC column is written as real and imaginary parts under one name
-        seen = {}
-        for name, value in zip(names, values):
-            seen.setdefault(name, []).append(value)
-        for name, parts in seen.items():
-            wave[name].append(parts[0] if len(parts) == 1 else complex(parts[0], parts[1]))
-    return wave
+    # an AC column is written as real and imaginary parts under one name
+    places = {}
+    for index, word in enumerate(header):
+        places.setdefault(measure.vector_name(word), []).append(index)
+    return {name: [row[at[0]] if len(at) == 1 else complex(row[at[0]], row[at[1]]) for row in rows]
+            for name, at in places.items()}
 
 
 def ladder_levels(work, vdd):

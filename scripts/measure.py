@@ -16,27 +16,44 @@ class MeasureError(Exception):
     pass
 
 
+def parse_rows(text, source):
+    """The header words and the rows of numbers of wrdata text: a row of another length,
+    a word that is no number and a value that is not finite are errors."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{source} holds no data")
+    header, rows = lines[0], []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(header):
+            raise MeasureError(f"{source}:{number}: {len(words)} values for {len(header)} columns")
+        row = []
+        for name, word in zip(header, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasureError(f"{source}:{number}: {name} = {word!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{source}:{number}: {name} = {word} is not finite")
+            row.append(value)
+        rows.append(row)
+    return header, rows
+
+
+def vector_name(word):
+    """v(xdut.ug) -> xdut.ug, lower case."""
+    return re.sub(r"^v\((.*)\)$", r"\1", word.lower())
+
+
 def read_wrdata(path):
     """{column: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    header, rows = parse_rows(path.read_text(), path)
+    if len(rows) < 2:
         raise MeasureError(f"{path} holds no waveform")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()).split(".")[-1] for name in lines[0]]
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        for name, word in zip(names, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {name} is {word}")
-            columns[name].append(value)
+    names = [vector_name(word).split(".")[-1] for word in header]
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
     time = columns.get("time")
     if time is None or any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: no rising time column")

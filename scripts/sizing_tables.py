@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 CORNERS = {
     "tt": ("mos_tt", 1.2, 27.0),
     "ss_cold": ("mos_ss", 1.08, -20.0),
@@ -81,30 +84,16 @@ def sweep_points(start, stop, step):
 # ngspice output
 
 def parse_wrdata(text, names):
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise TableError("ngspice wrote no data")
-    header = lines[0]
+    try:
+        header, rows = measure.parse_rows(text, "ngspice output")
+    except measure.MeasureError as error:
+        raise TableError(str(error)) from None
     missing = [name for name in names if name not in header]
     if missing:
         raise TableError(f"ngspice output lacks {', '.join(missing)}")
-    if len(lines) < 2:
+    if not rows:
         raise TableError("ngspice output has a header and no rows")
-
-    columns = {name: [] for name in header}
-    for number, tokens in enumerate(lines[1:], start=2):
-        if len(tokens) != len(header):
-            raise TableError(
-                f"line {number} of ngspice output has {len(tokens)} values, expected {len(header)}")
-        for name, token in zip(header, tokens):
-            try:
-                value = float(token)
-            except ValueError:
-                raise TableError(f"line {number}: {name} = {token!r} is not a number") from None
-            if not math.isfinite(value):
-                raise TableError(f"line {number}: {name} = {token} is not finite")
-            columns[name].append(value)
-    return {name: columns[name] for name in names}
+    return {name: [row[header.index(name)] for row in rows] for name in names}
 
 
 def check_log(text):
