@@ -72,5 +72,46 @@ Each figure is the user CPU time of one ``signoff sim signoff/bonhold.toml BENCH
 
 The whole ``signoff run signoff/bonhold.toml`` in CI is timed by .ci/run and printed at its end. On a clean clone on this 8-core machine, with ota and sdh_network extracted, it took 1634 s and ``signoff run signoff/bonhold_core.toml`` 32 s, and all of .ci/run, with the build, the layouts and the project's tests, 1856 s, about 1 minute over the 30-minute aim. In the work-tree run of the same tree the four wake runs on the extracted core were the last benches to finish.
 
-With the model, ramp16 and the model fault, .ci/run on a clean clone of commit 1bb5323 (HOME unset) took 5689 s: ``signoff run signoff/bonhold.toml`` 5446 s, of which its spec check 2446 s and its faults check 3000 s, most of that the 80 model runs of the fault r2r_msb_leg_length, and ``signoff run signoff/bonhold_core.toml`` 30 s. That is more than three times the 30-minute aim. The ladder deck's 256 DC points are the largest part of each model run.
+With the model, ramp16 and the model fault, .ci/run on a clean clone of the tree before the fix of clkgen_timing at ss_cold (HOME unset, red for that bench) took 5689 s: ``signoff run signoff/bonhold.toml`` 5446 s, of which its spec check 2446 s and its faults check 3000 s, most of that the 80 model runs of the fault r2r_msb_leg_length, and ``signoff run signoff/bonhold_core.toml`` 30 s. That is more than three times the 30-minute aim. The ladder deck's 256 DC points are the largest part of each model run.
 
+.ci/run on a clean clone of commit 1176582 (HOME unset, exit 0) took 5156 s: ``signoff run signoff/bonhold.toml`` 4933 s, of which its spec check 2254 s and its faults check 2678 s, and ``signoff run signoff/bonhold_core.toml`` 27 s. During that run one more simulation at a time ran beside it for the records in doc/pd_current.rst and below.
+
+
+Attempts on the ladder deck
+---------------------------
+
+The ladder deck spends its time where one code bit's gate chain flips from one DC point to the next: at tt and ss_cold the point after such a flip converges only through dynamic gmin stepping (129 of the 256 points at both corners), while at ss_hot and ff_hot only the first point needs it. Each figure below is the wall time of the deck alone on the run folders of ``signoff sim signoff/bonhold.toml model --samples 0`` (commit 1176582), rerun by hand with ``PDK=ihp-sg13g2 ngspice -b run.sp`` while .ci/run used the other cores, so the figures are slower than a run alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - Levels against the committed deck
+   * - the committed deck, Gray order (binary order took 117 s at tt)
+     - 79 s, 129 gmin steppings
+     - 78 s, 129
+     -
+   * - ``option gmin=1e-10``
+     -
+     - 78 s, 129
+     - equal
+   * - ``option itl2=400``; ``itl2=15``; ``gminfactor=100``; ``gminfactor=100 itl2=15``
+     - 193 s, 129 (itl2=400)
+     - 83, 90 and 97 s, 129 each
+     - equal
+   * - the code bit that flips ramped in sub-steps of 1/8 of the supply, the integer points kept
+     - 20 s, 1
+     - 185 s, gmin stepping at most sub-steps
+     - within 1e-5 uV at tt
+   * - the same in sub-steps of 1/4
+     - 83 s, 129
+     -
+     - equal at tt
+   * - the same in sub-steps of 1/2
+     - 13 s, 1
+     - 121 s, gmin stepping at most sub-steps
+     - within 0.13 uV at tt
+
+No variant is faster at both tt and ss_cold, so the committed deck stands. Before the model, .ci/run took 1856 s; the 160 model runs add at least 1000 s on 8 cores even at the 50 s of a hot corner, so the 30-minute aim cannot be held with the specification's 20 samples at 4 corners and a model fault that reruns them. The miss stands in signoff/pending as ci_time.

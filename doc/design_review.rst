@@ -114,7 +114,7 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Risks the 30-minute aim
      - Model runs from DC block runs; the chain from PD high is a make target (``make chain-from-pd``) with a configuration of its own, outside CI.
      - doc/cpu_time.rst and the time printed by .ci/run.
-     - chain_step at tt took 447 s of CPU on the extracted core against 445 s on the schematic. The loop deck with eight copies of the extracted core ran past signoff's 30 minutes, and the two-copy deck takes 62 s. The merged sign-off run took 1749 s. A model run takes about 90 s at tt and ss_cold and 50 s at the hot corners, 60 s of it the ladder's 256 DC points, each of which needs about 200 Newton iterations at 27 C and below as one gate chain flips; the 80 runs of inl and the 80 of the model fault add about 3 CPU-hours to CI. .ci/run on a clean clone of commit 1bb5323 took 5689 s, the aim missed by a factor of three (doc/cpu_time.rst).
+     - chain_step at tt took 447 s of CPU on the extracted core against 445 s on the schematic. The loop deck with eight copies of the extracted core ran past signoff's 30 minutes, and the two-copy deck takes 62 s. The merged sign-off run took 1749 s. A model run takes about 90 s at tt and ss_cold and 50 s at the hot corners, 60 s of it the ladder's 256 DC points, each of which needs about 200 Newton iterations at 27 C and below as one gate chain flips; the 80 runs of inl and the 80 of the model fault add about 3 CPU-hours to CI. .ci/run on a clean clone of commit 1176582 took 5156 s, the aim missed by a factor of 2.9; three attempts on the ladder deck are recorded in doc/cpu_time.rst, and the miss stands in signoff/pending as ci_time.
    * - R17
      - The offset budget is overtaken by the OTA's measured sigma and the held-level error.
      - Risks offset

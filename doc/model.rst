@@ -98,7 +98,7 @@ With 20 mismatch samples at every corner (the row inl), the sign-off run above g
 Agreement with the transistors (ramp16)
 ---------------------------------------
 
-ramp16 runs the whole chain (ota and sdh_network extracted) on the codes 0, 17, ... 255 and the model on the same codes with the parameters of its own block runs. In the sign-off run of .ci/run on a clean clone of commit 1bb5323 (``signoff run signoff/bonhold.toml``), the worst difference of the held levels is 0.137 mV (agree_mv), at code 255 in branch B, and the mean -0.03 mV, the model above the chain; every other code agrees within 0.05 mV. On the layout before the spine of sdh_network was redrawn, ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` gave 0.115 mV.
+ramp16 runs the whole chain (ota and sdh_network extracted) on the codes 0, 17, ... 255 and the model on the same codes with the parameters of its own block runs. In the sign-off run of .ci/run on a clean clone of commit 1176582 (``signoff run signoff/bonhold.toml``), the worst difference of the held levels is 0.137 mV (agree_mv), at code 255 in branch B, and the mean -0.03 mV, the model above the chain; every other code agrees within 0.05 mV. On the layout before the spine of sdh_network was redrawn, ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` gave 0.115 mV.
 
 A first cut took the charges from the holds of slots 1 to 6. The first hold follows a sample taken before the bootstrap capacitors were charged, so the charge it gave branch A at 0.6 V was wrong, and branch A missed the chain by up to 0.49 mV in mid-range. Taking the charges from slots 2 to 7 mended it.
 

@@ -147,3 +147,8 @@ After the park of the buffer
 ----------------------------
 
 Since the figures above, clkgen parks the buffer in power-down in its unity-gain state (design review R15), so no node of it floats. ``make pd-breakdown`` on that tree (clock gate and park, ff_hot, extracted core) gives, in uA: seq VDD 1.605, clkgen VDD 1.001, r2r_dac VDD 1.348, VREFH 0.007, VREFL -0.118, sdh_network VDD 0.195, VREFL 0.015, VCM -0.002, ota VDD 1.907, VCM 0.228, IBIAS 20.131, and ipd_ua 6.289 uA, which the wake bench repeats (6.285 uA, ``signoff sim signoff/bonhold.toml wake --corner ff_hot``, extracted core, wake_us 0.753 us). The row is missed by 1.29 uA; the causes in the table above stand. The runs from the operating point and with CLK low were not repeated on this tree.
+
+After the spine of sdh_network was redrawn
+------------------------------------------
+
+``make pd-breakdown`` on commit 1176582 (clock gate, park and the redrawn spine, ff_hot, extracted core) gives, in uA: seq VDD 1.602, clkgen VDD 1.002, r2r_dac VDD 1.348, VREFH 0.007, VREFL -0.118, sdh_network VDD 0.195, VREFL 0.015, VCM -0.002, ota VDD 1.906, VCM 0.228, IBIAS 20.131, and ipd_ua 6.287 uA. The redraw moved no block's current by more than 0.004 uA. The row is missed by 1.29 uA, and the causes in the table above stand. The run took 448 s on one core while .ci/run used the others.

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -88,13 +89,16 @@ def pcell(name, **params):
     path = CACHE / f"{cell_name}.gds"
     if not path.exists():
         CACHE.mkdir(parents=True, exist_ok=True)
-        script = CACHE / f"{cell_name}.py"
-        script.write_text(_klayout_script(name, params, path.with_suffix(".tmp.gds")))
-        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
-        subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, check=True,
-                       stdout=subprocess.DEVNULL)
-        path.with_suffix(".tmp.gds").rename(path)
-        script.unlink()
+        # the kit's PCell library writes fixed names into the temporary folder, so two KLayout runs
+        # at once (make -j, or another tree) each need a folder of their own
+        with tempfile.TemporaryDirectory(dir=CACHE) as private:
+            script = Path(private) / f"{cell_name}.py"
+            made = Path(private) / f"{cell_name}.gds"
+            script.write_text(_klayout_script(name, params, made))
+            env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=private)
+            subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, check=True,
+                           stdout=subprocess.DEVNULL)
+            made.replace(path)
 
     source = gdstk.read_gds(str(path)).top_level()[0]
     cell = gdstk.Cell(cell_name)

@@ -13,7 +13,7 @@ bonhold is an 8-bit, 40 MS/s voltage DAC hard macro for IHP SG13G2 that drives o
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every row of the specification and of the project with its minimum, typical and maximum over the corners and samples, its source and its run, with the typical curves, the timing, the power-down current by block and the layout. scripts/datasheet.py writes it from the build of a whole sign-off run (`make datasheet`). The table below holds the specification's rows from the same run: `signoff run signoff/bonhold.toml` in .ci/run on a clean clone of commit 1bb5323. ota and sdh_network are simulated from their extracted layouts, r2r_dac, clkgen and the sequencer's standard cells from their schematics, and inl from the Python model.
+The datasheet, doc/datasheet.rst, gives every row of the specification and of the project with its minimum, typical and maximum over the corners and samples, its source and its run, with the typical curves, the timing, the power-down current by block and the layout. scripts/datasheet.py writes it from the build of a whole sign-off run (`make datasheet`). The table below holds the specification's rows from the same run: `signoff run signoff/bonhold.toml` in .ci/run on a clean clone of commit 1176582. ota and sdh_network are simulated from their extracted layouts, r2r_dac, clkgen and the sequencer's standard cells from their schematics, and inl from the Python model.
 
 | Row | Limit | tt | Worst | Bench | Source |
 |---|---|---|---|---|---|
@@ -38,9 +38,9 @@ The Python model (doc/model.rst) takes its parameters from block runs at each co
 
 ## Known limits of this cut
 
-VOUT shows a glitch of 28 to 31 mV after each CLK edge on the extracted core (16 mV on the schematic at tt), from the gate charge of the large switches on the amplifier plates and of the bootstrapped switches on the floating plate pairs (doc/failures/sdh_network.md). The held level from 12 ns on is flat within the settle row at every corner. The sampling time constant is 3 to 4 % over its 2 ns budget at the slow corners. Both stand in signoff/pending. The power-down current misses its stretch row by 1.3 uA. CI takes longer than its 30-minute aim, mostly for the 160 model runs of inl and its fault (doc/cpu_time.rst).
+VOUT shows a glitch of 28 to 31 mV after each CLK edge on the extracted core (16 mV on the schematic at tt), from the gate charge of the large switches on the amplifier plates and of the bootstrapped switches on the floating plate pairs (doc/failures/sdh_network.md). The held level from 12 ns on is flat within the settle row at every corner. The sampling time constant is 3 to 4 % over its 2 ns budget at the slow corners. Both stand in signoff/pending. The power-down current misses its stretch row by 1.3 uA. CI takes 86 minutes against its 30-minute aim, mostly for the 160 model runs of inl and its fault; this stands in signoff/pending as ci_time (doc/cpu_time.rst).
 
-That .ci/run ended red (exit 1, 5689 s). clkgen_timing found no operating point at ss_cold on the redrawn sdh_network (gmin stepping, source stepping and ngspice's transient fallback failed), so the four clock rows had no value at ss_cold and the fault clkgen_late_early_phase could not be judged; every other row was met or pending, inl, model_agree and memory met, the fault r2r_msb_leg_length and the sequencer fault caught, and signoff/bonhold_core.toml gave SIGNOFF PASS. The bench now starts gmin stepping at once (as the chain fixture does): `signoff sim signoff/bonhold.toml clkgen_timing --corner ss_cold,tt` meets every clock row, the other two corners give the figures of that run, and the fault, applied by hand at tt, gives an early lead of -0.088 ns. .ci/run has not been run again since.
+The .ci/run of the results above ended green (exit 0, 5156 s, HOME unset): signoff/bonhold.toml gave SIGNOFF OPEN with 30 of its 32 spec items passed and glitch and sw_tau_samp failing only as their pending rows, all three of its faults caught (clkgen_late_early_phase, seq_one_stage_sync, r2r_msb_leg_length), and signoff/bonhold_core.toml gave SIGNOFF PASS with its fault caught.
 
 ![VOUT of chain_seq at tt](doc/chain_seq_tt.png)
 

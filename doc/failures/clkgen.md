@@ -115,6 +115,6 @@ VOUT sits at VREFL through each power-down, and between a release and the first 
 
 ## Operating point in power-down at ss_cold after the spine redraw
 
-Cause: clkgen_timing starts from the operating point in power-down. After the spine of sdh_network was redrawn, the extracted cell's bootstrap nodes left that point singular at ss_cold: dynamic and true gmin stepping, source stepping and ngspice's transient fallback all failed, and the four clock rows had no value at ss_cold in the sign-off run of .ci/run on a clean clone of commit 1bb5323. That also voided the fault clkgen_late_early_phase, whose row then failed without it.
+Cause: clkgen_timing starts from the operating point in power-down. After the spine of sdh_network was redrawn, the extracted cell's bootstrap nodes left that point singular at ss_cold: dynamic and true gmin stepping, source stepping and ngspice's transient fallback all failed, and the four clock rows had no value at ss_cold in the sign-off run of .ci/run on a clean clone of the tree before this fix. That also voided the fault clkgen_late_early_phase, whose row then failed without it.
 
 Fix: `.option noopiter itl1=1000`, gmin stepping from the start, as the chain fixture has. `signoff sim signoff/bonhold.toml clkgen_timing --corner ss_cold,tt` meets every row (gap 0.502 ns, edge to hold 1.573 ns, early lead 0.164 ns at ss_cold); the run folders of the sign-off run at ss_hot and ff_hot, rerun by hand with the option, give their figures unchanged; the fault applied by hand at tt gives an early lead of -0.088 ns.

@@ -150,3 +150,11 @@ chain_step (extracted ota and sdh_network, no mismatch; `signoff sim signoff/bon
 The spine change alone was run at tt and ff_hot only. The memory row is now met at every corner with at least 0.33 LSB to spare, and settle, level error and overshoot stay within their rows (settle at ss_hot 0.323 LSB against 0.316 before).
 
 midscale (tt, extracted, no mismatch; `signoff sim signoff/bonhold.toml midscale --corner tt --samples 0 --out build/runs/iv_mid -j 1`) gives a glitch of 28.8 mV against 28.4 mV before and an offset of -0.9 mV against -1.0 mV. The glitch row (10 mV) is still missed, as before. The README's results and the memory row in signoff/pending still give the figures of the previous drawing until the next whole sign-off run.
+
+## Two layout builds at once
+
+Failure: `make all` in one tree while .ci/run drew the layouts of a clean clone stopped in layout/ota.py: KLayout could not find /tmp/bondpad_code_pre.py, and the cached device's .tmp.gds was never written.
+
+Cause: the kit's PCell library writes each preprocessed PCell module under a fixed name in the temporary folder and removes it after loading, so two KLayout runs at once remove each other's files. `make -j` on one tree would meet the same, and two scripts drawing the same device also shared one temporary GDS name.
+
+Fix: layout/devices.py runs each KLayout in a temporary folder of its own under build/layout/devices, with TMPDIR pointed at it and its script and GDS inside it, and moves the GDS into the cache when it is done. `make -j2 layout` on an empty build/layout then ran both cells at once, and ``signoff run signoff/bonhold_core.toml --only drc,lvs,pex`` passed with extracted netlists equal byte for byte to those of the .ci/run of commit 1176582.
