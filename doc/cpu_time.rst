@@ -76,6 +76,8 @@ With the model, ramp16 and the model fault, .ci/run on a clean clone of the tree
 
 .ci/run on a clean clone of commit 1176582 (HOME unset, exit 0) took 5156 s: ``signoff run signoff/bonhold.toml`` 4933 s, of which its spec check 2254 s and its faults check 2678 s, and ``signoff run signoff/bonhold_core.toml`` 27 s. During that run one more simulation at a time ran beside it for the records in doc/pd_current.rst and below.
 
+.ci/run on a clean clone of commit cc1b75e (HOME unset, exit 0), with nothing else running, took 4983 s: ``signoff run signoff/bonhold.toml`` 4768 s, of which its spec check 2064 s and its faults check 2702 s, and ``signoff run signoff/bonhold_core.toml`` 39 s.
+
 
 Attempts on the ladder deck
 ---------------------------
