@@ -8,11 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import sdh  # noqa: E402
 from blocks import VCM, measure  # noqa: E402
+from write_patterns import STEP_CODES  # noqa: E402
 
 LSB = 0.4 / sdh.CODES
 MIDSCALE = 128
-# the step pattern of chain_step (scripts/write_patterns.py)
-STEP_CODES = [0, 255, 255, 0, 0, 0, 255, 255, 0, 0, 48, 112, 112, 48, 48, 48, 112, 112, 48, 48]
 
 
 def build(folder, header, netlist, vdd):

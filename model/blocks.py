@@ -6,13 +6,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 
 import sdh  # noqa: E402
 
 VCM = 0.8
-DECKS = ("ladder", "ota", "buffer")
 # the buffer deck's holds: slot 1 gives the levels before slot 2; in slots 2 to 7 each branch holds each
 # sampled level once
 BUFFER_SLOTS = range(1, 8)
@@ -50,8 +50,7 @@ def simulate(name, folder, header, netlist, extra=None):
     (work / "run.sp").write_text(text)
     for file_name, content in (extra or {}).items():
         (work / file_name).write_text(content)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(work / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
@@ -137,7 +136,7 @@ def ota_noise(work):
 
 def cap_factor(corner_cap):
     """The kit's area capacitance of cap_cmim (F per um2) and its wiring factor at the corner's cap setting."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
+    library = KIT / "libs.tech/ngspice/models/cornerCAP.lib"
     text = library.read_text()
     match = re.search(rf"^\.LIB cap_{corner_cap}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
     if not match:

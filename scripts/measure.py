@@ -331,6 +331,13 @@ def check_power_down_start(wave, vdd, log_text):
             raise MeasureError(f"{name.upper()} is {level:.3f} V at t = 0, not at a rail")
 
 
+def check_logged_power_down_start(wave, vdd, log):
+    """check_power_down_start with the run's ngspice log."""
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing, so the operating point can't be checked")
+    check_power_down_start(wave, vdd, log.read_text(errors="replace"))
+
+
 def main(argv):
     usage = "usage: measure.py step|seq|midscale|wake, or measure.py step --start SECONDS"
     if len(argv) == 4 and argv[1] == "step" and argv[2] == "--start":
@@ -347,10 +354,7 @@ def main(argv):
     wave = read_wrdata(folder / "chain.txt")
     if start is not None:
         # a step pattern after a wake: the run starts at PD high, as wake does
-        log = folder / "run.log"
-        if not log.is_file():
-            raise MeasureError(f"{log} is missing, so the operating point can't be checked")
-        check_power_down_start(wave, vdd, log.read_text(errors="replace"))
+        check_logged_power_down_start(wave, vdd, folder / "run.log")
         wave = from_start(wave, start)
     kind = argv[1]
     if kind in ("step", "seq", "midscale"):
@@ -375,10 +379,7 @@ def main(argv):
         print(f"glitch_mv = {peak:.6g}")
         print(f"glitch_area_mv = {area:.6g}")
     else:
-        log = folder / "run.log"
-        if not log.is_file():
-            raise MeasureError(f"{log} is missing, so the operating point can't be checked")
-        check_power_down_start(wave, vdd, log.read_text(errors="replace"))
+        check_logged_power_down_start(wave, vdd, folder / "run.log")
         print(f"wake_us = {wake(wave, vdd, 0.4 / LSB_SPAN):.6g}")
 
 
