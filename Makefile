@@ -25,8 +25,13 @@ build/seq/seq.spice build/seq/seq_run.ic &: build/seq/seq.json scripts/seq_netli
 # drawn core: one gdstk script a cell, GDS in build/layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.py layout/devices.py cells/%.spice
+# the layout scripts run in the Python that carries KLayout's module, which needs gdstk beside it
+build/layout/.gdstk:
 	mkdir -p build/layout
+	$(LAYOUT_PYTHON) -m pip install -q --disable-pip-version-check gdstk==1.0.2
+	touch $@
+
+build/layout/%.gds: layout/%.py layout/devices.py cells/%.spice | build/layout/.gdstk
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # layout pictures, committed beside their generator
@@ -62,8 +67,8 @@ test: seq
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-# the chain at typical
-chain: seq
+# the chain at typical, with everything that the sign-off configuration names
+chain: all
 	signoff sim $(CONFIG) chain_step chain_seq --corner tt
 
 # chain_step from power-down at typical, outside CI: the sequencer wakes the chain before the pattern

@@ -54,54 +54,9 @@ XMP out in vrefh vrefh sg13_lv_pmos w={fingers*2.53u} l=0.13u ng={fingers} $ 2.5
 + ps={fingers == 1 ? 2*(2.53u+0.34u) : 4*(2.53u+0.34u) + (fingers-2)*(2.53u+0.38u)} pd={fingers == 1 ? 2*(2.53u+0.34u) : fingers*(2.53u+0.38u)}
 .ends r2r_dac_leg
 
-.subckt r2r_dac D0 D1 D2 D3 D4 D5 D6 D7 PD VREFH VREFL VLAD VDD VSS
-
-* power-down
-xpd PD PDB VDD VSS r2r_dac_inv wn=1u wp=2u $ drives eight gates
-
-* code delay: early-path copy, then at least 0.5 ns of margin
-xearly0 D0 PDB Y0 VDD VSS r2r_dac_early
-xearly1 D1 PDB Y1 VDD VSS r2r_dac_early
-xearly2 D2 PDB Y2 VDD VSS r2r_dac_early
-xearly3 D3 PDB Y3 VDD VSS r2r_dac_early
-xearly4 D4 PDB Y4 VDD VSS r2r_dac_early
-xearly5 D5 PDB Y5 VDD VSS r2r_dac_early
-xearly6 D6 PDB Y6 VDD VSS r2r_dac_early
-xearly7 D7 PDB Y7 VDD VSS r2r_dac_early
-xmargin0 Y0 K0 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u $ l=1.2u leaves 0.58 ns over the early path at ff_hot (r2r_delay)
-xmargin1 Y1 K1 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
-xmargin2 Y2 K2 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
-xmargin3 Y3 K3 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
-xmargin4 Y4 K4 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
-xmargin5 Y5 K5 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
-xmargin6 Y6 K6 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
-xmargin7 Y7 K7 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
-xmid0 K0 G0 VDD VSS r2r_dac_inv wn=2u wp=4u $ fan-out 4 into xpre7
-xmid1 K1 G1 VDD VSS r2r_dac_inv wn=2u wp=4u
-xmid2 K2 G2 VDD VSS r2r_dac_inv wn=2u wp=4u
-xmid3 K3 G3 VDD VSS r2r_dac_inv wn=2u wp=4u
-xmid4 K4 G4 VDD VSS r2r_dac_inv wn=2u wp=4u
-xmid5 K5 G5 VDD VSS r2r_dac_inv wn=2u wp=4u
-xmid6 K6 G6 VDD VSS r2r_dac_inv wn=2u wp=4u
-xmid7 K7 G7 VDD VSS r2r_dac_inv wn=2u wp=4u
-
-* leg drivers, fan-out 4 to 8
-xpre0 G0 E0 VDD VSS r2r_dac_drv fingers=1
-xpre1 G1 E1 VDD VSS r2r_dac_drv fingers=1
-xpre2 G2 E2 VDD VSS r2r_dac_drv fingers=1
-xpre3 G3 E3 VDD VSS r2r_dac_drv fingers=1
-xpre4 G4 E4 VDD VSS r2r_dac_drv fingers=1
-xpre5 G5 E5 VDD VSS r2r_dac_drv fingers=2
-xpre6 G6 E6 VDD VSS r2r_dac_drv fingers=4
-xpre7 G7 E7 VDD VSS r2r_dac_drv fingers=8
-xdrv0 E0 S0 VDD VSS r2r_dac_drv fingers=1
-xdrv1 E1 S1 VDD VSS r2r_dac_drv fingers=1
-xdrv2 E2 S2 VDD VSS r2r_dac_drv fingers=1
-xdrv3 E3 S3 VDD VSS r2r_dac_drv fingers=2
-xdrv4 E4 S4 VDD VSS r2r_dac_drv fingers=4
-xdrv5 E5 S5 VDD VSS r2r_dac_drv fingers=8
-xdrv6 E6 S6 VDD VSS r2r_dac_drv fingers=16
-xdrv7 E7 S7 VDD VSS r2r_dac_drv fingers=32
+* Legs and resistors alone, so that the model's ladder deck can drive the switch inputs from the rails
+* and no gate chain flips between its DC points.
+.subckt r2r_dac_ladder S0 S1 S2 S3 S4 S5 S6 S7 VREFH VREFL VLAD VDD VSS
 
 * leg switches
 * Each switch has half the resistance of the one below it, and the termination copies the LSB leg
@@ -156,6 +111,61 @@ XCW5 N5 VSS cparasitic c=2f
 XCW6 N6 VSS cparasitic c=2f
 XCW7 VLAD VSS cparasitic c=4f
 XCW8 L7 VSS cparasitic c=3f
+.ends r2r_dac_ladder
+
+.subckt r2r_dac D0 D1 D2 D3 D4 D5 D6 D7 PD VREFH VREFL VLAD VDD VSS
+
+* power-down
+xpd PD PDB VDD VSS r2r_dac_inv wn=1u wp=2u $ drives eight gates
+
+* code delay: early-path copy, then at least 0.5 ns of margin
+xearly0 D0 PDB Y0 VDD VSS r2r_dac_early
+xearly1 D1 PDB Y1 VDD VSS r2r_dac_early
+xearly2 D2 PDB Y2 VDD VSS r2r_dac_early
+xearly3 D3 PDB Y3 VDD VSS r2r_dac_early
+xearly4 D4 PDB Y4 VDD VSS r2r_dac_early
+xearly5 D5 PDB Y5 VDD VSS r2r_dac_early
+xearly6 D6 PDB Y6 VDD VSS r2r_dac_early
+xearly7 D7 PDB Y7 VDD VSS r2r_dac_early
+xmargin0 Y0 K0 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u $ l=1.2u leaves 0.58 ns over the early path at ff_hot (r2r_delay)
+xmargin1 Y1 K1 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
+xmargin2 Y2 K2 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
+xmargin3 Y3 K3 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
+xmargin4 Y4 K4 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
+xmargin5 Y5 K5 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
+xmargin6 Y6 K6 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
+xmargin7 Y7 K7 VDD VSS r2r_dac_inv wn=0.5u wp=1u l=1.2u
+xmid0 K0 G0 VDD VSS r2r_dac_inv wn=2u wp=4u $ fan-out 4 into xpre7
+xmid1 K1 G1 VDD VSS r2r_dac_inv wn=2u wp=4u
+xmid2 K2 G2 VDD VSS r2r_dac_inv wn=2u wp=4u
+xmid3 K3 G3 VDD VSS r2r_dac_inv wn=2u wp=4u
+xmid4 K4 G4 VDD VSS r2r_dac_inv wn=2u wp=4u
+xmid5 K5 G5 VDD VSS r2r_dac_inv wn=2u wp=4u
+xmid6 K6 G6 VDD VSS r2r_dac_inv wn=2u wp=4u
+xmid7 K7 G7 VDD VSS r2r_dac_inv wn=2u wp=4u
+
+* leg drivers, fan-out 4 to 8
+xpre0 G0 E0 VDD VSS r2r_dac_drv fingers=1
+xpre1 G1 E1 VDD VSS r2r_dac_drv fingers=1
+xpre2 G2 E2 VDD VSS r2r_dac_drv fingers=1
+xpre3 G3 E3 VDD VSS r2r_dac_drv fingers=1
+xpre4 G4 E4 VDD VSS r2r_dac_drv fingers=1
+xpre5 G5 E5 VDD VSS r2r_dac_drv fingers=2
+xpre6 G6 E6 VDD VSS r2r_dac_drv fingers=4
+xpre7 G7 E7 VDD VSS r2r_dac_drv fingers=8
+xdrv0 E0 S0 VDD VSS r2r_dac_drv fingers=1
+xdrv1 E1 S1 VDD VSS r2r_dac_drv fingers=1
+xdrv2 E2 S2 VDD VSS r2r_dac_drv fingers=1
+xdrv3 E3 S3 VDD VSS r2r_dac_drv fingers=2
+xdrv4 E4 S4 VDD VSS r2r_dac_drv fingers=4
+xdrv5 E5 S5 VDD VSS r2r_dac_drv fingers=8
+xdrv6 E6 S6 VDD VSS r2r_dac_drv fingers=16
+xdrv7 E7 S7 VDD VSS r2r_dac_drv fingers=32
+
+* legs and resistors
+xladder S0 S1 S2 S3 S4 S5 S6 S7 VREFH VREFL VLAD VDD VSS r2r_dac_ladder
+
+* wire loads
 XCW9 S7 VSS cparasitic c=10f
 XCW10 S6 VSS cparasitic c=5f
 .ends r2r_dac

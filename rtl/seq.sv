@@ -14,6 +14,7 @@ module seq #(
     logic run;
     logic gate_open;
     logic gclk;
+    logic ug_n;
 
     // release synchroniser, asserted asynchronously by PD; the only flops clocked in power-down
     always_ff @(posedge CLK or posedge PD) begin
@@ -31,17 +32,20 @@ module seq #(
 
     assign gclk = CLK & gate_open;
 
-    // unity-gain count, then ready; clocked from the first edge that sees run
+    // unity-gain count, then ready; clocked from the first edge that sees run. PD clears ug_n, so UG is
+    // high in power-down and the buffer passes from its parked unity gain straight into the counted one.
     always_ff @(posedge gclk or posedge PD) begin
         if (PD) begin
             count <= '0;
-            UG    <= 1'b0;
+            ug_n  <= 1'b0;
             READY <= 1'b0;
         end else begin
             if (count != COUNT_BITS'(UG_CYCLES)) count <= count + 1'b1;
-            UG    <= count != COUNT_BITS'(UG_CYCLES);
-            READY <= count == COUNT_BITS'(UG_CYCLES) && !UG;
+            ug_n  <= count == COUNT_BITS'(UG_CYCLES);
+            READY <= count == COUNT_BITS'(UG_CYCLES) && ug_n;
         end
     end
+
+    assign UG = !ug_n;
 
 endmodule

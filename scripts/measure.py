@@ -321,6 +321,24 @@ def wake(wave, vdd, lsb_volts):
     return worst * 1e6
 
 
+def wake_range(wave, vdd):
+    """Lowest and highest VOUT from each PD release to READY high, over every wake, in volts (R21)."""
+    time, pd, ready, vout = (column(wave, name) for name in ("time", "pd", "ready", "vout"))
+    changes = crossings(time, pd, vdd / 2)
+    releases = [at for at in changes if value_at(time, pd, min(at + 1e-9, time[-1])) < vdd / 2]
+    if not releases:
+        raise MeasureError("PD was never released")
+    rises = [at for at in crossings(time, ready, vdd / 2) if value_at(time, ready, min(at + 1e-9, time[-1])) > vdd / 2]
+    low, high = float("inf"), float("-inf")
+    for release in releases:
+        ready_at = [at for at in rises if at > release]
+        if not ready_at:
+            raise MeasureError(f"READY never rose after the release at {release * 1e9:.1f} ns")
+        levels = [level for at, level in zip(time, vout) if release <= at <= ready_at[0]]
+        low, high = min(low, *levels), max(high, *levels)
+    return low, high
+
+
 def check_power_down_start(wave, vdd, log_text):
     """The wake bench starts from a converged operating point at PD high, with the sequencer's outputs at a rail."""
     if "Transient op" in log_text:
@@ -381,6 +399,9 @@ def main(argv):
     else:
         check_logged_power_down_start(wave, vdd, folder / "run.log")
         print(f"wake_us = {wake(wave, vdd, 0.4 / LSB_SPAN):.6g}")
+        low, high = wake_range(wave, vdd)
+        print(f"wake_vout_min_v = {low:.6g}")
+        print(f"wake_vout_max_v = {high:.6g}")
 
 
 if __name__ == "__main__":

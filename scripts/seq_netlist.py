@@ -73,9 +73,10 @@ def netlist(module, ports):
 
 
 def run_state(cycles):
-    """Register values once the wake-up has ended: released, clock gate open, count saturated, UG low, READY high."""
+    """Register values once the wake-up has ended: released, clock gate open, count saturated, UG low (ug_n
+    high), READY high."""
     width = max(1, (cycles).bit_length())
-    state = {"release_sync_0": 1, "release_sync_1": 1, "gate_open": 1, "UG": 0, "READY": 1}
+    state = {"release_sync_0": 1, "release_sync_1": 1, "gate_open": 1, "ug_n": 1, "READY": 1}
     state |= {f"count_{bit}": (cycles >> bit) & 1 for bit in range(width)}
     return state
 

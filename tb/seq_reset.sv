@@ -19,7 +19,7 @@ module seq_reset;
         // a clock that starts unknown must not disturb them
         CLK = 1'b0;
         repeat (4) #25 CLK = ~CLK;
-        if ($isunknown({UG, READY}) || UG || READY) unknown++;
+        if ($isunknown({UG, READY}) || !UG || READY) unknown++;
 
         // released, outputs stay known through the wake-up
         PD = 1'b0;

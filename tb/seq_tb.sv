@@ -19,14 +19,14 @@ module seq_tb;
     // reference model, cycle by cycle
     int released = 0;
     int since_release = 0;
-    logic model_ug = 1'b0;
+    logic model_ug = 1'b1;
     logic model_ready = 1'b0;
 
     always @(posedge CLK or posedge PD) begin
         if (PD) begin
             released <= 0;
             since_release <= 0;
-            model_ug <= 1'b0;
+            model_ug <= 1'b1;
             model_ready <= 1'b0;
         end else begin
             released <= released < 2 ? released + 1 : 2;
@@ -73,9 +73,9 @@ module seq_tb;
             #(($urandom % 30 + 1) * 50 + ($urandom % 2) * 12);
             PD = 1'b1;
             #($urandom % 100 + 1);
-            if (UG !== 1'b0 || READY !== 1'b0) begin
+            if (UG !== 1'b1 || READY !== 1'b0) begin
                 failures++;
-                $display("outputs not cleared by PD at %0t ns", $time);
+                $display("outputs not set to unity gain by PD at %0t ns", $time);
             end
         end
         PD = 1'b0;

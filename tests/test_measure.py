@@ -145,6 +145,26 @@ def test_wake_never_settled_fails():
         measure.wake(wake_wave(ready, drift), VDD, 0.4 / 256)
 
 
+def test_wake_range_known_answer():
+    # a dip to 0.3 V 50 ns after the first release and a peak of 0.95 V 50 ns after the second, both before READY
+    ready = lambda at: 850e-9 <= at < 1000e-9 or at >= 2100e-9  # noqa: E731
+    dip = lambda at: 0.3 if 150e-9 <= at < 151e-9 else (0.95 if 1350e-9 <= at < 1351e-9 else 0.6)  # noqa: E731
+    assert measure.wake_range(wake_wave(ready, dip), VDD) == pytest.approx((0.3, 0.95), abs=1e-9)
+    # the same levels after READY do not count, in either order
+    late = lambda at: 0.3 if 900e-9 <= at < 901e-9 else (0.95 if 2200e-9 <= at < 2201e-9 else 0.6)  # noqa: E731
+    assert measure.wake_range(wake_wave(ready, late), VDD) == pytest.approx((0.6, 0.6), abs=1e-9)
+    swapped = lambda at: 0.95 if 150e-9 <= at < 151e-9 else (0.3 if 1350e-9 <= at < 1351e-9 else 0.6)  # noqa: E731
+    assert measure.wake_range(wake_wave(ready, swapped), VDD) == pytest.approx((0.3, 0.95), abs=1e-9)
+
+
+def test_wake_range_without_ready_fails():
+    with pytest.raises(measure.MeasureError, match="READY never rose"):
+        measure.wake_range(wake_wave(lambda at: at < 1000e-9, lambda at: 0.6), VDD)
+    # READY falling after the release is no rise either
+    with pytest.raises(measure.MeasureError, match=r"READY never rose after the release at (99|100)\.\d ns"):
+        measure.wake_range(wake_wave(lambda at: at < 500e-9, lambda at: 0.6), VDD)
+
+
 def test_power_down_start_checks():
     wave = {"time": [0.0, 1e-9], "ug": [0.0, 0.0], "ready": [0.0, 0.0]}
     measure.check_power_down_start(wave, VDD, "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n")

@@ -69,7 +69,7 @@ def test_unconnected_pin_fails():
 def test_run_state_counts_twelve():
     state = seq_netlist.run_state(12)
     assert [state[f"count_{bit}"] for bit in range(4)] == [0, 0, 1, 1]
-    assert state["READY"] == 1 and state["UG"] == 0
+    assert state["READY"] == 1 and state["ug_n"] == 1 and "UG" not in state
     assert state["gate_open"] == 1
 
 
