@@ -264,3 +264,50 @@ def write(cell, filename):
     library.add(cell, *cell.dependencies(True))
     Path(filename).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(filename)
+
+
+def netlist(path):
+    """Subcircuits of a hand-written SPICE file: name to {"ports": [...], "devices": {name: (model, nets,
+    parameters)}, "instances": {name: (subcircuit, nets)}}. Continuation lines are joined and '$' comments
+    dropped; parameter values stay text, as written."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].rstrip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.startswith("*"):
+            lines.append(text)
+    found = {}
+    current = None
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = {"ports": [field for field in fields[2:] if "=" not in field], "devices": {}, "instances": {}}
+            found[fields[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            words = [field for field in fields[1:] if "=" not in field]
+            values = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            model = words[-1]
+            if model.startswith(("sg13", "cap_", "rppd", "rhigh", "rsil")):
+                current["devices"][fields[0]] = (model, words[:-1], values)
+            else:
+                current["instances"][fields[0]] = (model, words[:-1])
+    return found
+
+
+def microns(value):
+    """A size written in microns (8.165u), as a number."""
+    text = str(value).strip()
+    if not text.endswith("u"):
+        raise ValueError(f"{value!r} is not a size in microns")
+    number = float(text[:-1])
+    return int(number) if number.is_integer() else number
+
+
+def mos_size(device):
+    """(w, l, ng, (drain, gate, source)) of a netlist MOSFET, sizes in microns."""
+    model, nets, values = device
+    return microns(values["w"]), microns(values["l"]), int(values.get("ng", "1")), tuple(nets[:3])

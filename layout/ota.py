@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -49,30 +48,6 @@ PORTS = ["INN", "OUT", "INP", "IBIAS", "PD", "VDD", "VSS"]
 QUIET = {"INP", "IBIAS", "PD", "VDD", "VSS", "VBP", "VBPC", "VBN2", "VBNC"}
 
 
-def schematic():
-    """Devices of the schematic: name to (kind, nets, parameters)."""
-    found = {}
-    for line in SCHEMATIC.read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if not fields or not fields[0].upper().startswith("X"):
-            continue
-        models = [field for field in fields if "=" not in field and field.startswith(("sg13", "cap_", "rppd"))]
-        if not models:
-            continue
-        model = models[0]
-        index = fields.index(model)
-        values = {}
-        for field in fields[index + 1:]:
-            key, value = field.split("=")
-            values[key] = value
-        found[fields[0]] = (model, fields[1:index], values)
-    return found
-
-
-def microns(value):
-    return float(re.sub(r"u$", "", value))
-
-
 class Band:
     """Metal2 tracks of one band; each net keeps a track, and nets whose spans do not meet share one."""
 
@@ -121,12 +96,12 @@ class Band:
 
 
 def main(filename):
-    parts = schematic()
+    parts = dv.netlist(SCHEMATIC)["ota"]["devices"]
     top = gdstk.Cell("ota")
 
     def units(name, count):
         model, nets, values = parts[name]
-        w, l, ng = microns(values["w"]), microns(values["l"]), int(values.get("ng", 1))
+        w, l, ng = dv.microns(values["w"]), dv.microns(values["l"]), int(values.get("ng", 1))
         return model, nets, round(w / count, 3), l, ng // count
 
     def height(entry):
@@ -229,7 +204,7 @@ def main(filename):
     ends = []
     for name in RESISTORS:
         _, nets, values = parts[name]
-        w, l = microns(values["w"]), microns(values["l"])
+        w, l = dv.microns(values["w"]), dv.microns(values["l"])
         resistor_plan.append((w, l, x))
         ends += [(nets[0], x - 0.43), (nets[1], x + l + 0.13)]
         x = round(x + l + 2.0, 3)
@@ -271,7 +246,7 @@ def main(filename):
     spans = []
     for name in caps:
         _, nets, values = parts[name]
-        side = microns(values["w"])
+        side = dv.microns(values["w"])
         users = [(pad[0] + pad[2]) / 2 for _, net, pad in nmos_pads if net == nets[0]]
         users += [x for net, x in pmos_spans if net == nets[0]]
         centre = sum(users) / len(users) - side / 2

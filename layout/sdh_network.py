@@ -1,13 +1,30 @@
 import sys
+from pathlib import Path
 
 import gdstk
 
 import devices as dv
 
-UNIT = 8.165           # C1 unit
-SMALL = 8.165          # Cx and Cy unit
-SAMPLE_BOOST = 10.0    # bootstrap capacitor XCB of each switch
-HOLD_BOOST = 12.0
+SCHEMATIC = Path(__file__).absolute().parent.parent / "cells" / "sdh_network.spice"
+CIRCUIT = dv.netlist(SCHEMATIC)
+CELL = CIRCUIT["sdh_network"]["devices"]
+
+
+def square(name):
+    """Side of a square cap_cmim of the cell."""
+    model, nets, values = CELL[name]
+    if model != "cap_cmim" or values["w"] != values["l"]:
+        raise SystemExit(f"{name} is not a square cap_cmim, which the array draws")
+    return dv.microns(values["w"])
+
+
+def units(first, second):
+    """cap_cmim instances of the cell between two nets."""
+    return [name for name, (model, nets, _) in CELL.items() if model == "cap_cmim" and set(nets) == {first, second}]
+
+
+UNIT = square("XCA1")  # C1 unit
+SMALL = square("XCX")  # Cx and Cy unit
 CHANNEL = 6.4          # between array columns: one TopMetal2 and one Metal4 wire
 # In a channel between a unit of each branch, the wires leave the channel for the column of the units
 # that use them, away from the other branch's plates: the amplifier plate's TopMetal2 wire runs over the
@@ -42,33 +59,40 @@ CLEAR = 0.75           # between a pmos wire's via and an nmos wire of the same 
 JUMP = 2.0             # Metal1 on either side of a crossing of INN and VOUT
 
 
-def boot(inside, outside, on, off, middle, turn_on, main):
-    """Bootstrapped switch: nmos row, pmos wells by body net, nets as (drain, gate, source).
+# drawing order of the bootstrapped switch's devices; None leaves a gap for the joins
+BOOT_NMOS = ["XMC", "XMK", "XMH", None, "XMB", "XMS", "XMD1", "XMD2"]
+BOOT_PMOS = ["XMU", "XMT", "XMR"]
+
+
+def boot(instance):
+    """Bootstrapped switch of an instance of the cell: nmos row, pmos wells by body net, each device as
+    (w, l, ng, (drain, gate, source)), and the side of its capacitor.
 
     The devices on G sit side by side, and the TOP well and the capacitor follow, so that G and TOP,
     which share the capacitor's charge, stay short."""
-    local = {"IN": inside, "OUT": outside, "ON": on, "OFF": off}
+    kind, nets = CIRCUIT["sdh_network"]["instances"][instance]
+    switch = CIRCUIT[kind]
+    local = dict(zip(switch["ports"], nets))
+    devices = switch["devices"]
 
-    def nets(*names):
-        return tuple(local.get(name, name) for name in names)
+    def placed(name):
+        w, l, ng, terminals = dv.mos_size(devices[name])
+        return w, l, ng, tuple(local.get(net, net) for net in terminals)
 
-    outer = "OUT" if middle == "IN" else "IN"
-    nmos = [
-        (0.5, 0.5, 1, nets("BOT", "OFF", "VSS")),    # XMC
-        turn_on[0] + (nets("P", "ON", "BOT"),),      # XMK
-        (0.5, 0.13, 1, nets("P", "G", "BOT")),       # XMH
-        None,
-        (4, 0.13, 1, nets("IN", "G", "BOT")),        # XMB
-        main + (nets(middle, "G", outer),),          # XMS
-        (2, 0.13, 1, nets("G", "VDD", "D")),         # XMD1
-        (2, 0.13, 1, nets("D", "OFF", "VSS")),       # XMD2
-    ]
-    wells = [
-        ("VDD", [(0.5, 0.13, 1, nets("P", "ON", "VDD"))]),  # XMU
-        ("TOP", [turn_on[1] + (nets("G", "P", "TOP"),),     # XMT
-                 (1, 0.13, 1, nets("TOP", "G", "VDD"))]),   # XMR
-    ]
-    return nmos, wells
+    nmos = [None if name is None else placed(name) for name in BOOT_NMOS]
+    wells = []
+    for name in BOOT_PMOS:
+        body = local.get(devices[name][1][3], devices[name][1][3])
+        if not wells or wells[-1][0] != body:
+            wells.append((body, []))
+        wells[-1][1].append(placed(name))
+    model, _, values = devices["XCB"]
+    if model != "cap_cmim" or values["w"] != values["l"]:
+        raise SystemExit(f"XCB of {kind} is not a square cap_cmim")
+    drawn = {name for name in BOOT_NMOS + BOOT_PMOS if name} | {"XCB"}
+    if drawn != set(devices):
+        raise SystemExit(f"{kind} holds {sorted(set(devices) - drawn)}, which the switch does not draw")
+    return nmos, wells, dv.microns(values["w"])
 
 
 class Rows:
@@ -218,19 +242,16 @@ def branch(reach):
     rows = Rows(cell, TRACKS, 5.0)
 
     x = 4.0
-    # sampling and hold switch, with the sizes of XMK and XMT that set how fast each closes, of the
-    # main device and of the bootstrap capacitor
-    for inside, outside, on, off, middle, turn_on, main, size in [
-            ("LA", "VLAD", "SA", "SAB", "OUT", ((1, 0.13, 1), (4, 0.13, 1)), (10, 0.13, 2), SAMPLE_BOOST),
-            ("LA", "VOUT", "HA", "HAB", "IN", ((3, 0.13, 1), (8, 0.13, 2)), (10, 0.13, 2), HOLD_BOOST)]:
-        nmos, wells = boot(inside, outside, on, off, middle, turn_on, main)
+    # sampling and hold switch
+    for instance in ("XSA", "XHA"):
+        nmos, wells, size = boot(instance)
         end, (gap,) = rows.nmos(x, nmos)
         # G apart from the other two joins, which it would otherwise charge
         for offset, net in ((0.6, "G"), (2.6, "P"), (3.4, "BOT")):
             rows.join(gap + offset, net, "Metal4")
         # the plate drops to the array bus between G and P of the hold switch, so that the plate's
         # track and bus, which load the ladder in sampling, end there
-        if on == "HA":
+        if instance == "XHA":
             plate = gap + 1.6
             y = rows.track["LA"]
             dv.rect(cell, "Metal4", plate - 0.15, -4.0, plate + 0.15, y + 0.15)
@@ -243,9 +264,7 @@ def branch(reach):
         rows.local(LOCAL)
 
     # VCM switch, the switch from the amplifier plate to INN and its dummy on INN
-    x = rows.pmos(x, "VDD", [(35, 0.13, 8, ("XA", "SAEB", "VCM")),
-                             (32, 0.13, 8, ("INN", "HAB", "XA")),
-                             (20, 0.13, 4, ("INN", "HA", "INN"))])
+    x = rows.pmos(x, "VDD", [dv.mos_size(CELL[name]) for name in ("XMEA", "XMIA", "XDA")])
 
     # joins beyond the devices and the array links; global tracks only as long as needed
     for i, net in enumerate(["SA", "HA", "VDD"]):
@@ -258,7 +277,37 @@ def branch(reach):
     return cell, rows, x, plate
 
 
+MIRROR = {"LA": "LB", "XA": "XB", "SA": "SB", "SAB": "SBB", "SAEB": "SBEB", "HA": "HB", "HAB": "HBB"}
+BRANCH = {"XSA": "XSB", "XHA": "XHB", "XMEA": "XMEB", "XMIA": "XMIB", "XDA": "XDB"}
+SHARED = ["XMNA", "XMNB", "XMPD", "XMUP1", "XMUP2", "XMUS"]
+
+
+def check_circuit():
+    """The cell must be what the script draws: branch B the mirror of branch A, the array's units of one
+    size, and Cx and Cy in one column of three."""
+    instances = CIRCUIT["sdh_network"]["instances"]
+    for a, b in BRANCH.items():
+        first, second = (CELL.get(a) or instances[a]), (CELL.get(b) or instances[b])
+        mirrored = [MIRROR.get(net, net) for net in first[1]]
+        if first[0] != second[0] or mirrored != list(second[1]) or first[2:] != second[2:]:
+            raise SystemExit(f"{b} is not the mirror of {a}, and branch B is drawn as the mirror of branch A")
+    per_branch = len("".join(PLAN)) // 2
+    for plate, ladder in (("XA", "LA"), ("XB", "LB")):
+        found = units(plate, ladder)
+        if len(found) != per_branch or any(square(name) != UNIT for name in found):
+            raise SystemExit(f"the array draws {per_branch} units of {UNIT} um from {plate} to {ladder}, "
+                             f"the cell has {len(found)}")
+    cx, cy = units("INN", "N"), units("N", "VOUT")
+    if len(cx) != 1 or len(cy) != 2 or any(square(name) != SMALL for name in cx + cy):
+        raise SystemExit("the Cx and Cy column draws one unit from INN to N and two from N to VOUT")
+    drawn = set(BRANCH) | set(BRANCH.values()) | set(SHARED) | set(units("XA", "LA") + units("XB", "LB") + cx + cy)
+    left = set(CELL) | set(instances)
+    if drawn != left:
+        raise SystemExit(f"the cell holds {sorted(left - drawn)}, which the script does not draw")
+
+
 def main(filename):
+    check_circuit()
     top = gdstk.Cell("sdh_network")
 
     # capacitor array: columns -1 and 4 and rows -1 and 2 are the dummy ring
@@ -430,12 +479,8 @@ def main(filename):
     shared = gdstk.Cell("sdh_shared")
     srows = Rows(shared, SHARED_TRACKS, 4.0)
     start = spine_end - spine + 0.5
-    x, _ = srows.nmos(start, [(2, 0.13, 1, ("N", "SA", "VSS")),        # XMNA
-                              (2, 0.13, 1, ("N", "SB", "VSS")),        # XMNB
-                              (4, 0.13, 1, ("VOUT", "PD", "VREFL"))])  # XMPD
-    x = max(x, srows.pmos(start, "VDD", [(40, 0.13, 8, ("INN", "UGSB", "U")),    # XMUP1
-                                         (40, 0.13, 8, ("VOUT", "UGSB", "U")),   # XMUP2
-                                         (1, 0.13, 1, ("U", "UGS", "VCM"))]))    # XMUS
+    x, _ = srows.nmos(start, [dv.mos_size(CELL[name]) for name in SHARED[:3]])
+    x = max(x, srows.pmos(start, "VDD", [dv.mos_size(CELL[name]) for name in SHARED[3:]]))
     shared_end = spine + x + 1.0
 
     # tracks of spine nets start at their spine wire, port tracks end at their labels. The VOUT track
