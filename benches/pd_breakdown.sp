@@ -2,10 +2,10 @@ pd_breakdown: power-down current of each block from each of its supply pins, CLK
 .include ../cells/bonhold.spice
 
 * the blocks joined as in the top netlist, each fed from its own sources
-xseq clk pd ug ready vdd_seq 0 seq
+xseq clk pd ug ready clamp vdd_seq 0 seq
 xclkgen clk ug pd sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd_clkgen 0 clkgen
 xdac d0 d1 d2 d3 d4 d5 d6 d7 pd vrefh_dac vrefl_dac vlad vdd_dac 0 r2r_dac
-xsdh vlad vcm_sdh inn vout vrefl_sdh pd sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd_sdh 0 sdh_network
+xsdh vlad vcm_sdh inn vout vrefl_sdh clamp sa sab saeb ha hab sb sbb sbeb hb hbb ugs ugsb vdd_sdh 0 sdh_network
 xota vcm_ota inn vout ibias pd vdd_ota 0 ota
 
 * wires between blocks, as in the top netlist
@@ -13,6 +13,7 @@ xwvlad vlad 0 cparasitic c=6f
 xwinn inn 0 cparasitic c=3f
 xwvout vout 0 cparasitic c=8f
 xwug ug 0 cparasitic c=2f
+xwclamp clamp 0 cparasitic c=6f
 xwsa sa 0 cparasitic c=4f
 xwsab sab 0 cparasitic c=4f
 xwsaeb saeb 0 cparasitic c=4f

@@ -35,15 +35,6 @@ BLOCKS = [
 NMOS_ROW = [group for block in BLOCKS for group in block[0]]
 PMOS_ROW = [group for block in BLOCKS for group in block[1]]
 RESISTORS = ["XRP", "XRN"]
-PMOS_ROW = [
-    ["D"] + [(name, 6) for name in "XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2 XMP1".split()] + ["D"],
-    [("XMP3", 2), ("XMP4", 2), ("XMP4", 2), ("XMP3", 2), "D"],
-    [("XMPB1", 1), ("XMPB3", 1), ("XMPB2", 1), ("XMPB4", 1)],
-    [("XMAP1", 2), ("XMAP2", 2), ("XMAP2", 2), ("XMAP1", 2), ("XMAPT", 1)],
-    [("XMSN1", 2), ("XMSN2", 2), ("XMSN2", 2), ("XMSN1", 2)],
-    [("XMSNI1", 2), ("XMSNI2", 2), ("XMSNI2", 2), ("XMSNI1", 2)],
-    [("XMLN1", 1), ("XMLN2", 1), ("XMIP", 1), ("XMUP", 1), "D"],
-]
 PORTS = ["INN", "OUT", "INP", "IBIAS", "PD", "VDD", "VSS"]
 QUIET = {"INP", "IBIAS", "PD", "VDD", "VSS", "VBP", "VBPC", "VBN2", "VBNC"}
 

@@ -4,7 +4,8 @@ module seq #(
     input  logic CLK,
     input  logic PD,
     output logic UG,
-    output logic READY
+    output logic READY,
+    output logic CLAMP
 );
 
     localparam int unsigned COUNT_BITS = $clog2(UG_CYCLES + 1);
@@ -23,6 +24,10 @@ module seq #(
     end
 
     assign run = release_sync[1];
+
+    // VOUT stays clamped to VREFL until the release has passed the synchroniser, two CLK edges or more,
+    // because the OTA's bias restarts in that time and its output would sink below the span first
+    assign CLAMP = !run;
 
     // clock gate: the latch is transparent while CLK is low, so the enable is stable while CLK is high;
     // PD reaches it only through the synchroniser, so its gate is CLK alone

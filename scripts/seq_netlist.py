@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-PORT_ORDER = ["CLK", "PD", "UG", "READY"]
+PORT_ORDER = ["CLK", "PD", "UG", "READY", "CLAMP"]
 SUPPLIES = ["VDD", "VSS"]
 # storage nodes of each register cell that hold Q (true) or its complement, with D equal to Q in the run state
 FLOP_NODES = {"net5": True, "net4": True, "net6": False, "net2": False, "net1": False, "Db": False}

@@ -4,10 +4,10 @@ module seq_reset;
 
     logic CLK = 1'bx;
     logic PD = 1'bx;
-    logic UG, READY;
+    logic UG, READY, CLAMP;
     int unknown = 0;
 
-    seq dut (.CLK(CLK), .PD(PD), .UG(UG), .READY(READY));
+    seq dut (.CLK(CLK), .PD(PD), .UG(UG), .READY(READY), .CLAMP(CLAMP));
 
     // every register starts unknown; power-down alone must clear the outputs
     initial begin
@@ -15,17 +15,18 @@ module seq_reset;
         #10;
         if ($isunknown(UG)) unknown++;
         if ($isunknown(READY)) unknown++;
+        if ($isunknown(CLAMP)) unknown++;
 
         // a clock that starts unknown must not disturb them
         CLK = 1'b0;
         repeat (4) #25 CLK = ~CLK;
-        if ($isunknown({UG, READY}) || !UG || READY) unknown++;
+        if ($isunknown({UG, READY, CLAMP}) || !UG || READY || !CLAMP) unknown++;
 
         // released, outputs stay known through the wake-up
         PD = 1'b0;
         repeat (40) begin
             #25 CLK = ~CLK;
-            if ($isunknown({UG, READY})) unknown++;
+            if ($isunknown({UG, READY, CLAMP})) unknown++;
         end
         $display("unknown_outputs = %0d", unknown);
         $finish;

@@ -7,12 +7,12 @@ module seq_tb;
 
     logic CLK = 1'b0;
     logic PD;
-    logic UG, READY;
+    logic UG, READY, CLAMP;
     int failures = 0;
     int checks = 0;
     int seed = 20261224;
 
-    seq #(.UG_CYCLES(UG_CYCLES)) dut (.CLK(CLK), .PD(PD), .UG(UG), .READY(READY));
+    seq #(.UG_CYCLES(UG_CYCLES)) dut (.CLK(CLK), .PD(PD), .UG(UG), .READY(READY), .CLAMP(CLAMP));
 
     always #25 CLK = ~CLK;
 
@@ -41,10 +41,11 @@ module seq_tb;
     // compare just before each edge and while PD is high
     always @(negedge CLK) begin
         checks++;
-        if (UG !== model_ug || READY !== model_ready) begin
+        if (UG !== model_ug || READY !== model_ready || CLAMP !== (released < 2)) begin
             failures++;
             if (failures <= 10)
-                $display("mismatch at %0t ns: UG %b (model %b), READY %b (model %b)", $time, UG, model_ug, READY, model_ready);
+                $display("mismatch at %0t ns: UG %b (model %b), READY %b (model %b), CLAMP %b (model %b)",
+                         $time, UG, model_ug, READY, model_ready, CLAMP, released < 2);
         end
     end
 
@@ -73,14 +74,14 @@ module seq_tb;
             #(($urandom % 30 + 1) * 50 + ($urandom % 2) * 12);
             PD = 1'b1;
             #($urandom % 100 + 1);
-            if (UG !== 1'b1 || READY !== 1'b0) begin
+            if (UG !== 1'b1 || READY !== 1'b0 || CLAMP !== 1'b1) begin
                 failures++;
                 $display("outputs not set to unity gain by PD at %0t ns", $time);
             end
         end
         PD = 1'b0;
         #(50 * (UG_CYCLES + 6));
-        if (READY !== 1'b1 || UG !== 1'b0) begin
+        if (READY !== 1'b1 || UG !== 1'b0 || CLAMP !== 1'b0) begin
             failures++;
             $display("no run state after the last wake: UG %b READY %b", UG, READY);
         end

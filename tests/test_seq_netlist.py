@@ -20,9 +20,10 @@ KIT = """\
 
 def module():
     return {
-        "ports": {"CLK": {}, "PD": {}, "UG": {}, "READY": {}},
+        "ports": {"CLK": {}, "PD": {}, "UG": {}, "READY": {}, "CLAMP": {}},
         "netnames": {
             "CLK": {"bits": [2]}, "PD": {"bits": [3]}, "UG": {"bits": [4]}, "READY": {"bits": [5]},
+            "CLAMP": {"bits": [9]},
             "$abc$1": {"bits": [6], "hide_name": 1},
         },
         "cells": {
