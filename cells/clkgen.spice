@@ -74,15 +74,6 @@ XHA HAB HA VDD VSS clkgen_inv wn=12u wp=12u
 XUGS ULN UGS VDD VSS clkgen_inv wn=1u wp=2u $ 4u NMOS and XUGSB
 XUGSB UGS UGSB VDD VSS clkgen_inv wn=3u wp=6u $ 24u unity-gain PMOS
 
-* wire loads
-XCW1 SAEB VSS cparasitic c=10f
-XCW2 SBEB VSS cparasitic c=10f
-XCW3 HAB VSS cparasitic c=10f
-XCW4 HBB VSS cparasitic c=10f
-XCW5 SA VSS cparasitic c=5f
-XCW6 SB VSS cparasitic c=5f
-XCW7 HA VSS cparasitic c=5f
-XCW8 HB VSS cparasitic c=5f
 .ends clkgen
 
 .subckt clkgen_inv A Y VDD VSS wn=0.5u wp=1u l=0.13u
