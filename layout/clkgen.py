@@ -11,7 +11,7 @@ SCHEMATIC = Path(__file__).absolute().parent.parent / "cells" / "clkgen.spice"
 
 NMOS_FINGER = 2.0      # widest finger of the nmos rows
 PMOS_FINGER = 3.0
-GAP = 0.7              # between the pads of neighbouring devices, room for one join between them
+GAP = 0.5              # between the pads of neighbouring devices
 TRACK = 0.6
 CLEAR = 0.72           # between a wire of one net and the via of another
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -19,13 +19,13 @@ RAILS = {"nmos": "VSS", "pmos": "VDD"}
 # Gates from left to right. The phase groups are drawn as mirror images about the substrate tie on the
 # centre line, phase 1 above it, and each pair below stands at the same x in both groups, so that the
 # two phases see the same wiring. The drivers end the rows on the right, the side of sdh_network. The
-# shared gates fill the left ends.
-SHARED = (["XUD1", "XUD2", "XUD3", "XUD4", "XHEN", "XPDB", "XPD1", "XPD2", "XPD3", "XCKN", "XCKP"],
-          ["XHOFF", "XUN", "XU1", "XU2", "XU3", "XU4"])
+# shared gates that move only with PD and UG fill the left ends, where their long wires load no clock edge.
+SHARED = (["XUD1", "XUD2", "XUD3", "XUD4", "XPD1", "XPD2", "XPD3", "XPDB", "XCKN", "XCKP"],
+          ["XUN", "XU1", "XU2", "XU3", "XU4"])
 PAIRS = [("XK14", "XK24"), ("XK13", "XK23"), ("XK12", "XK22"), ("XK11", "XK21"), ("XA1", "XA2"),
          ("XL11", "XL21"), ("XL12", "XL22"), ("XE1", "XE2"), ("XL13", "XL23"), ("XL14", "XL24"),
-         ("XSAEP", "XSBEP"), ("XHBB", "XHAB"), ("XHB", "XHA"), ("XSA", "XSB"), ("XSAB", "XSBB"),
-         ("XSAEB", "XSBEB"), ("XUGS", "XUGSB")]
+         ("XSAEP", "XSBEP"), ("XSAEB", "XSBEB"), ("XHBB", "XHAB"), ("XHB", "XHA"), ("XHEN", "XHOFF"),
+         ("XSA", "XSB"), ("XSAB", "XSBB"), ("XUGS", "XUGSB")]
 INPUTS = ["CLK", "PD", "UG"]
 # inner net probed by clkgen_timing, labelled so that it keeps its name in a patched build
 PROBES = ["CKN"]
@@ -223,26 +223,21 @@ def main(filename):
     for group in groups:
         place(group, 100.0)
 
-    # joins between the bands of the two groups, where no column of either band runs
+    # nets of both groups run on Metal4 tracks, joined on Metal5 near the middle of their wires
     nets_of = [{net for _, net, _, _ in group.columns} for group in groups]
     crossing = sorted(nets_of[0] & nets_of[1])
-    every = [x for group in groups for x, _, _, _ in group.columns]
     joins = {}
     for net in crossing:
         xs = [x for group in groups for x, name, _, _ in group.columns if name == net]
         centre = sum(xs) / len(xs)
         for step in range(4000):
             x = round(centre + (step // 2) * 0.05 * (1 if step % 2 else -1), 3)
-            if (left + 1.0 < x < right and all(abs(x - other) >= CLEAR for other in every)
-                    and all(abs(x - other) >= 0.8 for other in joins.values())):
+            if left + 1.0 < x < right - 1.0 and all(abs(x - other) >= 0.8 for other in joins.values()):
                 joins[net] = x
                 break
-        else:
-            raise SystemExit(f"no free column for the join of {net}")
 
-    # tracks: one a net in each band, shared by nets whose spans do not meet; where an nmos wire and a
-    # pmos wire of two nets stand at one x, the nmos net takes the lower track
-    labels = {}
+    # Tracks in levels, each with a Metal2 and a Metal4 lane; nets whose spans do not meet share a lane.
+    # Where an nmos wire and a pmos wire of two nets stand at one x, the nmos net takes the lower level.
     for group in groups:
         spans = {}
 
@@ -254,10 +249,13 @@ def main(filename):
             use(net, x)
         for net, x in joins.items():
             use(net, x)
-        for net in INPUTS + PROBES:
+        for net in INPUTS:
             if net in spans and not any(net in other.ports for other in groups if other is not group):
                 use(net, left + 0.5)
                 group.ports[net] = left + 0.5
+        for net in PROBES:
+            if net in spans and not any(net in other.ports for other in groups if other is not group):
+                group.ports[net] = round(sum(spans[net]) / 2, 3)
         outputs = {"SA", "SAB", "SAEB", "HA", "HAB", "SB", "SBB", "SBEB", "HB", "HBB", "UGS", "UGSB"}
         for net in outputs:
             drivers = [name for name, part in devices.items()
@@ -270,20 +268,22 @@ def main(filename):
             for xp, b, side_b, _ in group.columns:
                 if side_a == "n" and side_b == "p" and a != b and abs(xn - xp) < CLEAR:
                     below[b].add(a)
-        rows = {}
+        rows, lanes = {}, {}
         level = 0
         while len(rows) < len(spans):
-            ready = sorted((net for net in spans if net not in rows and below[net] <= set(rows)),
+            ready = sorted((net for net in spans if net not in rows and below[net] <= {n for n in rows if rows[n] < level}),
                            key=lambda net: spans[net][0])
             if not ready:
                 raise SystemExit(f"tracks cannot be ordered: {sorted(set(spans) - set(rows))}")
-            end = -1e9
+            end = {"Metal2": -1e9, "Metal4": -1e9}
             for net in ready:
-                if spans[net][0] > end + 1.0:
-                    rows[net] = level
-                    end = spans[net][1]
+                for lane in (["Metal4"] if net in joins else ["Metal2", "Metal4"]):
+                    if spans[net][0] > end[lane] + 1.0:
+                        rows[net], lanes[net] = level, lane
+                        end[lane] = spans[net][1]
+                        break
             level += 1
-        group.spans, group.rows, group.levels = spans, rows, level
+        group.spans, group.rows, group.lanes, group.levels = spans, rows, lanes, level
 
     pmos_edge = first_track + TRACK * (max(group.levels for group in groups) - 1) + 0.9
     well_tie = pmos_edge + heights["pmos"] + 1.05 + 0.6
@@ -301,10 +301,10 @@ def main(filename):
         for x, net, side, inner in group.columns:
             u = track(net)
             group.rect("Metal3", x - 0.15, min(u, inner), x + 0.15, max(u, inner))
-            group.via(x - 0.25, u - 0.15, x + 0.25, u + 0.15, "Metal2", "Metal3")
+            group.via(x - 0.25, u - 0.15, x + 0.25, u + 0.15, *sorted((group.lanes[net], "Metal3")))
         for net, (low, high) in group.spans.items():
             u = track(net)
-            group.rect("Metal2", low - 0.25, u - 0.15, high + 0.25, u + 0.15)
+            group.rect(group.lanes[net], low - 0.25, u - 0.15, high + 0.25, u + 0.15)
             # two vias of one net closer than a via's clearance are bridged, so no narrow notch is left
             xs = sorted(x for x, name, _, _ in group.columns if name == net)
             for a, b in zip(xs, xs[1:]):
@@ -330,17 +330,17 @@ def main(filename):
         # ports on the ends of their tracks
         for net, x in group.ports.items():
             u = track(net)
-            x0 = x - 0.25 if x <= left + 0.5 else x - 0.35
-            group_label(top, group, x0, u, net)
+            x0 = x - 0.25 if x <= left + 0.5 else x - 0.35 if x >= right else x - 0.3
+            dv.label(top, group.lanes[net], x0, group.sign * u - 0.15, x0 + 0.6, group.sign * u + 0.15, net)
 
         group.track = track
 
     # joins between the bands
     for net, x in joins.items():
         upper, lower = groups[0].track(net), groups[1].track(net)
-        dv.rect(top, "Metal4", x - 0.15, -lower, x + 0.15, upper)
+        dv.rect(top, "Metal5", x - 0.15, -lower, x + 0.15, upper)
         for y in (upper, -lower):
-            dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal4")
+            dv.via(top, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal4", "Metal5")
 
     # substrate tie on the centre line
     dv.ptap(top, left - 0.5, -tie, round(right - left + 1.0, 3), 2 * tie)
@@ -349,16 +349,12 @@ def main(filename):
     # supply straps from one well tie to the other, beyond the devices at both ends
     for x in (left - 0.1, right + 0.1):
         reach = well_tie + 0.75
-        dv.rect(top, "Metal4", x - 0.4, -reach, x + 0.4, reach)
+        dv.rect(top, "Metal5", x - 0.4, -reach, x + 0.4, reach)
         for sign in (1, -1):
-            dv.via(top, x - 0.4, sign * (well_tie + 0.25), x + 0.4, sign * reach, "Metal1", "Metal4")
-    dv.label(top, "Metal4", left - 0.5, -0.5, left + 0.3, 0.5, "VDD")
+            dv.via(top, x - 0.4, sign * (well_tie + 0.25), x + 0.4, sign * reach, "Metal1", "Metal5")
+    dv.label(top, "Metal5", left - 0.5, -0.5, left + 0.3, 0.5, "VDD")
 
     dv.write(top, filename)
-
-
-def group_label(top, group, x0, u, net):
-    dv.label(top, "Metal2", x0, group.sign * u - 0.15, x0 + 0.6, group.sign * u + 0.15, net)
 
 
 if __name__ == "__main__":
