@@ -118,3 +118,33 @@ VOUT sits at VREFL through each power-down, and between a release and the first 
 Cause: clkgen_timing starts from the operating point in power-down. After the spine of sdh_network was redrawn, the extracted cell's bootstrap nodes left that point singular at ss_cold: dynamic and true gmin stepping, source stepping and ngspice's transient fallback all failed, and the four clock rows had no value at ss_cold in the sign-off run of .ci/run on a clean clone of the tree before this fix. That also voided the fault clkgen_late_early_phase, whose row then failed without it.
 
 Fix: `.option noopiter itl1=1000`, gmin stepping from the start, as the chain fixture has. `signoff sim signoff/bonhold.toml clkgen_timing --corner ss_cold,tt` meets every row (gap 0.502 ns, edge to hold 1.573 ns, early lead 0.164 ns at ss_cold); the run folders of the sign-off run at ss_hot and ff_hot, rerun by hand with the option, give their figures unchanged; the fault applied by hand at tt gives an early lead of -0.088 ns.
+
+## Drawn wire on the gap chain and the path to the hold
+
+The drawn clkgen (layout/clkgen.py) stands in two mirrored groups about the substrate tie on the centre line, phase 1 above and phase 2 below, with the drivers at the end that faces sdh_network. Each device is a kit PCell with its gate facing a band of tracks between the nmos and the pmos row, and every pad reaches its net's track by a straight Metal3 wire. The estimated wire loads of the schematic (XCW1 to XCW8) were taken out, since the extraction now gives them.
+
+Cause: the first drawing put every net on one Metal2 track in a band of ten tracks, so each gate input and output carried two Metal3 wires across the whole band. The inverters of the gap chain (0.5u/1u at L = 0.275 um) then drove about 4.5 fF of wire each, close to their own gate load, HA and HB ran 35 fF of track to XHOFF at the far end, and CKN carried its label's track to the left edge (21 fF). With the schematic's sizes, clkgen_timing on the extracted clkgen gave an edge to hold of 2.217 ns at ss_hot and 1.404 ns at tt, against 1.615 and 1.051 ns with the schematic clkgen, and a gap of 0.941 ns at ss_hot. Per stage at the rising CLK edge at ss_hot, the gap chain took 710 ps against 342 ps, CLK to L2N 659 ps against 507 ps, and Q2 to A1N 208 ps against 143 ps.
+
+Fix, in the drawing: the gates that move only with PD and UG fill the left ends, XHEN and XHOFF stand beside the hold drivers, CKN is labelled on its own wire, and each level of the band holds a Metal2 and a Metal4 track, with the nets of both groups on Metal4 and joined on Metal5. The band fell from ten levels to six and seven, CKN to 12 fF and HB to 13 fF. That gave an edge to hold of 2.063 ns at ss_hot and a gap of 0.464 ns at ff_hot (the CLK edges at 80 and 105 ns of clkgen_timing, extracted, schematic sizes).
+
+Fix, in the circuit (cells/clkgen.spice), taken from runs on the extracted netlist with its device sizes edited and then redrawn:
+
+| Device | Schematic alone | With the drawn wire | Effect |
+|---|---|---|---|
+| XK11 to XK14, XK21 to XK24 | L = 0.275, 0.285 um | L = 0.17, 0.18 um | the wire now gives part of the gap |
+| XCKN | 2u/2u | 4u/4u | CKN crosses to XA2 |
+| XA1, XA2 | wp = 2u | wp = 4u | faster A1N and A2N into their wire |
+| XL11 to XL14, XL21 to XL24 | 1u/2u, 1.5u/3u | 1.5u/3u, 2.25u/4.5u | shorter path to L1N and L2N |
+| XHA, XHB | 12u/12u | 12u/24u | faster boost of the hold switch |
+| XSAB, XSBB | wp = 6u | wp = 9u | the last drive to end, so the gap grows |
+
+The wider lead chain costs early and VCM lead, now 70 ps at ff_hot. clkgen_timing on the extracted clkgen and sdh_network (`signoff sim` on a copy of signoff/bonhold.toml with clkgen's layout key, before the key was committed) gives:
+
+| Corner | gap_ns | edge_to_hold_ns | early_lead_ns | vcm_lead_ns | ug_gap_ns | park_gap_ns | pd_ok |
+|---|---|---|---|---|---|---|---|
+| tt | 0.421 | 1.051 | 0.101 | 0.094 | 0.882 | 0.858 | 1 |
+| ss_cold | 0.644 | 1.657 | 0.161 | 0.146 | 1.294 | 1.261 | 1 |
+| ss_hot | 0.668 | 1.660 | 0.159 | 0.148 | 1.402 | 1.366 | 1 |
+| ff_hot | 0.316 | 0.763 | 0.072 | 0.070 | 0.700 | 0.685 | 1 |
+
+The gap at ff_hot and the edge to hold at ss_hot are again within 16 ps and 40 ps of their rows.
