@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 from pathlib import Path
@@ -197,11 +196,10 @@ def main(filename):
     left = min(start.values())
 
     top = gdstk.Cell("clkgen")
-    heights = {"nmos": NMOS_FINGER, "pmos": PMOS_FINGER}
 
     # vertical plan in u: substrate tie, nmos row, band, pmos row, well tie
     tie = 0.5
-    nmos_edge = tie + 0.3 + 1.05 + heights["nmos"]
+    nmos_edge = tie + 0.3 + 1.05 + NMOS_FINGER
     first_track = nmos_edge + 0.9
 
     groups = []
@@ -286,7 +284,7 @@ def main(filename):
         group.spans, group.rows, group.lanes, group.levels = spans, rows, lanes, level
 
     pmos_edge = first_track + TRACK * (max(group.levels for group in groups) - 1) + 0.9
-    well_tie = pmos_edge + heights["pmos"] + 1.05 + 0.6
+    well_tie = pmos_edge + PMOS_FINGER + 1.05 + 0.6
 
     # the real drawing
     for group in groups:
