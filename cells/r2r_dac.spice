@@ -41,7 +41,8 @@ xl1 n1 vdd vss r2r_dac_load wn=3u wp=2u $ XA2 input
 xl3a n3 vdd vss r2r_dac_load wn=4u wp=6u $ XE1
 xl3b n3 vdd vss r2r_dac_load wn=1u wp=2u $ XL11
 XMY vdd y vdd vdd sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u $ gate of the VCM switch (sdh_network XMEA)
-XCW y vss cparasitic c=31f $ drawn SAEB wire in sdh_network (21 fF extracted) and the estimate between the blocks
+XCW y vss cap_cmim w=4.5u l=4.5u $ 31 fF: the drawn SAEB wire in sdh_network (21 fF extracted) and the estimate between the blocks.
+* A MIM rather than a MOS gate, because a wire's capacitance does not change with the voltage on it.
 .ends r2r_dac_early
 
 * leg switch pair, fingers = 1 or even, each finger one LSB unit
@@ -101,16 +102,6 @@ XS4 N4 N5 VSS rppd w=3u l=34.5u b=0
 XS5 N5 N6 VSS rppd w=3u l=34.5u b=0
 XS6 N6 VLAD VSS rppd w=3u l=34.5u b=0
 
-* wire loads
-XCW0 N0 VSS cparasitic c=2f
-XCW1 N1 VSS cparasitic c=2f
-XCW2 N2 VSS cparasitic c=2f
-XCW3 N3 VSS cparasitic c=2f
-XCW4 N4 VSS cparasitic c=2f
-XCW5 N5 VSS cparasitic c=2f
-XCW6 N6 VSS cparasitic c=2f
-XCW7 VLAD VSS cparasitic c=4f
-XCW8 L7 VSS cparasitic c=3f
 .ends r2r_dac_ladder
 
 .subckt r2r_dac D0 D1 D2 D3 D4 D5 D6 D7 PD VREFH VREFL VLAD VDD VSS
@@ -165,7 +156,4 @@ xdrv7 E7 S7 VDD VSS r2r_dac_drv fingers=32
 * legs and resistors
 xladder S0 S1 S2 S3 S4 S5 S6 S7 VREFH VREFL VLAD VDD VSS r2r_dac_ladder
 
-* wire loads
-XCW9 S7 VSS cparasitic c=10f
-XCW10 S6 VSS cparasitic c=5f
 .ends r2r_dac
