@@ -3,7 +3,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUT_CELLS := ota sdh_network
+LAYOUT_CELLS := r2r_dac ota sdh_network
 CONFIG := signoff/bonhold.toml
 
 .PHONY: all seq tables layout layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet clean

@@ -34,3 +34,39 @@ With 0.8 um gates in the margin inverters, the code delay exceeded the clkgen pa
 ## Switch resistance read from a stale vector
 
 When a leg device name did not match, r2r_dc printed rn_d7_ohm from the previous leg's current (3.4e10 ohm) instead of failing. The bench now clears the vectors before each leg, starts every resistance at -1, and quits with an error unless all sixteen lie between 0 and 10 kOhm.
+
+## Drawn cell
+
+layout/r2r_dac.py draws the cell from cells/r2r_dac.spice with the kit's PCells. The 25 rppd units and two dummies stand in one row, with XS6 at the centre, the MSB's two units on either side of it and leg 6 outside those, so that the MSB's 2R and the 2R that the rest of the ladder presents at VLAD share one centroid. The leg switches stand below the row in rows of at most 64 fingers, NMOS left and PMOS right of a channel that carries one Metal4 column for each drain (L) and gate (S) net, MSB nearest the resistors. Each source bar rises to a TopMetal2 plane over its half of the block, VREFL on the left and VREFH on the right, with the pins on the planes' outer edges. The drivers and the early-path copies stand in four tiers of two bits below the switches. The failures below were found by `signoff run signoff/bonhold_core.toml --only drc,lvs` on the drawn cell.
+
+## No free column for the joins of the driver tiers
+
+Cause: the nmos and pmos rows of a tier were placed independently, so their pads fell at different x and left no gap of 1.5 um between stubs for a Metal4 join between the bands (the script stopped at xearly1.N4).
+
+Fix: the nmos and pmos of one instance share a column, and devices stand 1.05 um apart, so a join fits between every two columns.
+
+## Gate strap of a single finger
+
+Cause: the gate strap of a switch was as wide as its fingers, so on the single-finger PMOS (0.13 um) the contacts and vias lay outside the poly and the Metal1 was too narrow (Cnt.g, M1.a, M1.d). The switch gates of legs 0 and T were left unconnected (lvs).
+
+Fix: the strap is at least 1 um long, centred on the fingers, and every drain bar at least 0.6 um.
+
+## Reference planes over 30 um wide
+
+Cause: one TopMetal2 plane over each half of the switch block was wider than 30 um in both directions (Slt.c.TM2), and the TopMetal1 pads of the PMOS source landings stood 0.5 um from those of the well ties below them (TM1.b, 1.64 um).
+
+Fix: each plane is a comb whose teeth hold three rows, with 3 um slits between rows, clear of the landings. TopMetal1 runs as one stripe along each row's landings, over the well tie as well on the VREFH side. The route from each pin across the narrowest tooth to the farthest landing is 0.064 ohm (VREFH) and 0.068 ohm (VREFL) at the kit's typical 0.011 ohm per square.
+
+## Smaller DRC failures
+
+Vias of a 1 um drain pad at a 0.75 um column pitch broke M4.b, and the columns are now placed by their pad width. The via onto a capacitor's top-plate column was wider than the column and left a 0.05 um notch under the island (M5.b), so the column is as wide as the via. Gate-strap vias whose two edges were snapped apart were 0.185 um wide (V1.a), and are now snapped before their size is added.
+
+## Switch resistance without device names
+
+Cause: the extracted netlist renumbers the devices, so r2r_dc could no longer read each switch's current by name.
+
+Fix: r2r_dc reads the currents of the reference sources. At code 2^k only leg k is on VREFH, so VREFH's current is leg k's. At code 255 - 2^k VREFL carries leg k and the termination leg, and the termination's share is its resistors' voltage over their resistance, found at code 255, where it is the only leg on VREFL. On the schematic at tt this gives the switch resistances that the device currents gave (MSB 7.37 ohm NMOS, 11.87 ohm PMOS). The extracted cell gives the same figures within 0.001 ohm.
+
+## r2r_dc on the extracted cell
+
+Magic extracts each finger as a device of its own, so the drawn cell has about 990 devices against about 300 in the schematic, and r2r_dc at tt took 781 CPU s against 80 s on the schematic, both in Gray order. A transient of the same 256 codes (one code each 16 ns, read 8 ns after its edge) was slower still: it was stopped after 930 CPU s at tt. The DC sweep in Gray order was kept.
