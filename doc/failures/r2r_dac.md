@@ -65,8 +65,8 @@ Vias of a 1 um drain pad at a 0.75 um column pitch broke M4.b, and the columns a
 
 Cause: the extracted netlist renumbers the devices, so r2r_dc could no longer read each switch's current by name.
 
-Fix: r2r_dc reads the currents of the reference sources. At code 2^k only leg k is on VREFH, so VREFH's current is leg k's. At code 255 - 2^k VREFL carries leg k and the termination leg, and the termination's share is its resistors' voltage over their resistance, found at code 255, where it is the only leg on VREFL. On the schematic at tt this gives the switch resistances that the device currents gave (MSB 7.37 ohm NMOS, 11.87 ohm PMOS). The extracted cell gives the same figures within 0.001 ohm.
+Fix: r2r_dc reads the currents of the reference sources. At code 2^k only leg k is on VREFH, so VREFH's current is leg k's. At code 255 - 2^k VREFL carries leg k and the termination leg, and the termination's share is its resistors' voltage over their resistance, found at code 255, where it is the only leg on VREFL. On the schematic at tt (`signoff sim signoff/bonhold.toml r2r_dc --corner tt`) the MSB gives 7.37 ohm for the NMOS and 11.87 ohm for the PMOS, the 11.9 ohm and the 0.62 ratio that the device currents gave when the switches were sized. The extracted cell (the same command with r2r_dac's layout key) gives the same figures to five digits, and the same INL, 0.185 LSB.
 
 ## r2r_dc on the extracted cell
 
-Magic extracts each finger as a device of its own, so the drawn cell has about 990 devices against about 300 in the schematic, and r2r_dc at tt took 781 CPU s against 80 s on the schematic, both in Gray order. A transient of the same 256 codes (one code each 16 ns, read 8 ns after its edge) was slower still: it was stopped after 930 CPU s at tt. The DC sweep in Gray order was kept.
+Magic extracts each finger as a device of its own, so the drawn cell has about 990 devices against about 300 in the schematic, and r2r_dc at tt took 781 CPU s against 80 s on the schematic, both in Gray order (user time of `signoff sim` runs while other simulations shared the machine). A transient of the same 256 codes (one code each 16 ns, read 8 ns after its edge) was slower still: it was stopped after 930 CPU s at tt. The DC sweep in Gray order was kept.
