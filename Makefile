@@ -6,9 +6,9 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := r2r_dac ota sdh_network clkgen
 CONFIG := signoff/bonhold.toml
 
-.PHONY: all seq tables layout layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet clean
+.PHONY: all seq tables layout merged layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet clean
 
-all: seq tables layout
+all: seq tables layout merged
 
 # sequencer: synthesis to the kit's cells, then a SPICE subcircuit
 seq: build/seq/seq.spice build/seq/seq_run.ic
@@ -33,6 +33,14 @@ build/layout/.gdstk:
 
 build/layout/%.gds: layout/%.py layout/devices.py cells/%.spice | build/layout/.gdstk
 	$(LAYOUT_PYTHON) layout/$*.py $@
+
+# Magic's extraction with the parallel fingers of each device merged, which the sign-off simulates: it
+# is the same circuit with a third of the devices, so the extracted benches run three to ten times faster
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds layout/extract.toml scripts/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # layout pictures, committed beside their generator
 layout-png: layout

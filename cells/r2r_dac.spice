@@ -30,16 +30,16 @@ XMP vdd a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 * of its inner nodes, so that the code delay follows the early phase over corners.
 * y is the inverse of d, and high in power-down.
 .subckt r2r_dac_early d pdb y vdd vss
-x1 d pdb n1 vdd vss r2r_dac_nand2 wn=2u wp=2u $ XCKN
+x1 d pdb n1 vdd vss r2r_dac_nand2 wn=4u wp=4u $ XCKN
 x2 n1 n2 vdd vss r2r_dac_inv wn=1u wp=2u $ XCKP
-x3 n2 vdd n3 vdd vss r2r_dac_nand2 wn=2u wp=2u $ XA1
+x3 n2 vdd n3 vdd vss r2r_dac_nand2 wn=2u wp=4u $ XA1
 x4 n3 vdd n4 vdd vss r2r_dac_nand2 wn=1.5u wp=1.5u $ XSAEP
 x5 n4 y vdd vss r2r_dac_inv wn=3u wp=6u $ XSAEB
 
 * loads
-xl1 n1 vdd vss r2r_dac_load wn=3u wp=2u $ XA2 input
+xl1 n1 vdd vss r2r_dac_load wn=3u wp=4u $ XA2 input
 xl3a n3 vdd vss r2r_dac_load wn=4u wp=6u $ XE1
-xl3b n3 vdd vss r2r_dac_load wn=1u wp=2u $ XL11
+xl3b n3 vdd vss r2r_dac_load wn=1.5u wp=3u $ XL11
 XMY vdd y vdd vdd sg13_lv_pmos w=35u l=0.13u ng=8 as=7.963p ad=6.65p ps=47.39u pd=38.04u $ gate of the VCM switch (sdh_network XMEA)
 XCW y vss cap_cmim w=4.5u l=4.5u $ 31 fF: the drawn SAEB wire in sdh_network (21 fF extracted) and the estimate between the blocks.
 * A MIM rather than a MOS gate, because a wire's capacitance does not change with the voltage on it.
