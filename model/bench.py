@@ -2,6 +2,7 @@
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -16,7 +17,7 @@ MIDSCALE = 128
 
 def build(folder, header, netlist, vdd):
     """The buffer's parameters and the ladder's levels (relative to VCM), from the three block runs."""
-    ladder = [level - VCM for level in blocks.ladder_levels(blocks.simulate("ladder", folder, header, netlist), vdd)]
+    ladder = [level - VCM for level in blocks.ladder_levels(blocks.ladder_run(folder, header, netlist), vdd)]
     ota = blocks.simulate("ota", folder, header, netlist)
     buffer_run = blocks.simulate("buffer", folder, header, netlist)
     caps = blocks.capacitances(netlist, blocks.ROOT / "cells" / "bonhold.spice", os.environ.get("SIGNOFF_CAP", "typ"))
@@ -72,6 +73,8 @@ def inl_bench(folder, header, netlist, vdd, temp):
     ideal = MIDSCALE * LSB - 0.4
     print(f"inl_lsb = {inl:.6g}")
     print(f"ladder_inl_lsb = {sdh.end_point_inl(ladder):.6g}")
+    no_routes = blocks.ladder_levels(folder / "ladder", vdd, "ladder_no_routes.txt")
+    print(f"ladder_inl_no_routes_lsb = {sdh.end_point_inl(no_routes):.6g}")
     print(f"offset_mv = {((held['A'] + held['B']) / 2 - ideal) * 1e3:.6g}")
     print(f"f20_mv = {sdh.f20(held['A'], held['B']) * 1e3:.6g}")
     print(f"noise_uv = {noise_uv(buffer, ota, temp):.6g}")
@@ -123,6 +126,10 @@ def main(argv):
         raise blocks.BlockError("usage: bench.py inl|ramp16")
     folder, header, netlist, vdd, temp = blocks.environment()
     (inl_bench if argv[1] == "inl" else ramp16_bench)(folder, header, netlist, vdd, temp)
+    with open(folder / "cpu.txt", "w") as out:
+        for name, seconds in blocks.CPU.items():
+            out.write(f"{name} {seconds:.2f}\n")
+        out.write(f"python {time.process_time():.2f}\n")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
+import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -13,12 +15,18 @@ import measure  # noqa: E402
 import sdh  # noqa: E402
 
 VCM = 0.8
+ROUTES = ROOT / "build" / "layout" / "r2r_dac_routes.txt"
+ROUTE_NAMES = ("vrefh_route_ohm", "vrefl_route_ohm")
 # the buffer deck's holds: slot 1 gives the levels before slot 2; in slots 2 to 7 each branch holds each
 # sampled level once
 BUFFER_SLOTS = range(1, 8)
 NETS = ("xa", "xb", "la", "lb", "inn", "vout", "vlad")
 # top-level names of the ports of the blocks whose capacitances the charge equation reads
 PORTS = {"sdh_network": {}, "ota": {"out": "vout", "inp": "vcm"}}
+
+
+# user CPU seconds of each deck's ngspice run, written beside the run's figures
+CPU = {}
 
 
 class BlockError(Exception):
@@ -41,19 +49,26 @@ def environment():
     return folder, header, netlist, vdd, temp
 
 
-def simulate(name, folder, header, netlist, extra=None):
-    """Run one of the model's decks in its own folder under the run's folder; returns that folder."""
+def simulate(name, folder, header, netlist, extra=None, values=None):
+    """Run one of the model's decks in its own folder under the run's folder; returns that folder. values
+    replaces @KEY@ in the deck for each of its keys."""
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     text = (Path(__file__).parent / f"{name}.sp").read_text()
     text = text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@ROOT@", str(ROOT))
+    for key, value in (values or {}).items():
+        text = text.replace(f"@{key}@", str(value))
+    if re.search(r"@[A-Z_]+@", text):
+        raise BlockError(f"model/{name}.sp keeps a placeholder that nothing replaced")
     (work / "run.sp").write_text(text)
     for file_name, content in (extra or {}).items():
         (work / file_name).write_text(content)
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(work / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
+    CPU[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log_text = (work / "run.log").read_text(errors="replace")
     if done.returncode != 0:
         raise BlockError(f"ngspice failed on {name} (exit {done.returncode}), see {work / 'run.log'}")
@@ -82,21 +97,68 @@ def read_plain(path):
             for name, at in places.items()}
 
 
-def ladder_levels(work, vdd):
-    """The ladder's level of each code, from the DC points in the order that the deck applied the codes."""
-    wave = read_plain(work / "ladder.txt")
-    names = ["vlad"] + [f"d{bit}" for bit in range(8)]
-    if any(name not in wave for name in names) or len(wave["vlad"]) != sdh.CODES:
-        raise BlockError(f"{work / 'ladder.txt'} does not hold {sdh.CODES} ladder levels with their bits")
+def ladder_levels(work, vdd, name="ladder.txt"):
+    """The ladder's level of each code, from the DC points in the order that the deck applied the codes; a
+    switch input S is low for a code bit that is set."""
+    wave = read_plain(work / name)
+    names = ["vlad"] + [f"s{bit}" for bit in range(8)]
+    if any(column not in wave for column in names) or len(wave["vlad"]) != sdh.CODES:
+        raise BlockError(f"{work / name} does not hold {sdh.CODES} ladder levels with their switch inputs")
     levels = {}
     for index, level in enumerate(wave["vlad"]):
-        bits = [wave[f"d{bit}"][index] for bit in range(8)]
-        if any(0.1 * vdd < value < 0.9 * vdd for value in bits):
-            raise BlockError(f"a bit of DC point {index} of the ladder is not at a rail")
-        levels[sum((value > vdd / 2) << bit for bit, value in enumerate(bits))] = level
+        switches = [wave[f"s{bit}"][index] for bit in range(8)]
+        if any(0.1 * vdd < value < 0.9 * vdd for value in switches):
+            raise BlockError(f"a switch input of DC point {index} of the ladder is not at a rail")
+        levels[sum((value < vdd / 2) << bit for bit, value in enumerate(switches))] = level
     if len(levels) != sdh.CODES:
         raise BlockError(f"the ladder's DC points hold {len(levels)} different codes, not {sdh.CODES}")
     return [levels[code] for code in range(sdh.CODES)]
+
+
+def ladder_cells(schematic=ROOT / "cells" / "r2r_dac.spice"):
+    """The subcircuits r2r_dac_leg and r2r_dac_ladder as the schematic writes them. The ladder deck takes them
+    from there, because the netlist of a drawn r2r_dac is one flat extraction."""
+    text = Path(schematic).read_text()
+    found = []
+    for name in ("r2r_dac_leg", "r2r_dac_ladder"):
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+        if not match:
+            raise BlockError(f"{schematic} has no subcircuit {name}")
+        found.append(match[0])
+    return "\n\n".join(found) + "\n"
+
+
+def read_routes(path=ROUTES):
+    """Resistance in ohm of the VREFH and VREFL routes, from the two lines that r2r_dac's layout script
+    writes from the drawn squares."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} is missing: the drawn r2r_dac gives the reference routes' resistance")
+    lines = path.read_text().splitlines()
+    routes = {}
+    for number, line in enumerate(lines, 1):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match[2]) if match else None
+        except ValueError:
+            value = None
+        if not match or match[1] not in ROUTE_NAMES or match[1] in routes or value is None:
+            raise BlockError(f"{path}:{number}: {line!r} is not one of {' = NUMBER, '.join(ROUTE_NAMES)} = NUMBER")
+        if not math.isfinite(value) or value < 0:
+            raise BlockError(f"{path}:{number}: {match[1]} = {match[2]} is no resistance")
+        routes[match[1]] = value
+    if len(lines) != len(ROUTE_NAMES) or len(routes) != len(ROUTE_NAMES):
+        raise BlockError(f"{path} must hold exactly the lines {' = NUMBER and '.join(ROUTE_NAMES)} = NUMBER, and holds {len(lines)}")
+    return routes["vrefh_route_ohm"], routes["vrefl_route_ohm"]
+
+
+def ladder_run(folder, header, netlist, routes_path=ROUTES):
+    """The ladder deck with the drawn routes; ladder.txt holds the levels with them, ladder_no_routes.txt
+    the levels with both routes shorted."""
+    vrefh_route, vrefl_route = read_routes(routes_path)
+    # ngspice refuses a resistor of 0 ohm
+    values = {"VREFH_ROUTE": max(vrefh_route, 1e-6), "VREFL_ROUTE": max(vrefl_route, 1e-6)}
+    return simulate("ladder", folder, header, netlist, extra={"ladder_cells.spice": ladder_cells()}, values=values)
 
 
 def ota_error(work):

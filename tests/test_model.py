@@ -116,10 +116,10 @@ def test_garbled_simulator_output_fails(tmp_path):
         blocks.read_plain(garbled)
     short = tmp_path / "short"
     short.mkdir()
-    header = " v-sweep v(vlad) " + " ".join(f"v(d{bit})" for bit in range(8)) + "\n"
+    header = " v-sweep v(vlad) " + " ".join(f"v(s{bit})" for bit in range(8)) + "\n"
 
     def row(index, code):
-        return f" {index} {0.4 + code / 640} " + " ".join("1.2" if code >> bit & 1 else "0" for bit in range(8)) + "\n"
+        return f" {index} {0.4 + code / 640} " + " ".join("0" if code >> bit & 1 else "1.2" for bit in range(8)) + "\n"
 
     (short / "ladder.txt").write_text(header + "".join(row(code, code) for code in range(255)))
     with pytest.raises(blocks.BlockError, match="256"):
@@ -171,3 +171,41 @@ def test_capacitances_read_from_a_netlist(tmp_path, monkeypatch):
     assert caps[("xa", "lb")] == pytest.approx(0.1e-15, rel=1e-9)
     assert caps[("xa", sdh.FIXED)] == pytest.approx(2e-15, rel=1e-9)
     assert caps[("inn", sdh.FIXED)] == pytest.approx(4e-15, rel=1e-9)
+
+
+def test_routes_known_answer():
+    assert blocks.read_routes(ROOT / "tests/cases/r2r_dac_routes.txt") == (0.21, 0.185)
+
+
+def test_missing_routes_fail(tmp_path):
+    with pytest.raises(blocks.BlockError, match="missing"):
+        blocks.read_routes(tmp_path / "r2r_dac_routes.txt")
+
+
+def test_garbled_routes_fail(tmp_path):
+    with pytest.raises(blocks.BlockError, match=r"r2r_dac_routes_garbled.txt:2: .* is not one of"):
+        blocks.read_routes(ROOT / "tests/cases/r2r_dac_routes_garbled.txt")
+    routes = tmp_path / "routes.txt"
+    for text, message in (("vrefh_route_ohm = 0.2\nvrefh_route_ohm = 0.2\n", ":2: "),
+                          ("vrefh_route_ohm = 0.2\nvrefl_route_ohm = 0.2x\n", ":2: "),
+                          ("vrefh_route_ohm = 0.2\nvrefl_route_ohm = -0.2\n", "no resistance"),
+                          ("vrefh_route_ohm = 0.2\nvrefl_route_ohm = nan\n", "no resistance"),
+                          ("vrefh_route_ohm = 0.2\n", "and holds 1"),
+                          ("vrefh_route_ohm = 0.2\nvrefl_route_ohm = 0.2\n\n", ":3: "),
+                          ("", "and holds 0")):
+        routes.write_text(text)
+        with pytest.raises(blocks.BlockError, match=message):
+            blocks.read_routes(routes)
+
+
+def test_ladder_cells_follow_the_schematic(tmp_path):
+    text = blocks.ladder_cells()
+    assert text.lower().count(".subckt") == 2 and text.lower().count(".ends") == 2
+    assert "XR7B M7 VLAD VSS rppd w=3u l=34.5u b=0" in text
+    # a slip in the schematic's ladder reaches the model
+    schematic = tmp_path / "r2r_dac.spice"
+    schematic.write_text((ROOT / "cells/r2r_dac.spice").read_text().replace("XR7B M7 VLAD VSS rppd w=3u l=34.5u", "XR7B M7 VLAD VSS rppd w=3u l=37.5u"))
+    assert "l=37.5u" in blocks.ladder_cells(schematic)
+    schematic.write_text(".subckt r2r_dac_leg in out vrefh vrefl vss\n.ends r2r_dac_leg\n")
+    with pytest.raises(blocks.BlockError, match="no subcircuit r2r_dac_ladder"):
+        blocks.ladder_cells(schematic)
