@@ -62,6 +62,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+save v(clk) v(vout) v(inn) v(sig)
 run
 wrdata tran.txt v(clk) v(vout) v(inn) v(sig)
 .endc

@@ -28,8 +28,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* a bracket of 0.38 to 0.82 V at the output, then 1000 points across it
-dc vinp 0.77 0.83 0.1m
+* The output crosses 0.38 to 0.82 V within a fraction of a millivolt at the input. A coarse sweep finds
+* that span to within a step, a finer one brackets it, and 250 points then cover it with 5 % to spare.
+dc vinp 0.785 0.815 1m
 let lo = 1e99
 let hi = 1e99
 meas dc lo when v(out)=0.38 rise=1
@@ -38,10 +39,21 @@ if lo > 1e98 or hi > 1e98
   echo "Error: model ota: the output does not cross 0.38 to 0.82 V"
   quit 1
 end
+let start = lo - 1m
+let stop = hi + 1m
+dc vinp $&start $&stop 40u
+let lo = 1e99
+let hi = 1e99
+meas dc lo when v(out)=0.38 rise=1
+meas dc hi when v(out)=0.82 rise=1
+if lo > 1e98 or hi > 1e98
+  echo "Error: model ota: the finer sweep misses 0.38 to 0.82 V"
+  quit 1
+end
 let margin = 0.05*(hi - lo)
 let start = lo - margin
 let stop = hi + margin
-let step = (stop - start)/1000
+let step = (stop - start)/250
 dc vinp $&start $&stop $&step
 wrdata ota.txt v(inp) v(inn) v(out)
 let mid = 1e99
