@@ -14,6 +14,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+save v(clk) v(vout) v(xdut.ug) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(vrefh) v(vrefl) v(pd)
+save v(vdd) i(vdd) v(vrefh_src) i(vrefh) v(vrefl_src) i(vrefl) v(vcm_src) i(vcm) v(ibias)
 run
 
 * active power over 16 whole CLK periods

@@ -26,13 +26,15 @@ rd7 d7_src d7 100
 vpd pd_src 0 pwl(0 {vdd} 102n {vdd} 102.2n 0 1010n 0 1010.2n {vdd} 1302n {vdd} 1302.2n 0)
 rpd pd_src pd 100
 
-.tran 0.1n 2205n
+* the run ends two whole holds after the second READY
+.tran 0.1n 2110n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+save v(clk) v(vout) v(xdut.ug) v(ready) v(pd) i(vdd) i(vrefh) i(vcm)
 run
 
 * power-down current over four whole CLK periods
@@ -41,6 +43,6 @@ meas tran i_total avg supply_current from=1055.1n to=1255.1n
 let ipd_ua = 1e6*i_total
 print ipd_ua
 
-wrdata chain.txt v(clk) v(vout) v(xdut.ug) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(vrefh) v(vrefl) v(pd)
+wrdata chain.txt v(clk) v(vout) v(xdut.ug) v(ready) v(pd)
 .endc
 .end
