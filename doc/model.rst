@@ -9,7 +9,7 @@ Equations
 All levels are relative to VCM. Branch b holds in sample n the level x[n-1] that it sampled in sample n-1, while the other branch samples x[n].
 
 Ladder
-  x[c] is the ladder's DC level of code c, taken from the 256-code sweep of r2r_dac (``model/ladder.sp``). It carries the resistor and switch mismatch of every leg, and the state-dependent on-resistance of the leg switches. The leg weights alone (x[0] plus the sum of the single-bit steps) miss the sweep by up to 0.14 LSB at tt, so the model takes the sweep.
+  x[c] is the ladder's DC level of code c, taken from a 256-code sweep of r2r_dac's legs and resistors (``model/ladder.sp``). It carries the resistor and switch mismatch of every leg, the state-dependent on-resistance of the leg switches, and the resistance of the reference routes. The leg weights alone (x[0] plus the sum of the single-bit steps) miss the sweep by up to 0.14 LSB at tt, so the model takes the sweep.
 
 Summing node
   In the hold, the amplifier plate X of branch b and INN form one node S. X was left at VCM when its VCM switch opened at the end of sampling, and INN kept its charge from the end of the other branch's hold. With v- the levels of the nets at those instants and v+ their levels at the end of the hold,
@@ -42,17 +42,28 @@ Block runs
      - Block
      - Gives
    * - ``model/ladder.sp``
-     - r2r_dac
-     - the level of each of the 256 codes at DC. The codes are applied in Gray order and read back from the bits, because each DC point that flips a gate chain at 27 C and below needs about 200 Newton iterations
+     - r2r_dac_ladder, the legs and resistors of r2r_dac
+     - the level of each of the 256 codes at DC, with the reference routes and again with both routes shorted. The switch inputs S0 to S7 are driven from the rails through 100 ohm (S is low for a set code bit), so no gate chain flips between DC points
    * - ``model/ota.sp``
      - ota, loaded by 0.5 pF and Cy
-     - e(y) from a 1000-point open-loop sweep across 0.38 to 0.82 V, the open-loop gain from INN and the input-referred noise at 0.6 V
+     - e(y) from a 250-point open-loop sweep across 0.38 to 0.82 V at the output (bracketed first by a 1 mV and a 40 uV sweep), the open-loop gain from INN and the input-referred noise at 0.6 V
    * - ``model/buffer.sp``
      - ota, clkgen and sdh_network, joined as in the top cell
      - one 205 ns transient, with the sampled level stepping 0.6, 0.4, 0.8 V through the ladder's output resistance; q_b at each level from the charge equation of the holds of slots 2 to 7, a parabola through the three
    * - the netlist
      - sdh_network, ota, the top cell's wires
      - the capacitances between X, L of both branches, INN, VOUT and VLAD, and from each to all other nets. The MOSFETs' junction and overlap capacitances are left out: on these nets they join only supplies and gate lines, and enter through the 1/A terms alone
+
+The ladder deck takes the subcircuits r2r_dac_leg and r2r_dac_ladder from the schematic cells/r2r_dac.spice and not from signoff's netlist, because the netlist of a drawn r2r_dac is one flat extraction without them. Extraction is capacitance only and the DC levels do not depend on capacitance, so the schematic legs serve the model after r2r_dac is drawn, and a fault planted in the legs or resistors of cells/r2r_dac.spice reaches the model either way.
+
+The references reach the ladder through the bench's 2 ohm sources and the resistance of the VREFH and VREFL routes in series. r2r_dac's layout script computes the routes from the drawn squares and writes them to build/layout/r2r_dac_routes.txt, in exactly two lines:
+
+.. code-block:: text
+
+   vrefh_route_ohm = 0.2
+   vrefl_route_ohm = 0.2
+
+The model bench fails when the file is missing or holds anything else. It prints the ladder's INL with the routes (ladder_inl_lsb) and with both routes shorted (ladder_inl_no_routes_lsb), from the same mismatch sample, so that each run shows what the routes cost. The leg gates draw no current at DC, so the drivers' on-resistance sets nothing, and 100 ohm stands for it as for every bench's pins.
 
 The OTA comes first in ``model/ota.sp`` and ``model/buffer.sp``, so both runs draw the same mismatch for it. The model prints how far the two agree (ota_match_uv): the OTA's static error at each held level against INN's level in the transient. It was 7 to 32 uV in the runs below, against an offset sigma of 1.85 mV, so both runs hold the same device.
 
@@ -68,37 +79,45 @@ Results
      - ss_hot
      - ff_hot
      - Run
-   * - model.inl_lsb, no mismatch
+   * - model.inl_lsb, no mismatch (the row inl_nominal)
+     - 0.200
+     - 0.161
+     - 0.114
+     - 0.138
+     - ``signoff sim signoff/bonhold.toml model --corner CORNER --samples 0`` on commit 0a69550, ota and sdh_network extracted, 0.2 ohm on each reference route
+   * - model.ladder_inl_lsb (the ladder alone, with the routes)
      - 0.191
-     - 0.157
-     - 0.106
+     - 0.162
+     - 0.117
      - 0.134
-     - ``signoff sim signoff/bonhold.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0``
-   * - model.ladder_inl_lsb (the ladder alone)
+     - same runs
+   * - model.ladder_inl_no_routes_lsb (the ladder alone, routes shorted)
      - 0.185
      - 0.157
      - 0.108
      - 0.128
-     - same run
+     - same runs
    * - model.offset_mv at code 128
-     - -0.97
-     - -1.72
-     - -0.44
-     - -0.41
-     - same run
+     - -0.90
+     - -1.65
+     - -0.37
+     - -0.31
+     - same runs
    * - model.noise_uv (estimate)
-     - 303
+     - 304
      - 259
      - 322
      - 371
-     - same run
+     - same runs
 
-With 20 mismatch samples at every corner (the row inl), the sign-off run above gives 0.09 to 0.35 LSB, worst at tt sample 6; the datasheet plots it against code.
+The 0.2 ohm on each route adds 0.005 to 0.009 LSB to the ladder's INL at these corners.
+
+With 20 mismatch samples at every corner (the row inl), the sign-off run of .ci/run on a clean clone of commit 1176582, without the routes, gave 0.09 to 0.35 LSB, worst at tt sample 6; the datasheet plots it against code.
 
 Agreement with the transistors (ramp16)
 ---------------------------------------
 
-ramp16 runs the whole chain (ota and sdh_network extracted) on the codes 0, 17, ... 255 and the model on the same codes with the parameters of its own block runs. In the sign-off run of .ci/run on a clean clone of commit 1176582 (``signoff run signoff/bonhold.toml``), the worst difference of the held levels is 0.137 mV (agree_mv), at code 255 in branch B, and the mean -0.03 mV, the model above the chain; every other code agrees within 0.05 mV. On the layout before the spine of sdh_network was redrawn, ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` gave 0.115 mV.
+ramp16 runs the whole chain (ota and sdh_network extracted) on the codes 0, 17, ... 255 and the model on the same codes with the parameters of its own block runs. In the sign-off run of .ci/run on a clean clone of commit 1176582 (``signoff run signoff/bonhold.toml``), the worst difference of the held levels is 0.137 mV (agree_mv), at code 255 in branch B, and the mean -0.03 mV, the model above the chain; every other code agrees within 0.05 mV. On the layout before the spine of sdh_network was redrawn, ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` gave 0.115 mV. With the ladder deck on r2r_dac_ladder and 0.2 ohm on each reference route in the model's ladder (the chain's schematic r2r_dac has none), the same command on commit 431c62d gave 0.129 mV, mean -0.034 mV.
 
 A first cut took the charges from the holds of slots 1 to 6. The first hold follows a sample taken before the bootstrap capacitors were charged, so the charge it gave branch A at 0.6 V was wrong, and branch A missed the chain by up to 0.49 mV in mid-range. Taking the charges from slots 2 to 7 mended it.
 
