@@ -164,7 +164,7 @@ Each chain bench saves only the nodes that scripts/measure.py and its own measur
      - 802
      - 836
 
-"Before" is commit 1f22784 for chain_step and wake, and for midscale the same tree with the saves but the old end (the saves alone change nothing in a waveform). The held levels of midscale differ by up to 0.03 mV from hold to hold at a constant code (branch B alternates between two levels with a period of four samples, and the first valid hold of branch A lies 0.035 mV low), so the mean over five holds moves offset_mv by 0.015 mV and f20_mv by 0.006 mV against the mean over nine. glitch_mv does not move. wake's figures come from the first 2110 ns, which both runs simulate alike.
+"Before" is commit 1f22784 for chain_step and wake, and for midscale the same tree with the saves but the old end (the saves alone change nothing in a waveform). The held levels of midscale differ by up to 0.03 mV from hold to hold at a constant code (branch B alternates between two levels with a period of four samples, and the first valid hold of branch A lies 0.035 mV low), so the mean over five holds moves offset_mv by 0.015 mV and f20_mv by 0.006 mV against the mean over nine. glitch_mv does not move. wake's figures come from the first 2110 ns, which both runs simulate alike. At ss_cold the trimmed wake (commit 431c62d) gives wake_us 0.7575 us, ipd_ua 0.966 uA and VOUT from 0.378 to 0.825 V, and takes 946 s.
 
 None of the three meets its target, and midscale comes closest, at 110 s against 70. chain_step has no time to cut, and the saves change the CPU time by less than the spread between runs of one deck. What is left in each chain bench is the transient itself: chain_step takes 18584 timepoints, of which 10072 are held to the 0.1 ns largest step between the CLK edges, and wake 29924. A 0.25 ns largest step (``.tran 0.1n 1105n 0 0.25n``) cut chain_step to 12570 timepoints, but its CPU time only to 503 s, because most of the time goes into the iterations at the edges, and it moved settle_lsb from 0.0844 to 0.0964 LSB and overshoot_pct from 4.06 to 4.67 %, so it is not taken. The same largest step in wake (``.tran 0.1n 2110n 0 0.25n``) cut it to 18107 timepoints and 593 s, still over its target, with wake_us unchanged, VOUT's range within 0.03 mV and ipd_ua at 1.1497 against 1.1394 uA. It is not taken either.
 
