@@ -151,4 +151,4 @@ The gap at ff_hot and the edge to hold at ss_hot are again within 16 ps and 40 p
 
 chain_step at tt with ota, sdh_network and clkgen extracted (`signoff sim`, same copy of the configuration) gives a settle error of 0.086 LSB, a memory of 0.113 LSB, function_corners of 1.32 mV, an overshoot of 3.99 % and 1.047 mW, against 0.084 LSB, 0.119 LSB, 1.26 mV, 4.06 % and 1.04 mW with the schematic clkgen. r2r_delay with the extracted clkgen and the schematic r2r_dac gives a code-delay margin of 0.619 ns at ff_hot and 1.092 ns at ss_hot.
 
-The planted fault clkgen_late_early_phase now rebuilds the GDS (`make build/layout/clkgen.gds`), since the layout script reads the netlist. On a patched copy of the tree, clkgen_timing gives an early lead of -0.058 ns at ff_hot and -0.083 ns at tt (`signoff sim signoff/bonhold.toml clkgen_timing`), against 0.072 and 0.101 ns without the patch.
+The planted fault clkgen_late_early_phase now redraws and extracts the cell again (`make build/merged/clkgen.spice`), since the layout script reads the netlist. On a patched copy of the tree, clkgen_timing gives an early lead of -0.058 ns at ff_hot and -0.083 ns at tt (`signoff sim signoff/bonhold.toml clkgen_timing`), against 0.072 and 0.101 ns without the patch.

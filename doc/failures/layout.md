@@ -158,3 +158,21 @@ Failure: `make all` in one tree while .ci/run drew the layouts of a clean clone 
 Cause: the kit's PCell library writes each preprocessed PCell module under a fixed name in the temporary folder and removes it after loading, so two KLayout runs at once remove each other's files. `make -j` on one tree would meet the same, and two scripts drawing the same device also shared one temporary GDS name.
 
 Fix: layout/devices.py runs each KLayout in a temporary folder of its own under build/layout/devices, with TMPDIR pointed at it and its script and GDS inside it, and moves the GDS into the cache when it is done. `make -j2 layout` on an empty build/layout then ran both cells at once, and ``signoff run signoff/bonhold_core.toml --only drc,lvs,pex`` passed with extracted netlists equal byte for byte to those of the .ci/run of commit 1176582.
+
+## Extracted benches three to ten times slower than the schematic
+
+Failure: with r2r_dac and clkgen drawn, r2r_dc took 781 CPU s at tt against 80 s on the schematic, clkgen_timing 247 s against 61 s, and chain_step 1344 s with r2r_dac extracted against 447 s with only ota and sdh_network extracted (`signoff sim` at tt with each layout key in a scratch copy of the configuration, the machine shared). With all four cells extracted, CI's chain benches and their mismatch samples could not fit the 30-minute aim.
+
+Cause: Magic extracts every finger of a multi-finger device as a device of its own, so the drawn cells held 1546 MOSFETs (r2r_dac 954, clkgen 298, ota 188, sdh_network 106) where the schematics hold one instance with ng fingers. The kit's own KLayout LVS combines such parallel devices by default (its combine_devices step).
+
+Fix: scripts/merge_fingers.py merges each set of parallel fingers of Magic's extraction (the same nets, with drain and source in either order, the same model, length and finger width) into one device with the fingers' total width, ng and junction areas and perimeters, and leaves every capacitor and other line as it is. `make merged` runs `signoff extract layout/extract.toml CELL` and the script for each drawn cell, and both configurations simulate build/merged/CELL.spice through their `extracted` keys. signoff's pex check takes these netlists (they match the schematics and keep all of Magic's capacitance). The cells now hold 497 MOSFETs (r2r_dac 268, clkgen 134, sdh_network 52, ota 43).
+
+| Bench at tt | Magic's extraction | Fingers merged |
+|---|---|---|
+| r2r_dc, r2r_dac extracted: CPU | 781 s | 76 s |
+| r2r_dc: inl_sw_lsb, drn_d7_ohm | 0.1849578 LSB, 4.499342 ohm | 0.1849578 LSB, 4.499320 ohm |
+| ota_gain, ota extracted: gain_0v60_db, idd_ma | 73.296 dB, 0.78276 mA | 73.296 dB, 0.78276 mA |
+| ota_ac: ugf_mhz, pm_hold_deg, restart_ns | 174.76 MHz, 59.53 deg, 55.6 ns | 184.55 MHz, 60.63 deg, 49.6 ns |
+| clkgen_timing, ff_hot: gap_ns | 0.316 ns | 0.307 ns |
+
+DC figures agree to five digits or better. The OTA's crossing is 5.6 % higher with the fingers merged. Both netlists carry the same junction areas, perimeters and wiring capacitance, so the difference lies in how the device model treats one device of ng fingers against ng devices of one finger; which of the two parts of the model moves the crossing was not isolated. ota_gain and ota_ac came from `signoff sim signoff/bonhold.toml ota_gain ota_ac --corner tt` with and without the extracted keys, r2r_dc from its run folder with each netlist, and clkgen_timing from the clkgen failure note (Magic's extraction) and `signoff sim` with the merged netlists.
