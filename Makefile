@@ -80,7 +80,7 @@ chain: all
 	signoff sim $(CONFIG) chain_step chain_seq --corner tt
 
 # chain_step from power-down at typical, outside CI: the sequencer wakes the chain before the pattern
-chain-from-pd: seq layout
+chain-from-pd: all
 	signoff sim benches/chain_from_pd.toml chain_from_pd --corner tt --out build/chain_from_pd
 
 signoff: all
@@ -94,7 +94,7 @@ crossings: all
 	signoff sim benches/crossings.toml chain_seq --corner ss_cold --out build/crossings/chain_seq
 
 # power-down current of each block from each supply pin at ff_hot, outside CI (benches/pd.toml includes nothing locked)
-pd-breakdown: seq layout
+pd-breakdown: all
 	signoff sim benches/pd.toml pd_breakdown --corner ff_hot --out build/pd_breakdown
 
 plots:

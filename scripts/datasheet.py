@@ -204,9 +204,9 @@ def bench_cells(folder, bench):
         raise DatasheetError(f"{netlist} is missing, so the source of {bench} can't be told")
     cells = {}
     for line in netlist.read_text(errors="replace").splitlines():
-        match = re.match(r"^\* (\w+)(, extracted by Magic)?$", line)
+        match = re.match(r"^\* (\w+)(, extracted by (Magic|the project))?$", line)
         if match:
-            cells[match.group(1)] = bool(match.group(2))
+            cells[match.group(1)] = cells.get(match.group(1), False) or bool(match.group(2))
     return cells
 
 
@@ -596,7 +596,7 @@ def write(build, doc):
         "    VREFH, VREFL --'                             VCM --'     ^                      |\n"
         "                                                             '-------- VOUT --------'\n"
         "    IBIAS --> ota bias mirror\n"
-        "    PD --> ota, r2r_dac, sdh_network, clkgen (power-down)\n\n")
+        "    PD --> ota, r2r_dac, clkgen (power-down); seq --CLAMP--> sdh_network (VOUT on VREFL)\n\n")
 
     # pins
     text.append(section("Pins"))
@@ -635,12 +635,14 @@ def write(build, doc):
     text.append(electrical_table(project_rows))
     text.append(
         "\nSource is read from the cell netlist of each bench's run folder, in which the sign-off names every cell "
-        "that the bench instantiates and marks those extracted by Magic. The netlist column of values.csv says "
+        "that the bench instantiates and marks those extracted. The netlist column of values.csv says "
         "'configured' for decks whose netlist it does not name and 'schematic' for some decks that simulate the "
-        "extracted cells, so it is not used. ota and sdh_network are extracted wherever a bench instantiates them, "
-        "because signoff/bonhold.toml gives both their layouts; this includes ota_gain, which simulates the drawn ota, "
-        "and clkgen_timing, whose clock generator drives the drawn sdh_network as its load. r2r_dac, clkgen and the "
-        "sequencer's standard cells are always schematic. The model rows come from the Python model, whose "
+        "extracted cells, so it is not used. r2r_dac, ota, sdh_network and clkgen are extracted wherever a bench "
+        "instantiates them, because signoff/bonhold.toml gives their layouts, as Magic's extraction with the parallel "
+        "fingers of each device merged (scripts/merge_fingers.py). The sequencer's standard cells and the wires "
+        "between the blocks are schematic estimates until the macro is drawn. The model's ladder deck takes the "
+        "ladder's legs and resistors from the schematic with the drawn reference routes. The model rows come from the "
+        "Python model, whose "
         "parameters come from block runs at the same corner, and the sequencer's logic rows from its RTL in Icarus "
         "and from the stock flow's routed netlist.\n\n")
     text.append("Rows not met in this run, with the best figure and the reason that signoff/pending gives:\n\n")
@@ -687,7 +689,7 @@ def power_down(folder):
         raise DatasheetError(f"{log} prints no {', '.join(missing)}")
     text.append("Current into each supply pin in power-down at ff_hot, CLK running, averaged over the wake bench's "
                 "window, from ``make pd-breakdown`` (``signoff sim benches/pd.toml pd_breakdown --corner ff_hot``; "
-                "ota and sdh_network extracted, r2r_dac, clkgen and the sequencer's cells schematic). IBIAS is the "
+                "the four analog blocks extracted, the sequencer's cells schematic). IBIAS is the "
                 "bench's 20 uA, shunted to VSS in power-down; the stretch row counts VDD, VREFH and VCM.\n\n")
     rows = [[block, pin.upper(), number(figures[f"{block}_{pin}_ua"])] for block, pin in PD_PINS]
     rows.append(["sum of VDD, VREFH and VCM (ipd_ua)", "", number(figures["ipd_ua"])])
@@ -707,7 +709,7 @@ def model_agreement(folder, command):
         "The Python model in model/ (doc/model.rst) takes the ladder's 256 DC levels, the OTA's open-loop transfer "
         "and the charge that each branch leaves on the summing node from block runs at the same corner and sample, "
         "and solves the charge equation of each hold. Against the whole chain on transistors at tt (ramp16 of "
-        f"``{command}``, ota and sdh_network extracted) its held levels of the 16-code ramp agree within "
+        f"``{command}``, {source_of(folder, 'ramp16').replace('model against ', '')}) its held levels of the 16-code ramp agree within "
         f"{number(figures['agree_mv'])} mV (mean {number(figures.get('agree_mean_mv', float('nan')))} mV). On the "
         f"codes of chain_step it gives a previous-code memory of {number(figures.get('model_memory_lsb', float('nan')))} "
         "LSB; with each coupling left out in turn:\n\n")
@@ -747,20 +749,22 @@ def timing(folder, values, by_name, command, corners):
                           [[corner, number(figures["early_ns"]), number(figures["delay_ns"]),
                             number(figures.get("margin_ns")), number(figures.get("settle_ns"))]
                            for corner, figures in delays.items()]))
-    text.append(f"\nThese are the r2r_delay figures of ``{command}`` (schematic r2r_dac and clkgen).\n\n")
+    text.append(f"\nThese are the r2r_delay figures of ``{command}``, {source_of(folder, 'r2r_delay')}.\n\n")
 
     wake_folder = folder / "spec/wake/tt"
     wakes, entries = wake_events(wake_folder)
     text.append(
         "PD asserts asynchronously in any phase. The OTA's bias is switched off and IBIAS shunted to VSS, the ladder "
-        "legs go to VREFL, CLK is stopped at the clock generator's input, VOUT is tied to VREFL and READY falls. "
-        "Only the two flops of the release synchroniser stay clocked. ")
+        "legs go to VREFL, CLK is stopped at the clock generator's input, the buffer is parked in unity gain (UG "
+        "high), VOUT is tied to VREFL (CLAMP high) and READY falls. Only the two flops of the release synchroniser "
+        "stay clocked. ")
     for entry, ready_fall in entries:
         text.append(f"In the wake run at tt, READY fell {number(ready_fall - entry) if ready_fall else 'never'} ns "
                     f"after PD rose at {entry:.1f} ns. ")
     text.append("\n\n")
     text.append(
-        f"On release, PD passes the two-flop synchroniser, then the sequencer holds UG for UG_CYCLES = {cycles} CLK "
+        f"On release, PD passes the two-flop synchroniser, which ends CLAMP, so VOUT stays on VREFL while the OTA's "
+        f"bias restarts. The sequencer then holds UG for UG_CYCLES = {cycles} CLK "
         f"cycles ({cycles * 50} ns at 20 MHz) with the OTA in unity gain through its switch and both branches "
         "sampling, and raises READY one cycle after UG falls. The first hold after UG is already valid.\n\n")
     text.append(rst_table(["PD released (ns)", "UG falls (ns after release)", "READY rises (ns after release)"],
@@ -793,7 +797,7 @@ def curves(folder, values, by_name, command, doc):
     # held output of chain_seq
     plot_chain.draw(folder / "spec/chain_seq/tt/chain.txt", doc / "chain_seq_tt.png")
     text.append(f".. figure:: chain_seq_tt.png\n\n   Held output of the 32-code pseudo-random sequence, chain_seq at tt "
-                f"of ``{command}``, {source_of(folder, 'chain_seq')}, schematic r2r_dac, clkgen and seq.\n\n")
+                f"of ``{command}``, {source_of(folder, 'chain_seq')}.\n\n")
 
     # full-scale steps at the worst settle corner
     corner = worst_corner(values, "settle")
@@ -837,11 +841,13 @@ def curves(folder, values, by_name, command, doc):
 
 
 def layout(core, core_config, doc):
-    text = ["ota and sdh_network are drawn, each by a gdstk script, and placed side by side. Both are DRC-clean and "
-            f"LVS-matched in ``{RUNS['bonhold_core']}``, which also extracts them.\n\n"]
+    cells = core_config["library"]["cells"]
+    text = [f"{', '.join(cells[:-1])} and {cells[-1]} are drawn, each by a gdstk script that reads its devices, sizes "
+            f"and nets from the cell's netlist. Every cell is DRC-clean and LVS-matched in ``{RUNS['bonhold_core']}``, "
+            "which also extracts it.\n\n"]
     area_rows = {spec["figure"].split(".")[0]: spec["name"] for spec in core_config["spec"] if spec["figure"].endswith(".area_um2")}
     rows = []
-    for cell in ("ota", "sdh_network"):
+    for cell in cells:
         picture = doc / f"layout_{cell}.png"
         if not picture.is_file():
             raise DatasheetError(f"{picture} is missing")
@@ -859,7 +865,7 @@ def layout(core, core_config, doc):
         width, height = gds_size(gds)
         rows.append([cell, f"{width:.2f}", f"{height:.2f}", f"{width * height:.0f}", where])
     text.append(rst_table(["Cell", "Width (um)", "Height (um)", "Area (um2)", "From"], rows))
-    for cell in ("ota", "sdh_network"):
+    for cell in cells:
         text.append(f"\n.. figure:: layout_{cell}.png\n\n   {cell}, drawn by layout/{cell}.py (layout/picture.py).\n")
     return text
 
