@@ -75,8 +75,11 @@ test: seq
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-# the chain at typical, with everything that the sign-off configuration names
-chain: all
+# the chain at typical, with everything that the sign-off configuration names; the layouts are drawn
+# four at a time, as in .ci/run
+chain:
+	$(MAKE) -j4 layout
+	$(MAKE) all
 	signoff sim $(CONFIG) chain_step chain_seq --corner tt
 
 # chain_step from power-down at typical, outside CI: the sequencer wakes the chain before the pattern
