@@ -174,5 +174,7 @@ Fix: scripts/merge_fingers.py merges each set of parallel fingers of Magic's ext
 | ota_gain, ota extracted: gain_0v60_db, idd_ma | 73.296 dB, 0.78276 mA | 73.296 dB, 0.78276 mA |
 | ota_ac: ugf_mhz, pm_hold_deg, restart_ns | 174.76 MHz, 59.53 deg, 55.6 ns | 184.55 MHz, 60.63 deg, 49.6 ns |
 | clkgen_timing, ff_hot: gap_ns | 0.316 ns | 0.307 ns |
+| chain_step, the four cells extracted: CPU | 1164 s | 502 s |
+| chain_step: settle_lsb, level_err_mv, memory_lsb, overshoot_pct | 0.084 LSB, 1.37 mV, 0.171 LSB, 3.99 % | 0.059 LSB, 0.84 mV, 0.120 LSB, 3.68 % |
 
-DC figures agree to five digits or better. The OTA's crossing is 5.6 % higher with the fingers merged. Both netlists carry the same junction areas, perimeters and wiring capacitance, so the difference lies in how the device model treats one device of ng fingers against ng devices of one finger; which of the two parts of the model moves the crossing was not isolated. ota_gain and ota_ac came from `signoff sim signoff/bonhold.toml ota_gain ota_ac --corner tt` with and without the extracted keys, r2r_dc from its run folder with each netlist, and clkgen_timing from the clkgen failure note (Magic's extraction) and `signoff sim` with the merged netlists.
+DC figures agree to five digits or better. The OTA's crossing is 5.6 % higher with the fingers merged. Both netlists carry the same junction areas, perimeters and wiring capacitance, so the difference lies in how the device model treats one device of ng fingers against ng devices of one finger; which of the two parts of the model moves the crossing was not isolated. The merged netlist reads the chain as slightly better settled and more accurate; every row of chain_step holds on both with at least three times its figure to spare, so the choice changes no verdict at tt. The other corners were not run on Magic's unmerged extraction. ota_gain and ota_ac came from `signoff sim signoff/bonhold.toml ota_gain ota_ac --corner tt` with and without the extracted keys, r2r_dc from its run folder with each netlist, chain_step from `signoff sim signoff/bonhold.toml chain_step --corner tt` and the same command on a copy of the configuration without the extracted keys, and clkgen_timing from the clkgen failure note (Magic's extraction) and `signoff sim` with the merged netlists.
