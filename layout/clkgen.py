@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -30,51 +29,14 @@ INPUTS = ["CLK", "PD", "UG"]
 PROBES = ["CKN"]
 
 
-def microns(text, params):
-    text = text.strip("{}")
-    if text in params:
-        return params[text]
-    number = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
-    if not number:
-        raise SystemExit(f"cannot read {text!r} in {SCHEMATIC.name}")
-    return float(number.group(1)) * (1 if number.group(2) else 1e6)
-
-
 def schematic():
     """Transistors of clkgen with its gates flattened: name to (kind, {d, g, s}: net, w, l)."""
-    subcircuits = {}
-    current = None
-    for line in SCHEMATIC.read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            ports = [field for field in fields[2:] if "=" not in field]
-            defaults = dict(field.split("=") for field in fields[2:] if "=" in field)
-            current = subcircuits[fields[1]] = {"ports": ports, "defaults": defaults, "lines": []}
-        elif fields[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(fields)
-
     found = {}
-    for fields in subcircuits["clkgen"]["lines"]:
-        nets = [field for field in fields[1:] if "=" not in field]
-        gate_name = nets.pop()
-        if gate_name not in subcircuits:
-            raise SystemExit(f"{fields[0]}: {gate_name} cannot be drawn")
-        gate = subcircuits[gate_name]
-        local = dict(zip(gate["ports"], nets))
-        params = {key: microns(value, {}) for key, value in gate["defaults"].items()}
-        params.update({key: microns(value, {}) for key, value in
-                       (field.split("=") for field in fields[1:] if "=" in field)})
-        for device in gate["lines"]:
-            model = device[5]
-            kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[model]
-            values = dict(field.split("=") for field in device[6:])
-            terminals = [local.get(net, f"{fields[0]}.{net}") for net in device[1:4]]
-            found[f"{fields[0]}.{device[0]}"] = (kind, dict(zip("dgs", terminals)),
-                                                 microns(values["w"], params), microns(values["l"], params))
+    for name, (model, nets, w, l, _) in dv.flatten(SCHEMATIC, "clkgen").items():
+        kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(model)
+        if kind is None:
+            raise SystemExit(f"{name}: {model} cannot be drawn")
+        found[name] = (kind, dict(zip("dgs", nets[:3])), w, l)
     return found
 
 

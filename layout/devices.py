@@ -2,6 +2,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -266,24 +267,37 @@ def write(cell, filename):
     library.write_gds(filename)
 
 
-def netlist(path):
-    """Subcircuits of a hand-written SPICE file: name to {"ports": [...], "devices": {name: (model, nets,
-    parameters)}, "instances": {name: (subcircuit, nets)}}. Continuation lines are joined and '$' comments
-    dropped; parameter values stay text, as written."""
+SUFFIX = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3", "k": "e3", "meg": "e6"}
+
+
+def _lines(path):
+    """Statements of a SPICE file: continuation lines joined, '$' comments and comment lines dropped, and
+    the spaces inside {expressions} removed, so that every parameter is one word."""
     lines = []
     for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
+        text = re.sub(r"\{[^}]*\}", lambda match: match.group(0).replace(" ", ""), raw.split("$")[0].rstrip())
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
         if text.startswith("+") and lines:
             lines[-1] += " " + text[1:]
-        elif text and not text.startswith("*"):
+        else:
             lines.append(text)
+    return lines
+
+
+def netlist(path):
+    """Subcircuits of a hand-written SPICE file: name to {"ports": [...], "defaults": {...}, "devices":
+    {name: (model, nets, parameters)}, "instances": {name: (subcircuit, nets, parameters)}}, parameter
+    values as written."""
     found = {}
     current = None
-    for line in lines:
+    for line in _lines(path):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
-            current = {"ports": [field for field in fields[2:] if "=" not in field], "devices": {}, "instances": {}}
+            current = {"ports": [field for field in fields[2:] if "=" not in field],
+                       "defaults": dict(field.split("=", 1) for field in fields[2:] if "=" in field),
+                       "devices": {}, "instances": {}, "order": []}
             found[fields[1]] = current
         elif keyword == ".ends":
             current = None
@@ -294,8 +308,51 @@ def netlist(path):
             if model.startswith(("sg13", "cap_", "rppd", "rhigh", "rsil")):
                 current["devices"][fields[0]] = (model, words[:-1], values)
             else:
-                current["instances"][fields[0]] = (model, words[:-1])
+                current["instances"][fields[0]] = (model, words[:-1], values)
+            current["order"].append(fields[0])
     return found
+
+
+def evaluate(text, params):
+    """A parameter value or {expression} of the netlist, with SPICE suffixes, in SI units."""
+    text = text.strip("{}").replace("'", "")
+    text = re.sub(r"(?<![A-Za-z_])(\d+\.?\d*(?:e[+-]?\d+)?)(meg|[fpnumk])(?![A-Za-z_])",
+                  lambda match: match.group(1) + SUFFIX[match.group(2).lower()], text, flags=re.I)
+    return float(eval(text, {}, dict(params)))
+
+
+def flatten(path, top):
+    """Devices of a cell with its subcircuits flattened: path (XA1.XMN1) to (model, nets, w, l, ng), nets in
+    upper case with inner nets as path.NET, w and l in um."""
+    subcircuits = netlist(path)
+    devices = {}
+
+    def walk(name, prefix, nets, params):
+        cell = subcircuits[name]
+        scope = {key: evaluate(text, {}) for key, text in cell["defaults"].items()}
+        scope.update(params)
+        mapping = {port.upper(): net for port, net in zip(cell["ports"], nets)}
+
+        def net(node):
+            node = node.upper()
+            return mapping.get(node, f"{prefix}.{node}" if prefix else node)
+
+        for item in cell["order"]:
+            full = f"{prefix}.{item}" if prefix else item
+            if item in cell["instances"]:
+                model, nodes, values = cell["instances"][item]
+                if model not in subcircuits:
+                    raise SystemExit(f"{full}: {model} is neither a device nor a subcircuit of {path}")
+                walk(model, full, [net(node) for node in nodes],
+                     {key: evaluate(text, scope) for key, text in values.items()})
+                continue
+            model, nodes, values = cell["devices"][item]
+            size = {key: evaluate(values[key], scope) for key in ("w", "l", "ng", "c") if key in values}
+            devices[full] = (model, [net(node) for node in nodes],
+                             round(size.get("w", 0) * 1e6, 4), round(size.get("l", 0) * 1e6, 4), int(size.get("ng", 1)))
+
+    walk(top, "", subcircuits[top]["ports"], {})
+    return devices
 
 
 def microns(value):

@@ -38,76 +38,6 @@ SLICE = ["xearly{}.x1", "xearly{}.x2", "xearly{}.xl1", "xearly{}.x3", "xearly{}.
 PORTS = ["D0", "D1", "D2", "D3", "D4", "D5", "D6", "D7", "PD", "VREFH", "VREFL", "VLAD", "VDD", "VSS"]
 
 
-# ---- netlist ----
-
-SUFFIX = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3", "k": "e3", "meg": "e6"}
-
-
-def value(text, params):
-    text = text.strip("{}").replace("'", "")
-    text = re.sub(r"(?<![A-Za-z_])(\d+\.?\d*(?:e[+-]?\d+)?)(meg|[fpnumk])(?![A-Za-z_])",
-                  lambda match: match.group(1) + SUFFIX[match.group(2).lower()], text, flags=re.I)
-    return float(eval(text, {}, dict(params)))
-
-
-def read_netlist():
-    """Subcircuits of the schematic: name to (ports, defaults, instance lines)."""
-    lines = []
-    for raw in SCHEMATIC.read_text().splitlines():
-        raw = re.sub(r"\{[^}]*\}", lambda match: match.group(0).replace(" ", ""), raw.split("$")[0].rstrip())
-        if not raw.strip() or raw.lstrip().startswith("*"):
-            continue
-        if raw.startswith("+"):
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    subcircuits = {}
-    current = None
-    for line in lines:
-        fields = line.split()
-        if fields[0].lower() == ".subckt":
-            ports = [field for field in fields[2:] if "=" not in field]
-            defaults = dict(field.split("=", 1) for field in fields[2:] if "=" in field)
-            current = subcircuits[fields[1]] = (ports, defaults, [])
-        elif fields[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current[2].append(fields)
-    return subcircuits
-
-
-def flatten():
-    """Devices of the cell: path to (model, nets, w, l, ng) with nets in upper case, w and l in um."""
-    subcircuits = read_netlist()
-    devices = {}
-
-    def walk(name, path, nets, params):
-        ports, defaults, body = subcircuits[name]
-        scope = {key: value(text, {}) for key, text in defaults.items()}
-        scope.update(params)
-        mapping = {port.upper(): net for port, net in zip(ports, nets)}
-
-        def net(node):
-            node = node.upper()
-            return mapping.get(node, f"{path}.{node}" if path else node)
-
-        for fields in body:
-            words = [field for field in fields if "=" not in field]
-            values = dict(field.split("=", 1) for field in fields if "=" in field)
-            model = words[-1]
-            full = f"{path}.{words[0]}" if path else words[0]
-            if model in subcircuits:
-                walk(model, full, [net(node) for node in words[1:-1]],
-                     {key: value(text, scope) for key, text in values.items()})
-                continue
-            size = {key: value(values[key], scope) for key in ("w", "l", "ng", "c") if key in values}
-            devices[full] = (model, [net(node) for node in words[1:-1]],
-                             round(size.get("w", 0) * 1e6, 4), round(size.get("l", 0) * 1e6, 4), int(size.get("ng", 1)))
-
-    walk(TOP, "", subcircuits[TOP][0], {})
-    return devices
-
-
 # ---- tracks ----
 
 class Band:
@@ -404,7 +334,7 @@ def switch_row(cell, kind, x, y, fingers, w, l, side):
 
 
 def main(filename):
-    parts = flatten()
+    parts = dv.flatten(SCHEMATIC, TOP)
     cell = gdstk.Cell(TOP)
 
     # the early path's SAEB load is a capacitor, drawn over the bands

@@ -70,7 +70,7 @@ def boot(instance):
 
     The devices on G sit side by side, and the TOP well and the capacitor follow, so that G and TOP,
     which share the capacitor's charge, stay short."""
-    kind, nets = CIRCUIT["sdh_network"]["instances"][instance]
+    kind, nets, _ = CIRCUIT["sdh_network"]["instances"][instance]
     switch = CIRCUIT[kind]
     local = dict(zip(switch["ports"], nets))
     devices = switch["devices"]

@@ -15,8 +15,8 @@ def test_netlist_reads_devices_and_instances():
     model, nets, values = found["pair"]["devices"]["XMN"]
     assert (model, nets) == ("sg13_lv_nmos", ["OUT", "IN", "VSS", "VSS"])
     assert values["w"] == "2u" and values["ad"] == "0.68p"
-    assert found["top"]["instances"] == {"x1": ("pair", ["A", "M", "VDD", "VSS"]),
-                                         "x2": ("pair", ["M", "Y", "VDD", "VSS"])}
+    assert found["top"]["instances"] == {"x1": ("pair", ["A", "M", "VDD", "VSS"], {}),
+                                         "x2": ("pair", ["M", "Y", "VDD", "VSS"], {})}
     assert devices.mos_size(found["pair"]["devices"]["XMP"]) == (4.5, 0.13, 2, ("OUT", "IN", "VDD"))
     assert devices.mos_size(found["pair"]["devices"]["XMN"]) == (2, 0.13, 1, ("OUT", "IN", "VSS"))
 
