@@ -355,6 +355,33 @@ def flatten(path, top):
     return devices
 
 
+def capacitor_spot(start, side, lowest, free, spans):
+    """x of a capacitor of the given side nearest start on a 0.05 um pitch, right of lowest, with both plate
+    columns (x and x + side + 1.7) free and its extent clear of every span in spans, to which it is added;
+    None where there is no such x."""
+    for step in range(40000):
+        x = round(start + (step // 2) * 0.05 * (1 if step % 2 else -1), 3)
+        extent = (x - 1.1, x + side + 3.2)
+        if x > lowest and free(x) and free(x + side + 1.7) and all(extent[1] < a or extent[0] > b for a, b in spans):
+            spans.append(extent)
+            return x
+    return None
+
+
+def band_capacitor(cell, x, y, side, bottom_y, top_y, column=0.25):
+    """A square cmim from (x, y), its bottom plate on Metal5 down to the track at bottom_y and its top plate
+    through a TopMetal1 island on the right and a Metal5 column (half width column) to the track at top_y."""
+    place(cell, pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
+    rect(cell, "Metal5", x - 0.6, min(y - 0.6, bottom_y - 0.3), x + 0.6, max(y, bottom_y + 0.3))
+    via(cell, x - 0.25, bottom_y - 0.15, x + 0.25, bottom_y + 0.15, "Metal2", "Metal5")
+    island = x + side + 1.0
+    rect(cell, "TopMetal1", x + side - 1.0, y + 1.0, island + 1.7, y + 2.7)
+    via(cell, island, y + 1.0, island + 1.7, y + 2.7, "Metal5", "TopMetal1")
+    middle = island + 0.7
+    rect(cell, "Metal5", middle - column, min(top_y - 0.15, y + 1.0), middle + column, max(top_y + 0.15, y + 2.7))
+    via(cell, middle - 0.25, top_y - 0.15, middle + 0.25, top_y + 0.15, "Metal2", "Metal5")
+
+
 def microns(value):
     """A size written in microns (8.165u), as a number."""
     text = str(value).strip()

@@ -240,17 +240,10 @@ def main(filename):
         side = dv.microns(values["w"])
         users = [(pad[0] + pad[2]) / 2 for _, net, pad in nmos_pads if net == nets[0]]
         users += [x for net, x in pmos_spans if net == nets[0]]
-        centre = sum(users) / len(users) - side / 2
-        for step in range(40000):
-            x = round(centre + (step // 2) * 0.05 * (1 if step % 2 else -1), 3)
-            xb, xt = x, x + side + 1.7
-            extent = (x - 1.1, x + side + 3.2)
-            if (x > 2.0 and free(xb) and free(xt)
-                    and all(extent[1] < low or extent[0] > high for low, high in spans)):
-                break
-        else:
+        x = dv.capacitor_spot(sum(users) / len(users) - side / 2, side, 2.0, free, spans)
+        if x is None:
             raise SystemExit(f"no place for {name}")
-        spans.append(extent)
+        xb, xt = x, x + side + 1.7
         taken.extend([xb, xt])
         cap_plan.append((name, nets, side, x))
         band_n.use(nets[0], xt)
@@ -334,19 +327,7 @@ def main(filename):
 
     # capacitors: bottom plate on Metal5 down to its track, top plate through an island on the right
     for name, nets, side, x in cap_plan:
-        y = band_n_bottom
-        device = dv.pcell("cmim", w=f"{side}u", l=f"{side}u")
-        dv.place(top, device, x, y)
-        bottom_y = band_n.y[nets[1]]
-        dv.rect(top, "Metal5", x - 0.6, min(y - 0.6, bottom_y - 0.3), x + 0.6, max(y, bottom_y + 0.3))
-        dv.via(top, x - 0.25, bottom_y - 0.15, x + 0.25, bottom_y + 0.15, "Metal2", "Metal5")
-        island = x + side + 1.0
-        dv.rect(top, "TopMetal1", x + side - 1.0, y + 1.0, island + 1.7, y + 2.7)
-        dv.via(top, island, y + 1.0, island + 1.7, y + 2.7, "Metal5", "TopMetal1")
-        top_y = band_n.y[nets[0]]
-        column = island + 0.7
-        dv.rect(top, "Metal5", column - 0.15, min(top_y - 0.15, y + 1.0), column + 0.15, max(top_y + 0.15, y + 2.7))
-        dv.via(top, column - 0.25, top_y - 0.15, column + 0.25, top_y + 0.15, "Metal2", "Metal5")
+        dv.band_capacitor(top, x, band_n_bottom, side, band_n.y[nets[1]], band_n.y[nets[0]], column=0.15)
 
     # ports on the left ends of their tracks
     for net in PORTS:

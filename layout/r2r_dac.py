@@ -204,16 +204,10 @@ def tier(cell, parts, names, y0, x0, spines, right_spines, edges):
     for name in caps:
         _, nets, w, l, _ = parts[name]
         users = [centre(pad) for net, pad in pads["n"] if net == nets[0]] + [x for net, x in pmos_probe if net == nets[0]]
-        start = sum(users) / len(users) - w / 2
-        for step in range(20000):
-            x = round(start + (step // 2) * 0.05 * (1 if step % 2 else -1), 3)
-            xb, xt = x, x + w + 1.7
-            extent = (x - 1.1, x + w + 3.2)
-            if x > x0 and free(xb) and free(xt) and all(extent[1] < a or extent[0] > b for a, b in spans):
-                break
-        else:
+        x = dv.capacitor_spot(sum(users) / len(users) - w / 2, w, x0, free, spans)
+        if x is None:
             raise SystemExit(f"no place for {name}")
-        spans.append(extent)
+        xb, xt = x, x + w + 1.7
         taken.extend([xb, xt])
         cap_plan.append((nets, w, l, x))
         band_n.use(nets[0], xt)
@@ -239,18 +233,9 @@ def tier(cell, parts, names, y0, x0, spines, right_spines, edges):
             dv.via(cell, x - 0.25, y - 0.15, x + 0.25, y + 0.15, "Metal2", "Metal4")
 
     for nets, w, l, x in cap_plan:
-        y = band_n_bottom
-        dv.place(cell, dv.pcell("cmim", w=f"{w}u", l=f"{l}u"), x, y)
-        bottom_y = band_n.y[nets[1]]
-        dv.rect(cell, "Metal5", x - 0.6, min(y - 0.6, bottom_y - 0.3), x + 0.6, max(y, bottom_y + 0.3))
-        dv.via(cell, x - 0.25, bottom_y - 0.15, x + 0.25, bottom_y + 0.15, "Metal2", "Metal5")
-        island = x + w + 1.0
-        dv.rect(cell, "TopMetal1", x + w - 1.0, y + 1.0, island + 1.7, y + 2.7)
-        dv.via(cell, island, y + 1.0, island + 1.7, y + 2.7, "Metal5", "TopMetal1")
-        top_y = band_n.y[nets[0]]
-        column = island + 0.7
-        dv.rect(cell, "Metal5", column - 0.25, min(top_y - 0.15, y + 1.0), column + 0.25, max(top_y + 0.15, y + 2.7))
-        dv.via(cell, column - 0.25, top_y - 0.15, column + 0.25, top_y + 0.15, "Metal2", "Metal5")
+        if w != l:
+            raise SystemExit(f"a capacitor of {w} by {l} um is not square")
+        dv.band_capacitor(cell, x, band_n_bottom, w, band_n.y[nets[1]], band_n.y[nets[0]])
 
     # substrate tie under the nmos row, well and its tie over the pmos row, both out to their spines
     pmos_top = pmos_y + height(pmos) + 1.05
