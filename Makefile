@@ -6,6 +6,12 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_CELLS := r2r_dac ota sdh_network clkgen
 CONFIG := signoff/bonhold.toml
 
+# Magic, which signoff runs to extract the drawn cells, crashes when HOME is unset or missing
+ifeq ($(wildcard $(HOME)),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
 .PHONY: all seq tables layout merged layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet clean
 
 all: seq tables layout merged

@@ -178,3 +178,9 @@ Fix: scripts/merge_fingers.py merges each set of parallel fingers of Magic's ext
 | chain_step: settle_lsb, level_err_mv, memory_lsb, overshoot_pct | 0.084 LSB, 1.37 mV, 0.171 LSB, 3.99 % | 0.059 LSB, 0.84 mV, 0.120 LSB, 3.68 % |
 
 DC figures agree to five digits or better. The OTA's crossing is 5.6 % higher with the fingers merged. Both netlists carry the same junction areas, perimeters and wiring capacitance, so the difference lies in how the device model treats one device of ng fingers against ng devices of one finger; which of the two parts of the model moves the crossing was not isolated. The merged netlist reads the chain as slightly better settled and more accurate; every row of chain_step holds on both with at least three times its figure to spare, so the choice changes no verdict at tt. The other corners were not run on Magic's unmerged extraction. ota_gain and ota_ac came from `signoff sim signoff/bonhold.toml ota_gain ota_ac --corner tt` with and without the extracted keys, r2r_dc from its run folder with each netlist, chain_step from `signoff sim signoff/bonhold.toml chain_step --corner tt` and the same command on a copy of the configuration without the extracted keys, and clkgen_timing from the clkgen failure note (Magic's extraction) and `signoff sim` with the merged netlists.
+
+## Extraction crashed with HOME unset
+
+Cause: `make chain` on a fresh clone with HOME unset stopped at `signoff extract layout/extract.toml r2r_dac`: Magic 8.3 exited on a segmentation fault (status -11) right after it read the kit's magicrc. The same extraction script run by hand finishes with HOME pointing at an empty folder and crashes again with HOME unset. .ci/run never saw it, because it points HOME at an empty folder of its own when HOME is empty or missing.
+
+Fix: the Makefile points HOME at build/home when HOME is unset or names no folder, so every make target, extraction included, runs as .ci/run does. `make chain` was then run on a fresh clone with HOME unset (README).
