@@ -71,3 +71,35 @@ All three runs simulate ota and sdh_network from their extracted layouts, and r2
 Every figure of the run from power-down lies within its row and within 0.012 mV of level error, 0.002 LSB of memory and settle and 0.01 % of overshoot of chain_step on the same tree. The park changes only static gates in the run state, and chain_step moved by no more than 0.009 LSB (14 uV) of memory with it. UG rose at 205 ns and fell at 805 ns, READY rose at 855 ns, 145 ns before the pattern, and VOUT held code 128 at 0.599 V from the end of unity gain. The run took 15 minutes of wall time on the shared machine.
 
 Not covered: the run is made at typical only and with no mismatch, as Architecture, section Benches and figures, plans it; at the other corners the chain benches start from the run state alone.
+
+With the four cells drawn, UG set by PD and CLAMP
+-------------------------------------------------
+
+PD now sets UG, and the sequencer's CLAMP holds VOUT on VREFL until the release has passed the synchroniser (design review R21). ``make chain-from-pd`` on commit 67eebbb, with r2r_dac, ota, sdh_network and clkgen all from their extracted layouts with the fingers merged, against chain_step at tt of the .ci/run of the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - chain_step, .ci/run of commit 67eebbb
+     - chain_from_pd, commit 67eebbb
+   * - settle_lsb
+     - 0.0590
+     - 0.0590
+   * - level_err_mv
+     - 0.845
+     - 0.843
+   * - memory_lsb
+     - 0.120
+     - 0.129
+   * - branch_mv
+     - 0.227
+     - 0.234
+   * - overshoot_pct
+     - 3.683
+     - 3.682
+   * - power_mw
+     - 1.043
+     - 1.043
+
+Every figure lies within its row. memory_lsb moved by 0.009 LSB (14 uV), and the others by at most 0.002 mV, 0.007 mV of branch step or 0.001 %. UG was high from the operating point and fell at 805.6 ns, READY rose at 855.5 ns, and VOUT stayed within 0.393 to 0.832 V from the release at 102 ns to the pattern and held code 128 at 0.599 V before it. The run took 8 minutes of wall time beside ``make pd-breakdown`` and ``make chain`` on the same machine.

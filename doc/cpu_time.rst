@@ -3,7 +3,7 @@ CPU time of the benches
 
 .ci/run must finish within 30 minutes on 8 cores. signoff runs up to eight simulations at once for the rows, then all faults at once, each on 8 divided by the number of faults cores, so the wall time is about the rows' CPU time over 8, plus the slowest fault, plus the build and the tests. Each bench has a CPU target at tt below, and the model fault r2r_msb_leg_length fails the row inl_nominal, which reruns four model runs instead of the eighty of inl.
 
-Each measured figure is the user CPU time of one ``signoff sim signoff/bonhold.toml BENCH --corner tt`` run (``--samples 0`` for the sampled benches), taken with ``/usr/bin/time`` while other simulations shared the 8-core machine (a load of 4 to 10), so a run alone is faster and two runs of one deck can differ by 20 %. Every ngspice run uses one thread. ota and sdh_network are simulated from their extracted layouts, r2r_dac, clkgen and the sequencer's cells from their schematics.
+Each measured figure is the user CPU time of one ``signoff sim signoff/bonhold.toml BENCH --corner tt`` run (``--samples 0`` for the sampled benches), taken with ``/usr/bin/time`` while other simulations shared the 8-core machine (a load of 4 to 10), so a run alone is faster and two runs of one deck can differ by 20 %. Every ngspice run uses one thread. In the tables before the section The four drawn cells, ota and sdh_network are simulated from their extracted layouts, r2r_dac, clkgen and the sequencer's cells from their schematics.
 
 Targets
 -------
@@ -168,30 +168,125 @@ Each chain bench saves only the nodes that scripts/measure.py and its own measur
 
 None of the three meets its target, and midscale comes closest, at 110 s against 70. chain_step has no time to cut, and the saves change the CPU time by less than the spread between runs of one deck. What is left in each chain bench is the transient itself: chain_step takes 18584 timepoints, of which 10072 are held to the 0.1 ns largest step between the CLK edges, and wake 29924. A 0.25 ns largest step (``.tran 0.1n 1105n 0 0.25n``) cut chain_step to 12570 timepoints, but its CPU time only to 503 s, because most of the time goes into the iterations at the edges, and it moved settle_lsb from 0.0844 to 0.0964 LSB and overshoot_pct from 4.06 to 4.67 %, so it is not taken. The same largest step in wake (``.tran 0.1n 2110n 0 0.25n``) cut it to 18107 timepoints and 593 s, still over its target, with wake_us unchanged, VOUT's range within 0.03 mV and ipd_ua at 1.1497 against 1.1394 uA. It is not taken either.
 
-Next CI run
------------
+The four drawn cells
+--------------------
 
-The seconds below are to be taken from report.json of the next .ci/run on a clean clone that holds these changes. They are not measured yet.
+r2r_dac and clkgen were timed on their extracted netlists before their layout keys went in, with the key in a scratch copy of the configuration (``signoff sim`` at tt, machine shared). Magic extracts every finger as a device of its own, which made the extracted benches three to ten times slower than the schematic, so the sign-off now simulates Magic's extraction with the parallel fingers merged (scripts/merge_fingers.py, doc/failures/layout.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Schematic cells (s)
+     - Magic's extraction (s)
+     - Fingers merged (s)
+   * - r2r_dc, r2r_dac extracted
+     - 80
+     - 781
+     - 76
+   * - r2r_delay, r2r_dac extracted
+     - 19
+     - 61
+     - 28
+   * - clkgen_timing, clkgen and sdh_network extracted
+     - 61
+     - 247
+     - about 67 (267 s for four runs at ff_hot and ss_hot with r2r_delay)
+   * - chain_step, ota, sdh_network and r2r_dac extracted
+     - 447 (ota and sdh_network extracted)
+     - 1344
+     -
+   * - chain_step, ota, sdh_network and clkgen extracted
+     -
+     - 609
+     -
+   * - chain_step, the four cells extracted
+     -
+     - 1164
+     - 502
+   * - model, the four cells extracted (tt and ss_hot together, two runs)
+     -
+     -
+     - 46
+
+The runs of Magic's extraction and of the merged netlists of chain_step are those of the table in doc/failures/layout.md. The chain benches and the model's buffer deck all run on the merged netlists in the sign-off.
+
+The .ci/run of commit 67eebbb
+-----------------------------
+
+.ci/run on a clean clone of commit 67eebbb, with HOME unset and nothing else running, took 1269 s (21 minutes) and ended with exit 0, within the 30-minute aim; ci_time left signoff/pending. The four analog cells were simulated from Magic's extraction with the fingers merged. The seconds of the checks are those of report.json, the seconds of each fault the times of its run folder's files, from the patch to the end of its run.
 
 .. list-table::
    :header-rows: 1
 
    * - Part of .ci/run
      - Seconds
+   * - apt, pip, the four layouts, ``make all`` (the sequencer, the tables, the extraction and the merge of the four cells) and ``make test`` (103 tests)
+     - about 130
    * - the spec check of ``signoff run signoff/bonhold.toml`` (the rows)
-     -
-   * - the faults check
-     -
-   * - fault r2r_msb_leg_length (row inl_nominal)
-     -
-   * - fault clkgen_late_early_phase
-     -
-   * - fault seq_one_stage_sync
-     -
-   * - ``signoff run signoff/bonhold_core.toml``
-     -
+     - 944
+   * - the faults check of ``signoff run signoff/bonhold.toml``
+     - 122
+   * - fault r2r_msb_leg_length (r2r_dac redrawn and extracted, row inl_nominal, four model runs)
+     - 34
+   * - fault clkgen_late_early_phase (clkgen redrawn and extracted, row clk_early_lead at four corners)
+     - 121
+   * - fault seq_one_stage_sync (row seq_bench)
+     - 1
+   * - ``signoff run signoff/bonhold.toml``, as .ci/run prints it
+     - 1066
+   * - ``signoff run signoff/bonhold_core.toml``, as .ci/run prints it
+     - 73
    * - all of .ci/run
-     -
+     - 1269
+
+The run folders of the spec check give the time of each bench: the time from the first to the last file of each folder, with eight runs at once on the 8 cores, so close to the CPU time of one run. They add up to 7021 s, which over 8 cores is 878 s of the 944.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Target at tt (s)
+     - At tt (s)
+     - Every run together (s)
+   * - model
+     - 84
+     - 20 a run
+     - 10 (samples at tt 9 to 16, every run 9 to 16)
+     - 897
+   * - midscale
+     - 30 samples at tt
+     - 70 a run
+     - 52 to 66
+     - 1745
+   * - wake
+     - 4
+     - 250
+     - 479 (464 to 494 at the other corners)
+     - 1911
+   * - chain_step
+     - 4
+     - 300
+     - 344 (342 to 351)
+     - 1385
+   * - chain_seq
+     - 1
+     - 330
+     - 317
+     - 317
+   * - ramp16
+     - 1
+     - 400
+     - 194
+     - 194
+   * - clkgen_timing, loop, ota_ac, ota_gain, r2r_dc, r2r_delay, sdh_static, seq_flow (seq_tb and seq_reset below 1 s)
+     - 30
+     - about 1300 together
+     - 64, 9, 10, 2, 47, 13, 9, 52
+     - 572
+
+model, midscale, chain_seq and ramp16 meet their targets, and the block benches take less than half of theirs. wake and chain_step do not: both are transients over the whole chain, and the attempts above on their largest step are not taken. Together they take 3296 s of the 7021, and the wake at four corners is the longest single run, so the spec check cannot end before about 490 s whatever the other benches take. The model runs went from 34 to 45 s (commit 0a69550, shared machine) to 9 to 16 s. Most of the change is the buffer deck, 8.2 s at tt in this run (its cpu.txt) against 29.7 to 38.4 s: it now loads the merged netlists, which hold 47 devices of ota against Magic's 192 fingers, 83 of sdh_network against 137 and 134 of clkgen against 298. How much of the change is the machine's load was not measured.
 
 History
 -------

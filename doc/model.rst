@@ -1,7 +1,7 @@
 Model of the chain
 ==================
 
-The model in ``model/`` predicts the held output of every sample from the ladder's DC levels and the charge equation of the buffer's summing node. Its parameters come from three block runs that the ``model`` and ``ramp16`` benches make at the same corner and mismatch sample, through signoff's header and netlist (ota and sdh_network extracted, r2r_dac and clkgen as schematics). Nothing is fitted to the chain's output.
+The model in ``model/`` predicts the held output of every sample from the ladder's DC levels and the charge equation of the buffer's summing node. Its parameters come from three block runs that the ``model`` and ``ramp16`` benches make at the same corner and mismatch sample, through signoff's header and netlist. In the sign-off, ota, sdh_network and clkgen come from their extracted layouts with Magic's fingers merged, and the ladder deck takes r2r_dac's legs and resistors from the schematic (below). Nothing is fitted to the chain's output.
 
 Equations
 ---------
@@ -117,7 +117,7 @@ With 20 mismatch samples at every corner (the row inl), the sign-off run of .ci/
 Agreement with the transistors (ramp16)
 ---------------------------------------
 
-ramp16 runs the whole chain (ota and sdh_network extracted) on the codes 0, 17, ... 255 and the model on the same codes with the parameters of its own block runs. In the sign-off run of .ci/run on a clean clone of commit 1176582 (``signoff run signoff/bonhold.toml``), the worst difference of the held levels is 0.137 mV (agree_mv), at code 255 in branch B, and the mean -0.03 mV, the model above the chain; every other code agrees within 0.05 mV. On the layout before the spine of sdh_network was redrawn, ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` gave 0.115 mV. With the ladder deck on r2r_dac_ladder and 0.2 ohm on each reference route in the model's ladder (the chain's schematic r2r_dac has none), the same command on commit 431c62d gave 0.129 mV, mean -0.034 mV.
+ramp16 runs the whole chain (ota and sdh_network extracted) on the codes 0, 17, ... 255 and the model on the same codes with the parameters of its own block runs. In the sign-off run of .ci/run on a clean clone of commit 1176582 (``signoff run signoff/bonhold.toml``), the worst difference of the held levels is 0.137 mV (agree_mv), at code 255 in branch B, and the mean -0.03 mV, the model above the chain; every other code agrees within 0.05 mV. On the layout before the spine of sdh_network was redrawn, ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` gave 0.115 mV. With the ladder deck on r2r_dac_ladder and 0.2 ohm on each reference route in the model's ladder (the chain's schematic r2r_dac has none), the same command on commit 431c62d gave 0.129 mV, mean -0.034 mV. In the sign-off run of .ci/run on a clean clone of commit 67eebbb, with the four analog cells extracted in the chain, 0.0641 and 0.0679 ohm on the reference routes of the model's ladder and the same drawn routes in the chain's r2r_dac, it is 0.114 mV, mean -0.065 mV.
 
 A first cut took the charges from the holds of slots 1 to 6. The first hold follows a sample taken before the bootstrap capacitors were charged, so the charge it gave branch A at 0.6 V was wrong, and branch A missed the chain by up to 0.49 mV in mid-range. Taking the charges from slots 2 to 7 mended it.
 
@@ -165,11 +165,11 @@ The model explains the previous-code memory that chain_step measures (R12). Leav
      - 0.01 fF
      - 0.143
 
-The first column pair is ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` on the first drawn spine, the second the sign-off run above. The model's account led to the redrawn spine: it named INN to VOUT and the plate couplings as the cause, and cutting them took the transistors' memory from 0.40 to 0.12 LSB at tt and from 0.50 to 0.17 LSB at ff_hot (doc/failures/layout.md).
+The first column pair is ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` on the first drawn spine, the second the sign-off run above. The model's account led to the redrawn spine: it named INN to VOUT and the plate couplings as the cause, and cutting them took the transistors' memory from 0.40 to 0.12 LSB at tt and from 0.50 to 0.17 LSB at ff_hot (doc/failures/layout.md). In the run of commit 67eebbb, with r2r_dac and clkgen drawn as well, the model gives 0.143 LSB and chain_step 0.120 LSB at tt, and leaving INN to VOUT out gives 0.095 LSB, the figures of the second column pair.
 
 What is left with both main couplings out comes from the OTA's finite gain (Cp1 y_prev/A) and the level dependence of the charges.
 
-The 20 MHz component at a constant code is 2 |yA - yB| / pi, from the branches' charges and capacitor mismatch. With mismatch at tt the model gives 0.03 to 0.87 mV over its 20 samples (the figure f20_mv of ``signoff sim signoff/bonhold.toml model --corner tt``, on the first drawn spine), against 0.03 to 1.17 mV over the 30 samples of midscale in the sign-off run above. The two spreads cover the same range. The sample numbers of the two benches do not name the same draw, because the draws follow the order of the devices in each deck, so the model can't be compared sample by sample.
+The 20 MHz component at a constant code is 2 |yA - yB| / pi, from the branches' charges and capacitor mismatch. With mismatch at tt the model gives 0.03 to 0.87 mV over its 20 samples (the figure f20_mv of ``signoff sim signoff/bonhold.toml model --corner tt``, on the first drawn spine), against 0.03 to 1.17 mV over the 30 samples of midscale in the sign-off run above. The two spreads cover the same range. In the run of commit 67eebbb the model gives 0.02 to 2.34 mV over its 20 samples (rms 1.15 mV) and midscale 0.02 to 2.19 mV over its 30 (rms 1.09 mV); both spreads grew together. The draws fall on other devices once r2r_dac and clkgen are extracted; which devices carry the larger spread was not isolated. The sample numbers of the two benches do not name the same draw, because the draws follow the order of the devices in each deck, so the model can't be compared sample by sample.
 
 Left out
 --------

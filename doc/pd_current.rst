@@ -152,3 +152,66 @@ After the spine of sdh_network was redrawn
 ------------------------------------------
 
 ``make pd-breakdown`` on commit 1176582 (clock gate, park and the redrawn spine, ff_hot, extracted core) gives, in uA: seq VDD 1.602, clkgen VDD 1.002, r2r_dac VDD 1.348, VREFH 0.007, VREFL -0.118, sdh_network VDD 0.195, VREFL 0.015, VCM -0.002, ota VDD 1.906, VCM 0.228, IBIAS 20.131, and ipd_ua 6.287 uA. The redraw moved no block's current by more than 0.004 uA. The row is missed by 1.29 uA, and the causes in the table above stand. The run took 448 s on one core while .ci/run used the others.
+
+With the four cells drawn and CLAMP
+-----------------------------------
+
+``make pd-breakdown`` on commit 67eebbb (clock gate, park, PD setting UG and CLAMP on VOUT, ff_hot, r2r_dac, ota, sdh_network and clkgen all from their extracted layouts with the fingers merged) gives, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Pin
+     - Commit 1176582 (r2r_dac and clkgen schematic)
+     - Commit 67eebbb
+   * - seq
+     - VDD
+     - 1.602
+     - 1.616
+   * - clkgen
+     - VDD
+     - 1.002
+     - 1.188
+   * - r2r_dac
+     - VDD
+     - 1.348
+     - 1.394
+   * - r2r_dac
+     - VREFH
+     - 0.007
+     - 0.007
+   * - r2r_dac
+     - VREFL
+     - -0.118
+     - -0.099
+   * - sdh_network
+     - VDD
+     - 0.195
+     - 0.177
+   * - sdh_network
+     - VREFL
+     - 0.015
+     - 0.018
+   * - sdh_network
+     - VCM
+     - -0.002
+     - -0.002
+   * - ota
+     - VDD
+     - 1.906
+     - 1.816
+   * - ota
+     - VCM
+     - 0.228
+     - 0.248
+   * - ota
+     - IBIAS
+     - 20.131
+     - 20.131
+   * - ipd_ua
+     -
+     - 6.287
+     - 6.445
+
+The wake bench of the .ci/run of commit 67eebbb repeats the sum (6.44 uA). clkgen's VDD current rose by 0.19 uA and r2r_dac's by 0.05 uA with their drawn layouts. Both were resized for their drawn wires (XCKN 4u/4u, XA1 and XA2 wp = 4u and XHA and XHB 12u/24u in clkgen, the early copy in r2r_dac with them; doc/failures/clkgen.md), which widened devices that are off in power-down; the split by device was not run, so this cause is likely, not measured. The row is missed by 1.44 uA, and the causes in the table above stand. The run took about 10 minutes of wall time beside ``make chain-from-pd`` and ``make chain`` on the same machine.

@@ -68,6 +68,7 @@ def load_config(path):
             merged[key] += [dict(item, origin="specification") for item in inner[key]]
     for key in merged:
         merged[key] += [dict(item, origin="project") for item in config.get(key, [])]
+    merged["library"] = config.get("library", {})
     return merged
 
 
