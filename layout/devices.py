@@ -368,6 +368,18 @@ def capacitor_spot(start, side, lowest, free, spans):
     return None
 
 
+def capacitor_column(name, nets, side, users, lowest, free, spans, taken, band):
+    """x of capacitor name centred over the mean x of its top plate's users (capacitor_spot); its two plate
+    columns join taken, and its top and bottom plate nets (nets[0], nets[1]) get their columns in band."""
+    x = capacitor_spot(sum(users) / len(users) - side / 2, side, lowest, free, spans)
+    if x is None:
+        raise SystemExit(f"no place for {name}")
+    taken.extend([x, x + side + 1.7])
+    band.use(nets[0], x + side + 1.7)
+    band.use(nets[1], x)
+    return x
+
+
 def band_capacitor(cell, x, y, side, bottom_y, top_y, column=0.25):
     """A square cmim from (x, y), its bottom plate on Metal5 down to the track at bottom_y and its top plate
     through a TopMetal1 island on the right and a Metal5 column (half width column) to the track at top_y."""

@@ -240,14 +240,8 @@ def main(filename):
         side = dv.microns(values["w"])
         users = [(pad[0] + pad[2]) / 2 for _, net, pad in nmos_pads if net == nets[0]]
         users += [x for net, x in pmos_spans if net == nets[0]]
-        x = dv.capacitor_spot(sum(users) / len(users) - side / 2, side, 2.0, free, spans)
-        if x is None:
-            raise SystemExit(f"no place for {name}")
-        xb, xt = x, x + side + 1.7
-        taken.extend([xb, xt])
+        x = dv.capacitor_column(name, nets, side, users, 2.0, free, spans, taken, band_n)
         cap_plan.append((name, nets, side, x))
-        band_n.use(nets[0], xt)
-        band_n.use(nets[1], xb)
 
     count_n = band_n.assign(band_n_bottom)
 

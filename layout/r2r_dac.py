@@ -204,14 +204,8 @@ def tier(cell, parts, names, y0, x0, spines, right_spines, edges):
     for name in caps:
         _, nets, w, l, _ = parts[name]
         users = [centre(pad) for net, pad in pads["n"] if net == nets[0]] + [x for net, x in pmos_probe if net == nets[0]]
-        x = dv.capacitor_spot(sum(users) / len(users) - w / 2, w, x0, free, spans)
-        if x is None:
-            raise SystemExit(f"no place for {name}")
-        xb, xt = x, x + w + 1.7
-        taken.extend([xb, xt])
+        x = dv.capacitor_column(name, nets, w, users, x0, free, spans, taken, band_n)
         cap_plan.append((nets, w, l, x))
-        band_n.use(nets[0], xt)
-        band_n.use(nets[1], xb)
 
     band_n_top = band_n.assign(band_n_bottom)
     band_p_bottom = band_n_top + 1.2
