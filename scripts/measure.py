@@ -285,6 +285,12 @@ def clock_frequency(wave, vdd):
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 2
 
 
+def logic_edges(time, signal, vdd, rising):
+    """Times at which a logic signal crosses half the supply, rising or falling, judged 1 ns after each crossing."""
+    after = [(at, value_at(time, signal, min(at + 1e-9, time[-1]))) for at in crossings(time, signal, vdd / 2)]
+    return [at for at, level in after if (level > vdd / 2 if rising else level < vdd / 2)]
+
+
 def wake(wave, vdd, lsb_volts):
     """Worst time from PD falling to READY high with VOUT within 1 LSB of its settled value, in us.
 
@@ -292,9 +298,7 @@ def wake(wave, vdd, lsb_volts):
     The settled value is the level of the last whole hold before the wake ends."""
     time, pd, ready, vout = (column(wave, name) for name in ("time", "pd", "ready", "vout"))
     edges = clock_edges(wave, vdd)
-    changes = crossings(time, pd, vdd / 2)
-    releases = [at for at in changes if value_at(time, pd, min(at + 1e-9, time[-1])) < vdd / 2]
-    entries = [at for at in changes if value_at(time, pd, min(at + 1e-9, time[-1])) > vdd / 2]
+    releases, entries = logic_edges(time, pd, vdd, rising=False), logic_edges(time, pd, vdd, rising=True)
     if len(releases) < 2:
         raise MeasureError(f"PD was released {len(releases)} times; the bench wakes twice")
     worst = 0.0
@@ -324,11 +328,10 @@ def wake(wave, vdd, lsb_volts):
 def wake_range(wave, vdd):
     """Lowest and highest VOUT from each PD release to READY high, over every wake, in volts (R21)."""
     time, pd, ready, vout = (column(wave, name) for name in ("time", "pd", "ready", "vout"))
-    changes = crossings(time, pd, vdd / 2)
-    releases = [at for at in changes if value_at(time, pd, min(at + 1e-9, time[-1])) < vdd / 2]
+    releases = logic_edges(time, pd, vdd, rising=False)
     if not releases:
         raise MeasureError("PD was never released")
-    rises = [at for at in crossings(time, ready, vdd / 2) if value_at(time, ready, min(at + 1e-9, time[-1])) > vdd / 2]
+    rises = logic_edges(time, ready, vdd, rising=True)
     low, high = float("inf"), float("-inf")
     for release in releases:
         ready_at = [at for at in rises if at > release]

@@ -37,13 +37,17 @@ def device(words):
 
 
 def merge(text):
-    """The netlist with every set of parallel fingers (same nets with drain and source in either order,
-    model, length, finger width and other parameters) as one device of their total width and
-    junctions. Every other line stays as it is."""
+    """The netlist with every set of parallel fingers (same subcircuit, same nets with drain and source in
+    either order, model, length, finger width and other parameters) as one device of their total width
+    and junctions. Every other line stays as it is."""
     lines = []
     groups = {}
+    subcircuit = None
     for line in text.splitlines():
-        found = device(line.split())
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subcircuit = words[1] if len(words) > 1 else ""
+        found = device(words)
         if found is None:
             lines.append(line)
             continue
@@ -55,7 +59,7 @@ def merge(text):
         fingers = int(parameters.get("ng", "1"))
         finger = round(number(parameters["w"]) / fingers * 1e9)
         rest = tuple(sorted((key, value) for key, value in parameters.items() if key not in SUMMED + ("ng",)))
-        key = (drain, gate, source, bulk, model, finger, rest)
+        key = (subcircuit, drain, gate, source, bulk, model, finger, rest)
         if key not in groups:
             groups[key] = [name, {field: 0.0 for field in SUMMED}, 0]
             lines.append(key)
@@ -69,7 +73,7 @@ def merge(text):
         if not isinstance(line, tuple):
             out.append(line)
             continue
-        drain, gate, source, bulk, model, _, rest = line
+        _, drain, gate, source, bulk, model, _, rest = line
         name, total, fingers = groups[line]
         sizes = (f"w={total['w'] * 1e6:.9g}u ng={fingers} as={total['as'] * 1e12:.9g}p ad={total['ad'] * 1e12:.9g}p "
                  f"ps={total['ps'] * 1e6:.9g}u pd={total['pd'] * 1e6:.9g}u")

@@ -38,6 +38,14 @@ def test_other_lines_stay():
     assert ".subckt pair A B G VSS" in text and ".ends pair" in text
 
 
+def test_fingers_of_two_subcircuits_stay_apart():
+    finger = "X{} A G B VSS sg13_lv_nmos ad=0.5p pd=3u as=0.3p ps=2u w=2u l=0.13u"
+    text = f".subckt one A B G VSS\n{finger.format(0)}\n.ends one\n.subckt two A B G VSS\n{finger.format(1)}\n.ends two\n"
+    merged = merge_fingers.merge(text).splitlines()
+    assert merged.index(".ends one") == merged.index(".subckt one A B G VSS") + 2
+    assert merged[merged.index(".subckt two A B G VSS") + 1].startswith("X1 A G B VSS")
+
+
 def test_garbled_size_fails():
     with pytest.raises(merge_fingers.MergeError, match="SPICE number"):
         merge_fingers.merge(".subckt x A B\nX0 A A B B sg13_lv_nmos w=2x l=0.13u as=0 ad=0 ps=0 pd=0\n.ends\n")
