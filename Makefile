@@ -16,20 +16,23 @@ endif
 
 all: seq tables layout merged
 
-# sequencer: synthesis to the kit's cells, then a SPICE subcircuit
+# sequencer: the stock flow's routed block, written as a SPICE subcircuit with every instance of its final
+# DEF, fill and decap cells too
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/seq/base
 seq: build/seq/seq.spice build/seq/seq_run.ic
 
-build/seq/seq.json: rtl/seq.sv scripts/synth_seq.ys scripts/seq_latch_map.v
-	mkdir -p build/seq
-	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcell.lib
-	TMPDIR=/tmp yosys -q -s scripts/synth_seq.ys -l build/seq/synth.log > /dev/null
+$(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.gds &: rtl/seq.sv flow/config.mk flow/pdn.tcl flow/io.tcl \
+		flow/seq.sdc flow/sta.tcl flow/run.sh
+	bash flow/run.sh
 
-build/seq/seq.spice build/seq/seq_run.ic &: build/seq/seq.json scripts/seq_netlist.py
-	$(PYTHON) scripts/seq_netlist.py build/seq/seq.json $(STDCELL)/spice/sg13g2_stdcell.spice \
+build/seq/seq.spice build/seq/seq_run.ic &: $(FLOW_RESULTS)/6_final.def scripts/seq_netlist.py
+	mkdir -p build/seq
+	$(PYTHON) scripts/seq_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $(STDCELL)/lef/sg13g2_stdcell.lef \
 		--spice build/seq/seq.spice --ic build/seq/seq_run.ic
 
-# drawn core: one gdstk script a cell, GDS in build/layout
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+# drawn core: one gdstk script a cell, GDS in build/layout, then the macro from the four cells and the
+# routed sequencer
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/bonhold.gds
 
 # the layout scripts run in the Python that carries KLayout's module, which needs gdstk beside it
 build/layout/.gdstk:
@@ -40,9 +43,13 @@ build/layout/.gdstk:
 build/layout/%.gds: layout/%.py layout/devices.py cells/%.spice | build/layout/.gdstk
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
+build/layout/bonhold.gds: layout/bonhold.py layout/devices.py cells/bonhold.spice $(LAYOUT_CELLS:%=build/layout/%.gds) \
+		$(FLOW_RESULTS)/6_final.gds | build/layout/.gdstk
+	$(LAYOUT_PYTHON) layout/bonhold.py $@
+
 # Magic's extraction with the parallel fingers of each device merged, which the sign-off simulates: it
 # is the same circuit with a third of the devices, so the extracted benches run three to ten times faster
-merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice) build/merged/bonhold.spice
 
 build/merged/%.spice: build/layout/%.gds layout/extract.toml scripts/merge_fingers.py
 	signoff extract layout/extract.toml $*
@@ -50,7 +57,7 @@ build/merged/%.spice: build/layout/%.gds layout/extract.toml scripts/merge_finge
 
 # layout pictures, committed beside their generator
 layout-png: layout
-	$(LAYOUT_PYTHON) layout/picture.py $(LAYOUT_CELLS:%=build/layout/%.gds) --out doc
+	$(LAYOUT_PYTHON) layout/picture.py $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/bonhold.gds --out doc
 
 # gm/ID, threshold and switch tables
 tables: build/tables/switch_ron.csv

@@ -7,8 +7,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BONHOLD_ROOT)/flow/seq.sdc
 
 export CORNERS = slow fast
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+export DIE_AREA = 0 0 56 56
+export CORE_AREA = 8 8 48 48
+export IO_CONSTRAINTS = $(BONHOLD_ROOT)/flow/io.tcl
+export PDN_TCL = $(BONHOLD_ROOT)/flow/pdn.tcl
 export PLACE_DENSITY = 0.5
 export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8

@@ -4,18 +4,21 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-rm -rf "$work"
-mkdir -p "$work"
 export BONHOLD_ROOT=$root
 export TMPDIR=/tmp
 export NUM_CORES=${NUM_CORES:-4}
 
-make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$work" FLOW_HOME="$FLOW_HOME" > "$work/flow.log" 2>&1 || {
-    tail -n 30 "$work/flow.log" >&2
-    echo "flow: the stock flow failed, see $work/flow.log" >&2
-    exit 1
-}
+# with --report, the block that make built and the macro holds is judged as it is
+if [ "${1:-}" != "--report" ]; then
+    rm -rf "$work"
+    mkdir -p "$work"
+    make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+        WORK_HOME="$work" FLOW_HOME="$FLOW_HOME" > "$work/flow.log" 2>&1 || {
+        tail -n 30 "$work/flow.log" >&2
+        echo "flow: the stock flow failed, see $work/flow.log" >&2
+        exit 1
+    }
+fi
 
 results=$work/results/ihp-sg13g2/seq/base
 logs=$work/logs/ihp-sg13g2/seq/base

@@ -15,7 +15,7 @@ import measure  # noqa: E402
 import sdh  # noqa: E402
 
 VCM = 0.8
-ROUTES = ROOT / "build" / "layout" / "r2r_dac_routes.txt"
+ROUTES = ROOT / "build" / "layout" / "bonhold_routes.txt"
 ROUTE_NAMES = ("vrefh_route_ohm", "vrefl_route_ohm")
 # the buffer deck's holds: slot 1 gives the levels before slot 2; in slots 2 to 7 each branch holds each
 # sampled level once
@@ -129,11 +129,11 @@ def ladder_cells(schematic=ROOT / "cells" / "r2r_dac.spice"):
 
 
 def read_routes(path=ROUTES):
-    """Resistance in ohm of the VREFH and VREFL routes, from the two lines that r2r_dac's layout script
-    writes from the drawn squares."""
+    """Resistance in ohm of the VREFH and VREFL routes, from the two lines that the macro's layout script
+    writes from the drawn squares of r2r_dac's combs and of the strips to the pins."""
     path = Path(path)
     if not path.is_file():
-        raise BlockError(f"{path} is missing: the drawn r2r_dac gives the reference routes' resistance")
+        raise BlockError(f"{path} is missing: the drawn macro gives the reference routes' resistance")
     lines = path.read_text().splitlines()
     routes = {}
     for number, line in enumerate(lines, 1):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
@@ -26,48 +25,79 @@ def kit_ports(spice_text):
     return found
 
 
+def outputs(lef_text):
+    """{cell: {output pins}} from the kit's LEF."""
+    found = {}
+    for macro in re.finditer(r"(?ms)^MACRO\s+(\S+)(.*?)^END\s+\1\b", lef_text):
+        pins = re.findall(r"(?ms)^\s*PIN\s+(\S+)\s(.*?)^\s*END\s+\1\b", macro[2])
+        found[macro[1]] = {pin for pin, body in pins if re.search(r"DIRECTION\s+OUTPUT", body)}
+    return found
+
+
 def spice_name(name):
-    name = re.sub(r"[\[\]]", "_", name.lstrip("\\")).strip("_")
-    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.replace("\\", ""))
 
 
-def net_names(module):
-    """{bit: net name}, preferring the names of the RTL over yosys' own."""
-    names = {}
-    for name, net in module["netnames"].items():
-        if net.get("hide_name"):
-            continue
-        for index, bit in enumerate(net["bits"]):
-            if isinstance(bit, int):
-                names[bit] = spice_name(name if len(net["bits"]) == 1 else f"{name}[{index}]")
-    bits = {bit for cell in module["cells"].values() for pin in cell["connections"].values() for bit in pin}
-    names |= {bit: f"n{bit}" for bit in bits if isinstance(bit, int) and bit not in names}
-    return names
+def section(text, name):
+    match = re.search(rf"^{name}\s+\d+\s*;(.*?)^END {name}\b", text, re.S | re.M)
+    if not match:
+        raise SystemExit(f"seq_netlist: the DEF has no {name} section")
+    return [statement.strip() for statement in match[1].split(";") if statement.strip()]
 
 
-def netlist(module, ports):
-    names = net_names(module)
+def read_def(text):
+    """Components {instance: cell}, in the DEF's order, and nets {net: [(instance or PIN, pin)]}."""
+    components = {}
+    for statement in section(text, "COMPONENTS"):
+        words = statement.split()
+        if words[0] != "-" or len(words) < 3:
+            raise SystemExit(f"seq_netlist: unreadable component '{statement[:60]}'")
+        components[words[1]] = words[2]
+    nets = {}
+    for statement in section(text, "NETS"):
+        head = statement.split("+", 1)[0].split()
+        if head[0] != "-" or len(head) < 2:
+            raise SystemExit(f"seq_netlist: unreadable net '{statement[:60]}'")
+        pins = re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", statement.split("+", 1)[0])
+        nets[head[1]] = pins
+    return components, nets
+
+
+def netlist(components, nets, ports, driven):
+    """The sequencer subcircuit with every instance of the routed block, fill and decap cells too. An
+    output on no net (the clock tree's load inverters) gets a node of its own."""
+    pin_net = {}
+    for net, pins in nets.items():
+        for instance, pin in pins:
+            if instance != "PIN":
+                pin_net[(instance, pin)] = spice_name(net)
+    ports_seen = {pin for pins in nets.values() for instance, pin in pins if instance == "PIN"}
+    if ports_seen != set(PORT_ORDER):
+        raise SystemExit(f"seq_netlist: block pins {sorted(ports_seen)}, expected {PORT_ORDER}")
+
     lines = [".subckt seq " + " ".join(PORT_ORDER + SUPPLIES)]
     flops = {}
-    for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
-        kind = cell["type"]
+    names = set()
+    for instance, kind in components.items():
         if kind not in ports:
             raise SystemExit(f"seq_netlist: cell {kind} is not in the kit's SPICE library")
+        name = "x" + spice_name(instance)
+        if name in names:
+            raise SystemExit(f"seq_netlist: two instances are both written {name}")
+        names.add(name)
         nodes = []
         for port in ports[kind]:
             if port in SUPPLIES:
                 nodes.append(port)
-                continue
-            bits = cell["connections"].get(port)
-            if not bits or len(bits) != 1 or not isinstance(bits[0], int):
-                raise SystemExit(f"seq_netlist: pin {port} of {cell_name} ({kind}) is not one connected bit")
-            nodes.append(names[bits[0]])
-        if kind.startswith(("sg13g2_df", "sg13g2_dl")):
-            instance = "x" + names[cell["connections"]["Q"][0]]
-            flops[names[cell["connections"]["Q"][0]]] = (instance, kind)
-        else:
-            instance = f"x{index}"
-        lines.append(" ".join([instance, *nodes, kind]))
+            elif (instance, port) in pin_net:
+                nodes.append(pin_net[(instance, port)])
+            elif port in driven.get(kind, ()):
+                nodes.append(f"{spice_name(instance)}_{port}_open")
+            else:
+                raise SystemExit(f"seq_netlist: pin {port} of {instance} ({kind}) is on no net")
+        lines.append(" ".join([name, *nodes, kind]))
+        if kind in STORAGE_NODES:
+            flops[spice_name(instance.split("$")[0]).strip("_")] = (name, kind)
     lines.append(".ends seq")
     return "\n".join(lines) + "\n", flops
 
@@ -81,34 +111,33 @@ def run_state(cycles):
     return state
 
 
-def initial_conditions(flops, state, prefix):
+def initial_conditions(flops, state, prefix, separator="."):
     if set(flops) != set(state):
-        raise SystemExit(f"seq_netlist: flops {sorted(flops)} differ from the run state {sorted(state)}")
+        raise SystemExit(f"seq_netlist: registers {sorted(flops)} differ from the run state {sorted(state)}")
     lines = []
-    for net, (instance, kind) in sorted(flops.items()):
-        if kind not in STORAGE_NODES:
-            raise SystemExit(f"seq_netlist: the storage nodes of {kind} ({instance}) are not known")
+    for register, (instance, kind) in sorted(flops.items()):
         for node, true in STORAGE_NODES[kind].items():
-            level = "vdd" if bool(state[net]) == true else "0"
-            lines.append(f".ic v({prefix}.{instance}.{node})={{{level}}}")
+            level = "vdd" if bool(state[register]) == true else "0"
+            lines.append(f".ic v({prefix}{separator}{instance}{separator}{node})={{{level}}}")
     return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("json", type=Path)
+    parser.add_argument("def_file", type=Path)
     parser.add_argument("kit_spice", type=Path)
+    parser.add_argument("kit_lef", type=Path)
     parser.add_argument("--spice", type=Path, required=True)
     parser.add_argument("--ic", type=Path, required=True)
     parser.add_argument("--prefix", default="xdut.xseq")
     parser.add_argument("--cycles", type=int, default=12)
     args = parser.parse_args()
 
-    module = json.loads(args.json.read_text())["modules"]["seq"]
-    if [name for name in module["ports"]] != PORT_ORDER:
-        raise SystemExit(f"seq_netlist: ports {list(module['ports'])}, expected {PORT_ORDER}")
-    text, flops = netlist(module, kit_ports(args.kit_spice.read_text()))
-    args.spice.write_text("* generated by scripts/seq_netlist.py from build/seq/seq.json\n" + text)
+    components, nets = read_def(args.def_file.read_text())
+    text, flops = netlist(components, nets, kit_ports(args.kit_spice.read_text()),
+                          outputs(args.kit_lef.read_text()))
+    args.spice.write_text(f"* generated by scripts/seq_netlist.py from the stock flow's {args.def_file.name}\n"
+                          + text)
     args.ic.write_text("* generated by scripts/seq_netlist.py: the sequencer's run state\n"
                        + initial_conditions(flops, run_state(args.cycles), args.prefix))
 

@@ -184,3 +184,15 @@ DC figures agree to five digits or better. The OTA's crossing is 5.6 % higher wi
 Cause: `make chain` on a fresh clone with HOME unset stopped at `signoff extract layout/extract.toml r2r_dac`: Magic 8.3 exited on a segmentation fault (status -11) right after it read the kit's magicrc. The same extraction script run by hand finishes with HOME pointing at an empty folder and crashes again with HOME unset. .ci/run never saw it, because it points HOME at an empty folder of its own when HOME is empty or missing.
 
 Fix: the Makefile points HOME at build/home when HOME is unset or names no folder, so every make target, extraction included, runs as .ci/run does. `make chain` was then run on a fresh clone with HOME unset (README).
+
+## The stock grid did not fit the sequencer's block
+
+Cause: with the sequencer's die cut from 140 to 56 um, so that its routed block fits beside clkgen, the kit's grid stopped at its TopMetal1 straps (`bash flow/run.sh`: PDN-0185, 38.4 um of core for 40 um of straps at a 75.6 um pitch). A first grid of its own, with Metal5 straps against the Metal5 ring, left the Metal1 rails unconnected (PDN-0179).
+
+Fix: flow/pdn.tcl keeps the kit's Metal1 rails and connections, with Metal4 straps every 12 um and a Metal5 and Metal4 ring that the macro's straps land on. The routed block has no routing violation and slack of 0.603 ns at the slow corner and 0.107 ns at the fast one, against 0.612 and 0.111 ns on the 140 um die.
+
+## Stubs onto the routed block's pins
+
+Cause: the first macro drew its Metal2 stubs 0.3 um wide from the centre of the sequencer's 0.2 um pins, and the stub's edge made a notch beside CLAMP's pin (M2.b, 0.21 um, in `signoff run signoff/bonhold_core.toml --only drc,lvs`). LVS passed on that run.
+
+Fix: the stubs are as wide as the pins up to the block's edge.

@@ -6,7 +6,7 @@ The first clock gate cleared its latch directly from PD as well as through the s
 
 ## Operating point of the wake bench with a high-transparent latch
 
-Without a map, synthesis built the clock-gate latch from sg13g2_dlhq_1 (transparent while its gate is high) and an inverter on CLK. With that netlist the wake bench's operating point at PD high at tt failed in dynamic and true gmin stepping and in source stepping, and ngspice fell back to a transient one, which the wake bench reports as a failure (`signoff sim signoff/bonhold.toml wake --corner tt`). The sequencer alone converged, and so did the chain with the ungated sequencer (dynamic gmin stepping). scripts/seq_latch_map.v now puts the latch on sg13g2_dllrq_1 with its reset off, the cell that the stock flow's own latch map picks. The chain's operating point then converges by dynamic gmin stepping at tt and ff_hot. The operating point at PD high stays fragile while the plates, INN and N float in power-down (R15).
+Without a map, synthesis built the clock-gate latch from sg13g2_dlhq_1 (transparent while its gate is high) and an inverter on CLK. With that netlist the wake bench's operating point at PD high at tt failed in dynamic and true gmin stepping and in source stepping, and ngspice fell back to a transient one, which the wake bench reports as a failure (`signoff sim signoff/bonhold.toml wake --corner tt`). The sequencer alone converged, and so did the chain with the ungated sequencer (dynamic gmin stepping). scripts/seq_latch_map.v now puts the latch on sg13g2_dllrq_1 with its reset off, the cell that the stock flow's own latch map picks. The chain's operating point then converges by dynamic gmin stepping at tt and ff_hot. The sequencer is now the stock flow's routed block, whose own latch map picks the same cell, and the project's synthesis script and latch map are gone. The operating point at PD high stays fragile while the plates, INN and N float in power-down (R15).
 
 ## VOUT left its span between the release and READY
 
