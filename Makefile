@@ -12,9 +12,9 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all seq tables layout merged layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet clean
+.PHONY: all seq tables layout merged views layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet clean
 
-all: seq tables layout merged
+all: seq tables layout merged views
 
 # sequencer: the stock flow's routed block, written as a SPICE subcircuit with every instance of its final
 # DEF, fill and decap cells too
@@ -54,6 +54,12 @@ merged: $(LAYOUT_CELLS:%=build/merged/%.spice) build/merged/bonhold.spice
 build/merged/%.spice: build/layout/%.gds layout/extract.toml scripts/merge_fingers.py
 	signoff extract layout/extract.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
+# LEF abstracts of the drawn cells and of the macro, from their GDS
+views: $(LAYOUT_CELLS:%=build/views/%.lef) build/views/bonhold.lef
+
+build/views/%.lef: build/layout/%.gds cells/%.spice scripts/write_lef.py | build/layout/.gdstk
+	$(LAYOUT_PYTHON) scripts/write_lef.py $< $@ --schematic cells/$*.spice
 
 # layout pictures, committed beside their generator
 layout-png: layout

@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(vout) v(xdut.ug) v(ready) v(pd) i(vdd) i(vrefh) i(vcm)
+save v(clk) v(vout) v(xdut.ug) v(ready) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vcm)
 run
 
 * power-down current over four whole CLK periods
@@ -43,6 +43,6 @@ meas tran i_total avg supply_current from=1055.1n to=1255.1n
 let ipd_ua = 1e6*i_total
 print ipd_ua
 
-wrdata chain.txt v(clk) v(vout) v(xdut.ug) v(ready) v(pd)
+wrdata chain.txt v(clk) v(vout) v(xdut.ug) v(ready) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(vrefh) v(vrefl)
 .endc
 .end

@@ -391,6 +391,7 @@ def main(argv):
         print(f"overshoot_pct = {overshoot(wave, levels):.6g}")
     elif kind == "seq":
         print(f"held_err_mv = {level_error(wave, vdd):.6g}")
+        cosim(folder, wave, vdd)
     elif kind == "midscale":
         levels = held_levels(wave, vdd)
         offset, f20 = midscale(wave, vdd, levels)
@@ -405,6 +406,18 @@ def main(argv):
         low, high = wake_range(wave, vdd)
         print(f"wake_vout_min_v = {low:.6g}")
         print(f"wake_vout_max_v = {high:.6g}")
+        cosim(folder, wave, vdd)
+
+
+def cosim(folder, wave, vdd):
+    """The behavioural model beside the transistors on the bench's own stimulus (scripts/cosim.py, doc/views.rst)."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import cosim as views
+
+    try:
+        views.report(folder, wave, vdd)
+    except views.MeasureError as error:
+        raise MeasureError(f"co-simulation: {error}") from None
 
 
 if __name__ == "__main__":

@@ -1,0 +1,243 @@
+Views of the macro
+==================
+
+Two of the integrator's views are built from the project's own sources: a behavioural SystemVerilog model,
+which runs beside the transistors on two chain benches, and the LEF abstract, which is written from the GDS.
+
+Behavioural model
+-----------------
+
+``model/bonhold.sv`` is module ``bonhold``, compiled with the sequencer that the macro carries::
+
+    iverilog -g2012 rtl/seq.sv model/bonhold.sv your_bench.sv
+
+It is behavioural, with no synthesis meaning, and uses only plain SystemVerilog that Icarus 13 reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Kind in the model
+     - Use
+   * - D0 to D7, CLK, PD
+     - logic input
+     - code, clock, power-down
+   * - VREFH, VREFL, VCM
+     - real input, volts
+     - the levels of VOUT
+   * - IBIAS
+     - real input, amperes
+     - read by nothing
+   * - READY
+     - logic output
+     - the output of rtl/seq.sv itself, forced low while PD is high
+   * - VOUT
+     - real output, volts
+     - the held level, or NaN where it holds no code
+   * - VDD, VSS
+     - wire input
+     - ignored; tie them to 1'b1 and 1'b0 or leave them open
+
+D is taken at every CLK edge, rising and falling, as it stood just before the edge. The code may change 0 to
+5 ns after an edge, and the model prints a warning for a change later than that (parameters ``D_WINDOW_NS`` and
+``CHECK_D_TIMING``). VOUT steps to ``VREFL + code * (VREFH - VREFL) / 256`` at the same edge and holds it to the
+next edge, one sample after the code arrived. The transistors reach that level within 12 ns. The sequencer's
+UG, READY and CLAMP come from an instance of rtl/seq.sv, so the model counts exactly as the macro does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - VOUT
+     - READY
+   * - PD high (asynchronous)
+     - VREFL
+     - 0
+   * - PD low, CLAMP high: the release has not passed the synchroniser's two rising edges yet
+     - VREFL
+     - 0
+   * - UG high: unity gain while the sequencer counts 12 periods
+     - VCM
+     - 0
+   * - the first hold after UG falls, on a rising edge
+     - NaN (no code, see below)
+     - 0
+   * - every later hold
+     - the code taken at that hold's edge
+     - 1 from one CLK period after UG fell
+
+The first hold after UG falls holds no code in the transistors. The unity-gain switch opens into INN as that
+branch starts to hold, and its charge shifts the held level by about -53 mV (-34 LSB) at tt in both wakes of
+the wake bench. The model gives NaN for that hold, while READY is still low. The code of the next hold is
+right (doc/failures/views.md). An unknown PD, sequencer state or D bit also gives NaN. If PD is high from time 0,
+the model resets its sequencer then, as the transistors do.
+
+The co-simulation
+~~~~~~~~~~~~~~~~~
+
+``scripts/cosim.py`` runs the model beside the transistors. The post scripts of chain_seq and wake
+(``scripts/measure.py seq`` and ``wake``) call it after their own figures. It reads the bench's waveform
+(chain.txt, to which both decks write D0 to D7, CLK, PD, UG, READY, VOUT, VREFH and VREFL). It then writes
+``cosim_tb.sv`` into the run folder, with each logic input switching where it crossed half the supply (to
+1 ps). It runs the model in Icarus and compares the model's trace, ``cosim_model.txt``, with the waveform:
+
+- Held codes. A sample is compared where the model or the transistors hold a code for all of it (PD, CLAMP and UG
+  low), from the record's second CLK edge on. The transistors' held level is VOUT's mean from 12 ns after the
+  edge to the next edge, in LSB of the bench's own VREFH and VREFL. The median difference from the model over
+  the samples that both hold is taken off, since the offset row judges the offset (up to 10 mV, or 6.4 LSB).
+  The result is read as a code by the nearest LSB. A hold for which the model gives NaN while its READY is low is
+  not compared and is counted as unclaimed. A NaN while READY is high is a disagreement.
+- READY edges. Rising and falling edges are paired in order. A pair agrees when both edges fall between the same
+  two CLK edges. An edge without a partner, and a different READY level at t = 0, also disagree.
+
+The script prints ``cosim_codes``, ``cosim_unclaimed``, ``cosim_ready_edges``, ``cosim_offset_lsb`` and
+``cosim_disagree``, the count of held codes and READY edges that differ. Each disagreement goes to the post
+log. If Icarus fails to compile or run, if the waveform can't be read, or if nothing is compared, the post script
+fails. A bench that starts in the run state, as chain_seq does through build/seq/seq_run.ic, starts the model
+there too: the testbench forces the synchroniser, count, UG and READY to their run values at time 0 and then
+releases them.
+
+Run that checked it
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/bonhold.toml chain_seq --corner tt --samples 0 --out build/views/chain_seq`` and the same
+for wake, on commit 7b3a7fa with the owner's working tree of the same day (the four cells extracted, the
+sequencer from build/seq). The post scripts were then rerun on those folders with the final model and script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Codes compared
+     - Unclaimed
+     - READY edges
+     - Offset
+     - Residual after the offset
+     - cosim_disagree
+   * - chain_seq
+     - 34
+     - 0
+     - 0 (READY high throughout)
+     - -0.434 LSB
+     - -0.12 to +0.16 LSB
+     - 0
+   * - wake
+     - 10
+     - 2 (805.1 and 2005.1 ns)
+     - 3
+     - -0.385 LSB
+     - -0.10 to +0.10 LSB
+     - 0
+
+Without the offset correction, 9 of chain_seq's 34 holds read one code low at tt: the held levels lie 0.27 to 0.55
+LSB below their codes. The wake bench runs at ss_cold, ss_hot and ff_hot as well. Those corners were not run for
+this check.
+
+tests/test_cosim.py drives the model with synthetic waveforms whose sequencer counts as rtl/seq.sv does:
+
+- a wake with an offset of 1.6 LSB and the first-hold shift, which agrees;
+- a run-state start, which agrees;
+- one hold one LSB high, which counts 1;
+- READY rising one CLK edge late, which counts 1;
+- a garbled chain.txt (tests/cases/cosim_garbled.txt), a missing D column, a run with nothing to compare, and a
+  model that does not compile, each of which fails.
+
+LEF abstract
+------------
+
+``scripts/write_lef.py GDS OUT.lef [--cell NAME] [--schematic SPICE]`` writes one MACRO from a drawn cell's GDS.
+It runs in any Python with gdstk 1.0.2.
+
+- ``CLASS BLOCK``, with ``SIZE`` the bounding box of all the cell's shapes on every layer, labels aside. The
+  shapes keep the GDS's own coordinates, so ``ORIGIN`` is minus the box's lower-left corner. ``FOREIGN`` names
+  the cell.
+- One ``PIN`` for each label of the top cell on a metal layer (any datatype of a metal's layer number). Its shape
+  is the metal under the label, on that label's layer: the merged drawing shapes of that layer that hold the
+  label's point, less any metal resistor marker (datatype 29). Labels with the same text make one PIN with a shape
+  each. With ``--schematic``, only the labels of the ``.subckt``'s ports become pins: an inner net's label, such as
+  clkgen's CKN, stays under OBS, and a port with no label is an error. DIRECTION and USE come from a table:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Pins
+       - DIRECTION
+       - USE
+     * - VDD / VSS
+       - INOUT
+       - POWER / GROUND
+     * - VREFH, VREFL, VCM, IBIAS
+       - INPUT
+       - ANALOG
+     * - VOUT
+       - OUTPUT
+       - ANALOG
+     * - CLK
+       - INPUT
+       - CLOCK
+     * - D0 to D7, PD
+       - INPUT
+       - SIGNAL
+     * - READY
+       - OUTPUT
+       - SIGNAL
+     * - any other (a block's inner ports)
+       - INOUT
+       - SIGNAL
+
+- ``OBS`` over all the rest of the metal on every metal layer, Metal1 to TopMetal2.
+- Pin and obstruction shapes are written as ``RECT``: each merged polygon is cut into slabs between its
+  vertices' heights, and the slabs' spans are joined upwards. A polygon with a slanted edge is written as one
+  ``POLYGON``.
+
+The metals' names and their order are those of the ROUTING layers in the kit's technology LEF
+(libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef). Their GDS numbers come from the kit's layer map
+(libs.tech/klayout/tech/sg13g2.map). If a label has no metal under it, or the cell has no label on metal, the
+script fails.
+
+Run that checked it
+~~~~~~~~~~~~~~~~~~~
+
+The four drawn cells (build/layout, not rebuilt) and the owner's first drawing of the macro,
+build/layout/bonhold.gds (cell bonhold, 14:31 that day), were written with ``--schematic cells/CELL.spice``.
+They were judged with a scratch copy of signoff/bonhold_core.toml whose ``[library]`` adds
+``lef = ["build/views/{cell}.lef"]``: ``signoff run build/views/scratch.toml --only lef``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - SIZE (um)
+     - Pins
+     - lef check
+   * - ota
+     - 243.21 by 60.83
+     - 7
+     - size, pins and cover pass
+   * - sdh_network
+     - 150.89 by 135.88
+     - 20
+     - size, pins and cover pass
+   * - clkgen
+     - 118.94 by 30.6
+     - 17 (CKN under OBS)
+     - size, pins and cover pass
+   * - r2r_dac
+     - 152.86 by 261.48
+     - 14
+     - size, pins and cover pass
+   * - bonhold
+     - 626 by 405.3
+     - 18
+     - size, pins and cover pass
+
+All 15 items passed. Without ``--schematic``, clkgen's pins item fails on "PIN CKN is no port of the schematic".
+OpenROAD reads the technology LEF and bonhold.lef and finds the macro at 626 by 405.3 um with 18 terminals.
+Each LEF takes under a second to write. bonhold.lef holds about 15,600 rectangles, most of them Metal1 to Metal3
+obstructions.
+
+tests/test_lef.py writes a small GDS with VDD on two touching Metal2 rectangles, VOUT on Metal3, an unlabelled
+L-shaped Metal2 wire, a Metal1 wire under VDD's label and a wider Activ box. It checks ORIGIN, SIZE, the PIN
+rectangles with their DIRECTION and USE, and the OBS rectangles. It also checks that a GDS with no label fails,
+that a label off metal fails, that ``--schematic`` picks the pins, that a ring with a hole is tiled exactly, and
+that the metals are read from the kit.

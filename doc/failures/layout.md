@@ -196,3 +196,9 @@ Fix: flow/pdn.tcl keeps the kit's Metal1 rails and connections, with Metal4 stra
 Cause: the first macro drew its Metal2 stubs 0.3 um wide from the centre of the sequencer's 0.2 um pins, and the stub's edge made a notch beside CLAMP's pin (M2.b, 0.21 um, in `signoff run signoff/bonhold_core.toml --only drc,lvs`). LVS passed on that run.
 
 Fix: the stubs are as wide as the pins up to the block's edge.
+
+## VOUT beside INN between sdh_network and the ota
+
+Cause: the first macro ran INN, VCM and VOUT from the spines of sdh_network to the ota on Metal5 at the heights of the ota's terminals, which put INN's wire next to VOUT's, 3.6 um apart over 28 um. The extracted macro held 0.63 fF from VOUT to INN against 0.07 fF in sdh_network alone. That capacitor keeps the last held level's charge across the change of branch, about 1.7e-3 of the step against a 0.4 pF flip-around capacitor, and chain_step at tt gave memory_lsb = 0.451 (limit 0.5), level_err_mv = 1.25 and branch_mv = 0.68, against 0.120, 0.84 and 0.31 with the estimated wires (`signoff sim signoff/bonhold.toml chain_step --corner tt --samples 0`, the macro extracted).
+
+Fix: INN runs 4.65 um lower than its terminal and rises on Metal3 beside the ota, so that VCM's wire lies between INN and VOUT. VOUT to INN fell to 0.13 fF, and the same run gives memory_lsb = 0.147, level_err_mv = 0.77 and branch_mv = 0.68.
