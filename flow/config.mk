@@ -15,5 +15,7 @@ export PLACE_DENSITY = 0.5
 export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# CLK runs through the clock trees in power-down, where buf_4 trees doubled the macro's current
+export CTS_BUF_LIST = sg13g2_buf_1
 export USE_FILL = 1
 export OR_SEED = 7

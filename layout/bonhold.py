@@ -226,18 +226,33 @@ def main(filename):
     # over sdh_network to its right edge
     column = ["UGS", "UGSB", "SAEB", "HAB", "HA", "SA", "SAB", "HBB", "HB", "SB", "SBB", "SBEB"]
     top_run = {"UGS": ys + 70.55, "UGSB": ys + 71.35}
+    lengths = {}
     for index, net in enumerate(column):
         x = R2R[0] + 152.91 + 0.7 + index * TRACK
         macro.enter("xclkgen", net, x)
-        start = macro.pin("xclkgen", net)[2][1]
+        start = macro.pin("xclkgen", net)[2]
+        end = macro.pin("xsdh", net)[2]
         if net in top_run:
-            end = macro.pin("xsdh", net)[2]
-            macro.route([(x, start), (x, top_run[net]), (east[net], top_run[net]), (east[net], end[1])])
+            macro.route([(x, start[1]), (x, top_run[net]), (east[net], top_run[net]), (east[net], end[1])])
             macro.enter("xsdh", net, east[net])
         else:
-            end = macro.pin("xsdh", net)[2]
-            macro.wire("Metal3", [(x, start), (x, end[1])])
+            macro.wire("Metal3", [(x, start[1]), (x, end[1])])
             macro.enter("xsdh", net, x)
+            lengths[net] = (x, start[1], abs(start[0] - x) + abs(end[1] - start[1]) + abs(end[0] - x))
+
+    # the drives of branch B reach pins 90 um nearer clkgen than those of branch A; each gets a dead-end tail
+    # below clkgen's outputs for the difference, so that the two branches' switches see the same load. The
+    # trim in um evens out what the tails' own neighbours leave, from the capacitance of each drive in the
+    # extracted macro (doc/failures/layout.md).
+    trim = {"SB": -15.0, "SBB": -15.0, "SBEB": 128.0, "HB": 37.0, "HBB": 28.0}
+    floor = R2R[1] + 15.0
+    for a_net, b_net in (("SA", "SB"), ("SAB", "SBB"), ("SAEB", "SBEB"), ("HA", "HB"), ("HAB", "HBB")):
+        x, y, length = lengths[b_net]
+        tail = lengths[a_net][2] - length + trim[b_net]
+        if y - tail >= floor:
+            macro.wire("Metal3", [(x, y), (x, y - tail)])
+        else:
+            macro.route([(x, y), (x, floor), (x + tail - (y - floor), floor)])
 
     # ladder output to the sampling plates, over the column on Metal4
     vlad_out = macro.pin("xdac", "VLAD")[2]

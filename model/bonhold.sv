@@ -38,9 +38,6 @@ module bonhold #(
     int code = -1;  // the code taken at the last CLK edge, -1 while unknown
     realtime last_edge = -1.0;
     int late_changes = 0;
-    // the first hold after UG falls holds no code in the transistors: the unity-gain switch opens into INN as
-    // that branch starts to hold (doc/views.rst), so VOUT is NaN there while READY is still low
-    bit first_hold = 1'b0;
 
     // the sequencer itself, not a copy of its count
     seq #(.UG_CYCLES(UG_CYCLES)) u_seq (.CLK(CLK), .PD(seq_pd), .UG(UG), .READY(seq_ready), .CLAMP(CLAMP));
@@ -62,14 +59,7 @@ module bonhold #(
     always @(posedge CLK or negedge CLK) begin
         code = (^d) === 1'bx ? -1 : int'(d);
         last_edge = $realtime;
-        first_hold = 1'b0;
     end
-
-    // UG falls in the same time step as its CLK edge, after the block above has run (the sequencer's flops
-    // update in the nonblocking region), so the first hold lasts until the next edge
-    always @(negedge UG) first_hold = PD === 1'b0;
-
-    always @(posedge UG or posedge PD) first_hold = 1'b0;
 
     always @(d) begin
         if (CHECK_D_TIMING && last_edge >= 0.0 && $realtime - last_edge > D_WINDOW_NS) begin
@@ -85,7 +75,8 @@ module bonhold #(
         else if (PD !== 1'b0 || (^{CLAMP, UG}) === 1'bx) VOUT = not_a_number();  // Icarus 13 gives $isunknown of a concatenation as 1
         else if (CLAMP) VOUT = VREFL;
         else if (UG) VOUT = VCM;
-        else if (first_hold || code < 0) VOUT = not_a_number();
+        // the two holds between UG falling and READY rising hold no code in the transistors (doc/views.rst)
+        else if (seq_ready !== 1'b1 || code < 0) VOUT = not_a_number();
         else VOUT = VREFL + code * (VREFH - VREFL) / 256.0;
     end
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import bisect
+import itertools
 import math
 import os
 import statistics
@@ -188,10 +189,35 @@ def compare_codes(wave, vdd, model, edges):
         low = measure.average(wave, "vrefl", start + SETTLE_FROM, end, steps=25)
         high = measure.average(wave, "vrefh", start + SETTLE_FROM, end, steps=25)
         lsb_level = (level - low) / (high - low) * LSB_SPAN
-        samples.append((start, lsb_level, model_code, model_hold and transistor_hold))
-    both = [lsb_level - model_code for start, lsb_level, model_code, held in samples if held and model_code is not None]
-    offset = statistics.median(both) if both else 0.0
-    return [(start, round(lsb_level - offset), model_code, lsb_level) for start, lsb_level, model_code, held in samples], unclaimed, offset
+        branch = measure.value_at(measure.column(wave, "time"), measure.column(wave, "clk"), start + 1e-9) > vdd / 2
+        samples.append((start, lsb_level, model_code, model_hold and transistor_hold, branch))
+    both = [(branch, model_code, lsb_level) for start, lsb_level, model_code, held, branch in samples
+            if held and model_code is not None]
+    offsets, gain = affine(both)
+    return ([(start, round((lsb_level - offsets[branch]) / gain), model_code, lsb_level)
+             for start, lsb_level, model_code, held, branch in samples], unclaimed, offsets, gain)
+
+
+def affine(samples):
+    """Offset in LSB of each branch and the common gain of the transistors' levels against the model's codes, from
+    the median of the pairwise slopes within a branch and then of each branch's intercepts, so that one wrong
+    code does not move the reading of the others. The branches' offsets differ by the buffer's 20 MHz term."""
+    slopes = [(second[2] - first[2]) / (second[1] - first[1])
+              for first, second in itertools.combinations(samples, 2)
+              if second[0] == first[0] and second[1] != first[1]]
+    gain = statistics.median(slopes) if slopes else 1.0
+    if not 0.5 < gain < 2.0:
+        raise MeasureError(f"the held levels rise {gain:.3g} LSB a code, which reads no code")
+    offsets = {}
+    for branch in (False, True):
+        own = [level - gain * code for side, code, level in samples if side == branch]
+        offsets[branch] = statistics.median(own) if own else None
+    if offsets[False] is None and offsets[True] is None:
+        offsets = {False: 0.0, True: 0.0}
+    for branch in (False, True):
+        if offsets[branch] is None:
+            offsets[branch] = offsets[not branch]
+    return offsets, gain
 
 
 def ready_edges_of_wave(wave, vdd):
@@ -239,7 +265,7 @@ def cosim(folder, wave, vdd):
     model = run_model(folder, testbench(wave, vdd))
     if not model["VOUT"] or not model["READY"]:
         raise MeasureError("the model's trace holds no VOUT or no READY")
-    codes, unclaimed, offset = compare_codes(wave, vdd, model, edges)
+    codes, unclaimed, offsets, gain = compare_codes(wave, vdd, model, edges)
     faults = [f"the hold from {start * 1e9:.3f} ns reads as code {theirs} ({level:.2f} LSB) in the transistors and "
               f"{'no code' if ours is None else f'code {ours}'} in the model" for start, theirs, ours, level in codes if theirs != ours]
     ready_count, ready_faults = compare_ready(wave, vdd, model, edges)
@@ -247,7 +273,8 @@ def cosim(folder, wave, vdd):
     if not codes and not ready_count:
         raise MeasureError("the co-simulation compared no held code and no READY edge")
     figures = {"cosim_codes": len(codes), "cosim_unclaimed": len(unclaimed), "cosim_ready_edges": ready_count,
-               "cosim_offset_lsb": offset, "cosim_disagree": len(faults)}
+               "cosim_offset_lsb": (offsets[False] + offsets[True]) / 2, "cosim_branch_lsb": offsets[True] - offsets[False],
+               "cosim_gain": gain, "cosim_disagree": len(faults)}
     return figures, faults
 
 

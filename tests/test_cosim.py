@@ -145,11 +145,14 @@ def test_wake_agrees(tmp_path):
     figures, faults = cosim.cosim(tmp_path, wave, VDD)
     assert faults == []
     assert figures["cosim_disagree"] == 0
-    # the first hold after UG falls (from 805.1 ns) is no code in the model, and the next seven are compared
-    assert figures["cosim_unclaimed"] == 1
-    assert figures["cosim_codes"] == 7
+    # the two holds between UG falling (805.1 ns) and READY rising are no code in the model, and the next six are
+    # compared
+    assert figures["cosim_unclaimed"] == 2
+    assert figures["cosim_codes"] == 6
     assert figures["cosim_ready_edges"] == 2
-    assert figures["cosim_offset_lsb"] == pytest.approx(2.5e-3 / (0.4 / 256), abs=0.05)
+    assert figures["cosim_offset_lsb"] == pytest.approx(2.5e-3 / (0.4 / 256), abs=0.1)
+    assert figures["cosim_branch_lsb"] == pytest.approx(0.0, abs=0.1)
+    assert figures["cosim_gain"] == pytest.approx(1.0, abs=0.01)
     assert (tmp_path / "cosim_tb.sv").is_file() and (tmp_path / "cosim_model.txt").is_file()
 
 
@@ -220,3 +223,12 @@ def test_measure_seq_prints_the_figures(tmp_path):
     assert "held_err_mv" in figures
     assert figures["cosim_disagree"] == "0"
     assert int(figures["cosim_codes"]) == len(codes) - 2
+
+
+def test_branch_offset_reads_no_code_off(tmp_path):
+    # one branch 0.9 mV (0.58 LSB) above the other, as the buffer's 20 MHz term at ff_hot
+    errors = {index: 0.9e-3 for index in range(1, len(WAKE_CODES), 2)}
+    wave = wake_case(tmp_path, offset=1.0e-3, errors=errors)
+    figures, faults = cosim.cosim(tmp_path, wave, VDD)
+    assert faults == []
+    assert abs(figures["cosim_branch_lsb"]) == pytest.approx(0.9e-3 / (0.4 / 256), abs=0.1)
