@@ -12,23 +12,23 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all seq tables layout merged views layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet clean
+.PHONY: all seq tables layout merged views layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet inl-vs-rref slow-clock reference-charge timing-diagram pin-map clean
 
 all: seq tables layout merged views
 
 # sequencer: the stock flow's routed block, written as a SPICE subcircuit with every instance of its final
 # DEF, fill and decap cells too
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/seq/base
-seq: build/seq/seq.spice build/seq/seq_run.ic
+seq: build/seq/seq.spice build/seq/seq_run.ic build/seq/seq_run_flat.ic
 
 $(FLOW_RESULTS)/6_final.def $(FLOW_RESULTS)/6_final.gds &: rtl/seq.sv flow/config.mk flow/pdn.tcl flow/io.tcl \
 		flow/seq.sdc flow/sta.tcl flow/run.sh
 	bash flow/run.sh
 
-build/seq/seq.spice build/seq/seq_run.ic &: $(FLOW_RESULTS)/6_final.def scripts/seq_netlist.py
+build/seq/seq.spice build/seq/seq_run.ic build/seq/seq_run_flat.ic &: $(FLOW_RESULTS)/6_final.def scripts/seq_netlist.py
 	mkdir -p build/seq
 	$(PYTHON) scripts/seq_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $(STDCELL)/lef/sg13g2_stdcell.lef \
-		--spice build/seq/seq.spice --ic build/seq/seq_run.ic
+		--spice build/seq/seq.spice --ic build/seq/seq_run.ic --ic-flat build/seq/seq_run_flat.ic
 
 # drawn core: one gdstk script a cell, GDS in build/layout, then the macro from the four cells and the
 # routed sequencer
@@ -118,6 +118,36 @@ crossings: all
 # power-down current of each block from each supply pin at ff_hot, outside CI (benches/pd.toml includes nothing locked)
 pd-breakdown: all
 	signoff sim benches/pd.toml pd_breakdown --corner ff_hot --out build/pd_breakdown
+
+# application figures of the datasheet, outside CI; each writes its results file in doc/ and the
+# datasheet's application section (doc/application.rst)
+APPLICATION := benches/application.toml
+
+inl-vs-rref: all
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.11.2
+	signoff sim $(APPLICATION) inl_rref -j 2 --out build/application/inl_rref
+	$(PYTHON) scripts/application.py inl-rref build/application/inl_rref
+	$(PYTHON) scripts/application.py document
+
+slow-clock: all
+	signoff sim $(APPLICATION) slow_clock --corner ff_hot -j 2 --out build/application/slow_clock
+	$(PYTHON) scripts/application.py slow-clock build/application/slow_clock
+	$(PYTHON) scripts/application.py document
+
+reference-charge: all
+	signoff sim $(APPLICATION) reference_charge --corner tt,ss_hot,ff_hot -j 2 --out build/application/reference_charge
+	$(PYTHON) scripts/application.py references build/application/reference_charge
+	$(PYTHON) scripts/application.py document
+
+timing-diagram: all
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.11.2
+	signoff sim $(CONFIG) wake chain_seq --corner tt --samples 0 -j 2 --out build/application/timing
+	$(PYTHON) scripts/application.py timing build/application/timing/spec/wake/tt build/application/timing/spec/chain_seq/tt
+	$(PYTHON) scripts/application.py document
+
+pin-map: build/layout/bonhold.gds
+	$(PYTHON) scripts/application.py pins build/layout/bonhold.gds
+	$(PYTHON) scripts/application.py document
 
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.11.2

@@ -56,7 +56,7 @@ Block runs
 
 The ladder deck takes the subcircuits r2r_dac_leg and r2r_dac_ladder from the schematic cells/r2r_dac.spice and not from signoff's netlist, because the netlist of a drawn r2r_dac is one flat extraction without them. Extraction is capacitance only and the DC levels do not depend on capacitance, so the schematic legs serve the model after r2r_dac is drawn, and a fault planted in the legs or resistors of cells/r2r_dac.spice reaches the model either way.
 
-The references reach the ladder through the bench's 2 ohm sources and the resistance of the VREFH and VREFL routes in series. r2r_dac's layout script computes the routes from the drawn squares and writes them to build/layout/r2r_dac_routes.txt, in exactly two lines:
+The references reach the ladder through the bench's 2 ohm sources and the resistance of the VREFH and VREFL routes in series. Each route is r2r_dac's TopMetal2 comb, from its back to the farthest landing (layout/r2r_dac.py, build/layout/r2r_dac_routes.txt), in series with the macro's TopMetal2 strip from the comb's back to the pin on the north edge. The macro's layout script adds the two from the drawn squares and writes the sums to build/layout/bonhold_routes.txt, in exactly two lines:
 
 .. code-block:: text
 

@@ -122,7 +122,7 @@ Where the rest comes from
      - State
    * - seq
      - 1.60
-     - 0.45 uA of leakage of its 24 cells; 1.15 uA from CLK in the two synchroniser flops, the clock-gate latch and the AND gate. The counter and the UG and READY flops see no edge. The architecture's budget for seq is 1 uA.
+     - 0.45 uA of leakage of its 24 cells; 1.15 uA from CLK in the two synchroniser flops, the clock-gate latch and the AND gate. The counter and the UG and READY flops see no edge. The power-down budget for seq is 1 uA.
      - Clock gate built (3.87 to 1.60 uA). One PD inverter for all resets (1.66 to 1.60 uA with PD held from the operating point). The budget is missed by 0.6 uA. A second synchroniser stage on the falling CLK edge would let the AND gate alone gate the clock and remove the latch's clocking, at the cost of half a cycle of resolution time and one cycle less wake; not built.
    * - r2r_dac
      - 1.35

@@ -59,18 +59,18 @@ UG, READY and CLAMP come from an instance of rtl/seq.sv, so the model counts exa
    * - UG high: unity gain while the sequencer counts 12 periods
      - VCM
      - 0
-   * - the first hold after UG falls, on a rising edge
+   * - the two holds between UG falling, on a rising edge, and READY rising one CLK period later
      - NaN (no code, see below)
      - 0
    * - every later hold
      - the code taken at that hold's edge
-     - 1 from one CLK period after UG fell
+     - 1
 
-The first hold after UG falls holds no code in the transistors. The unity-gain switch opens into INN as that
-branch starts to hold, and its charge shifts the held level by about -53 mV (-34 LSB) at tt in both wakes of
-the wake bench. The model gives NaN for that hold, while READY is still low. The code of the next hold is
-right (doc/failures/views.md). An unknown PD, sequencer state or D bit also gives NaN. If PD is high from time 0,
-the model resets its sequencer then, as the transistors do.
+The two holds before READY rises hold no code in the transistors. The unity-gain switch opens into INN as the
+first of them starts to hold, and its charge shifts that held level by about -53 mV (-34 LSB) at tt in both
+wakes of the wake bench. The second is right at tt but still 5.6 LSB low at ss_cold (the hold from 830.1 ns in
+the wake bench). The model gives NaN for both, while READY is low. An unknown PD, sequencer state or D bit also
+gives NaN. If PD is high from time 0, the model resets its sequencer then, as the transistors do.
 
 The co-simulation
 ~~~~~~~~~~~~~~~~~
@@ -83,15 +83,17 @@ The co-simulation
 
 - Held codes. A sample is compared where the model or the transistors hold a code for all of it (PD, CLAMP and UG
   low), from the record's second CLK edge on. The transistors' held level is VOUT's mean from 12 ns after the
-  edge to the next edge, in LSB of the bench's own VREFH and VREFL. The median difference from the model over
-  the samples that both hold is taken off, since the offset row judges the offset (up to 10 mV, or 6.4 LSB).
-  The result is read as a code by the nearest LSB. A hold for which the model gives NaN while its READY is low is
-  not compared and is counted as unclaimed. A NaN while READY is high is a disagreement.
+  edge to the next edge, in LSB of the bench's own VREFH and VREFL. The transistors' levels are then fitted
+  against the model's codes with one gain and one offset for each branch (the medians of the slopes between
+  holds of a branch and of each branch's intercepts), because the offset and f20 rows judge those errors: the
+  branches differ by up to 0.56 LSB at ff_hot in the wake bench. The fitted level is read as a code by the
+  nearest LSB. A hold for which the model gives NaN while its READY is low is not compared and is counted as
+  unclaimed. A NaN while READY is high is a disagreement.
 - READY edges. Rising and falling edges are paired in order. A pair agrees when both edges fall between the same
   two CLK edges. An edge without a partner, and a different READY level at t = 0, also disagree.
 
-The script prints ``cosim_codes``, ``cosim_unclaimed``, ``cosim_ready_edges``, ``cosim_offset_lsb`` and
-``cosim_disagree``, the count of held codes and READY edges that differ. Each disagreement goes to the post
+The script prints ``cosim_codes``, ``cosim_unclaimed``, ``cosim_ready_edges``, ``cosim_offset_lsb`` (the mean of the
+branches' offsets), ``cosim_branch_lsb``, ``cosim_gain`` and ``cosim_disagree``, the count of held codes and READY edges that differ. Each disagreement goes to the post
 log. If Icarus fails to compile or run, if the waveform can't be read, or if nothing is compared, the post script
 fails. A bench that starts in the run state, as chain_seq does through build/seq/seq_run.ic, starts the model
 there too: the testbench forces the synchroniser, count, UG and READY to their run values at time 0 and then

@@ -90,7 +90,12 @@ def inl_bench(folder, header, netlist, vdd, temp):
 
 def ramp16_bench(folder, header, netlist, vdd, temp):
     buffer, ladder, points, match, ota = build(folder, header, netlist, vdd)
-    chain = blocks.simulate("ramp16", folder, header, netlist, extra={"bonhold_top.spice": blocks.top_cell()})
+    # the drawn macro's extraction where the netlist holds it, else the top cell around the blocks
+    if blocks.has_subcircuit(Path(netlist).read_text(), "bonhold"):
+        chain = blocks.simulate("ramp16", folder, header, netlist, values={"TOP": "", "IC": "seq_run_flat.ic"})
+    else:
+        chain = blocks.simulate("ramp16", folder, header, netlist, extra={"bonhold_top.spice": blocks.top_cell()},
+                                values={"TOP": ".include bonhold_top.spice\n", "IC": "seq_run.ic"})
     wave = measure.read_wrdata(chain / "chain.txt")
     measure.check_run_state(wave, vdd)
     levels = measure.held_levels(wave, vdd)

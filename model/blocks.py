@@ -223,6 +223,10 @@ def spice_number(text):
     return float(match[1]) * units.get(match[2] or "", 1.0)
 
 
+def has_subcircuit(netlist_text, name):
+    return re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I) is not None
+
+
 def subcircuit(netlist_text, name):
     match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
@@ -232,8 +236,8 @@ def subcircuit(netlist_text, name):
 
 def capacitances(netlist, top, corner_cap):
     """Capacitance between each pair of the buffer's nets that the charge equation follows, and from each of
-    them to all other nets together (sdh.FIXED), from the drawn or schematic netlist of sdh_network and ota and
-    the wires of the top cell. The junction and overlap capacitances of the MOSFETs are left out: they join INN
+    them to all other nets together (sdh.FIXED), from the extracted macro where the netlist holds it, else from
+    the drawn or schematic netlist of sdh_network and ota and the wires of the top cell. The junction and overlap capacitances of the MOSFETs are left out: they join INN
     and the amplifier plates to the supplies and gates only, and enter through the OTA's gain alone."""
     carea, cpara = cap_factor(corner_cap)
     text = Path(netlist).read_text()
@@ -246,13 +250,17 @@ def capacitances(netlist, top, corner_cap):
         for key in ((first, second), (second, first)):
             caps[key] = caps.get(key, 0.0) + value
 
-    for cell, ports in PORTS.items():
-        body = subcircuit(text, cell)
+    # the extracted macro holds the wires between the blocks as well; its inner nets are named x1_n
+    if has_subcircuit(text, "bonhold"):
+        sources = [(subcircuit(text, "bonhold"), {})]
+    else:
+        sources = [(subcircuit(text, cell), ports) for cell, ports in PORTS.items()]
+    for body, ports in sources:
         for line in body.splitlines():
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
-            nets = [ports.get(word.lower(), word.lower()) for word in words[1:3]]
+            nets = [ports.get(word.lower(), re.sub(r"^xsdh_", "", word.lower())) for word in words[1:3]]
             parameters = dict(word.lower().split("=", 1) for word in words[3:] if "=" in word)
             kind = words[3].lower() if len(words) > 3 else ""
             if words[0][0] in "cC" and len(words) >= 4 and "=" not in words[3]:

@@ -1,10 +1,9 @@
 ramp16: a 16-code full-scale ramp through the whole chain
 .include @HEADER@
 .include @NETLIST@
-.include bonhold_top.spice
-.include @ROOT@/benches/chain_fixture.spice
+@TOP@.include @ROOT@/benches/chain_fixture.spice
 .include @ROOT@/benches/patterns/ramp16.spice
-.include @ROOT@/build/seq/seq_run.ic
+.include @ROOT@/build/seq/@IC@
 
 vpd pd_src 0 0
 rpd pd_src pd 100

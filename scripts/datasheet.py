@@ -17,6 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import application  # noqa: E402
 import measure  # noqa: E402
 import plot_chain  # noqa: E402
 
@@ -27,7 +28,7 @@ RUNS = {"bonhold": "signoff run signoff/bonhold.toml", "bonhold_core": "signoff 
 LOOP_LEVELS = ("0.40", "0.55", "0.80")
 FIGURE_SIZE = (8, 3.2)
 
-# the architecture's port table
+# port table
 PORTS = {
     "VDD": ("supply", "1.2 V (1.08 to 1.32 V)", "core and switch drivers"),
     "VSS": ("supply", "0 V", "ground of every block"),
@@ -663,11 +664,25 @@ def write(build, doc):
     text.append(section("Layout"))
     text += layout(core, core_config, doc)
 
+    text.append(application_section(doc))
+
     # pending
     text.append(section("What remains unmet"))
     text.append("Every item of signoff/pending, with its reason as written there:\n\n")
     text.append(rst_table(["Item", "Reason"], [[f"``{key}``", reason] for key, reason in pending], [20, 80]))
     (doc / "datasheet.rst").write_text("".join(text))
+
+
+def application_section(doc):
+    """The application figures from the committed results files in doc, which make targets outside CI write."""
+    try:
+        body = application.section(doc)
+    except application.ApplicationError as error:
+        raise DatasheetError(str(error)) from None
+    return (section("Application") + "The figures below come from the results files doc/application_*.csv, each "
+            "of which names the run that wrote it: ``make inl-vs-rref`` (the model over the reference source "
+            "resistance), ``make slow-clock`` (the chain at slow CLK rates), and the runs named in doc/application.rst, "
+            "which gives the same tables with their runs.\n\n" + body)
 
 
 PD_PINS = [("seq", "vdd"), ("clkgen", "vdd"), ("r2r_dac", "vdd"), ("r2r_dac", "vrefh"), ("r2r_dac", "vrefl"),

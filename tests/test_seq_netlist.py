@@ -114,6 +114,12 @@ def test_initial_conditions_hold_the_state_in_both_latches():
     assert ".ic v(xdut.xseq.xc.net6)={vdd}" in lines
 
 
+def test_initial_conditions_in_the_flat_macro_join_names():
+    lines = seq_netlist.initial_conditions({"READY": ("xREADY__DFF_PP0_", "sg13g2_dfrbpq_1")}, {"READY": 1},
+                                           "xdut.xseq", flat=True)
+    assert ".ic v(xdut.xseq_xREADY__DFF_PP0__net5)={vdd}" in lines
+
+
 def test_initial_conditions_refuse_a_register_without_state():
     with pytest.raises(SystemExit, match="registers"):
         seq_netlist.initial_conditions({"READY": ("x", "sg13g2_dfrbpq_1")}, {"count_0": 1}, "xdut.xseq")

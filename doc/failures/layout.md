@@ -202,3 +202,21 @@ Fix: the stubs are as wide as the pins up to the block's edge.
 Cause: the first macro ran INN, VCM and VOUT from the spines of sdh_network to the ota on Metal5 at the heights of the ota's terminals, which put INN's wire next to VOUT's, 3.6 um apart over 28 um. The extracted macro held 0.63 fF from VOUT to INN against 0.07 fF in sdh_network alone. That capacitor keeps the last held level's charge across the change of branch, about 1.7e-3 of the step against a 0.4 pF flip-around capacitor, and chain_step at tt gave memory_lsb = 0.451 (limit 0.5), level_err_mv = 1.25 and branch_mv = 0.68, against 0.120, 0.84 and 0.31 with the estimated wires (`signoff sim signoff/bonhold.toml chain_step --corner tt --samples 0`, the macro extracted).
 
 Fix: INN runs 4.65 um lower than its terminal and rises on Metal3 beside the ota, so that VCM's wire lies between INN and VOUT. VOUT to INN fell to 0.13 fF, and the same run gives memory_lsb = 0.147, level_err_mv = 0.77 and branch_mv = 0.68.
+
+## Branch A's switch drives longer than branch B's
+
+Cause: clkgen sits below sdh_network, so the five drives of branch A run about 90 um further up the column than those of branch B. In the extracted macro each A drive carried 11 to 20 fF more than its B twin (SA 103.5 against SB 92.0 fF, HA 108.2 against HB 88.0 fF). The first whole sign-off run on the macro (`signoff run signoff/bonhold.toml`, commit 350c83c) missed f20 at 3.168 mV against 3 (tt sample 7; 30 samples from 0.136 to 3.168 mV; 2.19 mV with the estimated wires). Over the 30 samples the difference of the branches' held levels at midscale was +0.155 mV on average with a spread of 1.97 mV.
+
+| Attempt, midscale at tt, 30 samples | Drive pairs, largest difference | Worst f20 | Branches A less B, mean and spread |
+|---|---|---|---|
+| none (the run above) | 20.2 fF | 3.168 mV, sample 7 | +0.155 mV, 1.97 mV |
+| dead-end tails on the B drives for the length difference | 7.5 fF | 3.049 mV, sample 7 | -0.032 mV, 1.97 mV |
+| tails trimmed from the extracted capacitance, with the clock-tree change below | 0.7 fF | 2.929 mV, sample 24 | +0.677 mV, 1.73 mV |
+
+Fix: each B drive carries a dead-end Metal3 tail below clkgen's outputs, trimmed so that every pair lies within 0.7 fF in the extracted macro. The last row is `signoff sim signoff/bonhold.toml midscale --corner tt` on the macro as committed in c83d168. f20 is met, with 0.07 mV to spare. The spread of the branches' difference is a mismatch spread, about 2 mV, so the worst of 30 samples lands near 3 mV whatever the wiring. Its samples also move whenever the netlist's devices change order, because the draws follow that order, which is why the second and third rows name other samples and the means move by more than the wiring can explain. A margin on f20 needs a smaller spread from the switches on the amplifier plates, the same devices that set the glitch.
+
+## Clock trees in power-down
+
+Cause: the routed sequencer's clock trees, which run from CLK in power-down, were built from sg13g2_buf_4. With the routed block in the macro, pd_current at ff_hot rose from 6.44 to 11.65 uA (the stretch row, 5 uA; run of 350c83c).
+
+Fix: the flow builds its clock trees from sg13g2_buf_1 (flow/config.mk). The routed block has no routing violation and slack of 0.609 and 0.110 ns, and the wake bench at ff_hot gives 10.46 uA (`signoff sim signoff/bonhold.toml wake --corner ff_hot --samples 0`). The rest of the rise is the routed block's 12 hold buffers, 15 clock and port buffers and 36 decap cells against the 24 cells of the synthesised netlist, which were not split further; the stretch row stays missed.

@@ -21,3 +21,9 @@ The sequencer resets on a rising edge of PD. In Icarus, a PD that is already 1 a
 ## An inner net's label in a LEF abstract
 
 clkgen labels its inner net CKN on Metal4, beside its ports. With one PIN for every label, signoff's lef check failed clkgen's pins on "PIN CKN is no port of the schematic". write_lef.py takes `--schematic cells/CELL.spice`: only the `.subckt` ports become pins, and any other labelled metal goes under OBS.
+
+## The second hold before READY, and the branches' offsets, on the drawn macro
+
+The first whole sign-off run on the extracted macro (`signoff run signoff/bonhold.toml`, commit 350c83c) failed cosim_wake at ss_cold (1) and ff_hot (3). At ss_cold the hold from 830.1 ns, the second after UG falls and still before READY, read 194.35 LSB for code 200: the branch that held the unity-gain switch's charge one sample earlier has not settled yet. At ff_hot code 200 read 199.91 LSB in one branch and 200.47 LSB in the other, and with the median offset of both branches (0.44 LSB) taken off, the lower branch read 199.
+
+Fix: the model gives NaN for both holds between UG falling and READY rising, which is what READY promises, and the comparison fits one gain and an offset for each branch before it rounds. On the folders of that run the four wakes then compare 8 codes each, leave 4 unclaimed and agree (branch offsets -0.27 to -0.56 LSB apart, gain 0.9989 to 0.9995), and chain_seq agrees on its 34 codes.
