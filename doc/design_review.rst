@@ -172,15 +172,15 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
    * - R26
      - The macro's LVS would compare the flow's routed sequencer, with its buffers, ties and fill, against the synthesised one.
      - Blocks lvs of the macro
-     - The sequencer of cells/bonhold.spice becomes the flow's final netlist written as SPICE.
-     - lvs of the macro; a test that the sequencer's SPICE holds exactly the instances of the flow's final netlist.
-     - Not built yet: the macro is not drawn (signoff/pending, macro).
+     - The sequencer of cells/bonhold.spice and of every chain bench is the flow's final DEF written as SPICE (scripts/seq_netlist.py), every component of it, fill and decap cells included, and ``make all`` runs the flow before layout/bonhold.py places its GDS. The unit count of r2r_dac is 25.
+     - lvs of the macro in signoff/bonhold_core.toml; tests/test_seq_netlist.py holds that build/seq/seq.spice has exactly the components of the flow's final DEF and every instance of its final Verilog.
+     - Both pass in the .ci/run of commit @CI@: the macro's 1053 merged devices match its schematic uniquely, and the SPICE holds the 116 components of the DEF (52 logic cells and 64 fill and decap cells).
    * - R27
      - Each ohm that all ladder legs share on a reference costs about 0.06 LSB of INL, and neither the capacitance-only extraction nor the model saw the reference routes.
      - Risks inl
-     - The reference routes of r2r_dac run on TopMetal2 combs with the pins beside the ladder. layout/r2r_dac.py computes their resistance from the drawn squares at 0.011 ohm per square (0.064 ohm for VREFH and 0.068 ohm for VREFL) and writes it beside the GDS, and the model's ladder deck carries it.
-     - The model prints the ladder's INL with and without the routes at every corner and sample (ladder_inl_lsb, ladder_inl_no_routes_lsb); the datasheet curve of INL against the reference source resistance comes with the macro's views.
-     - The model carries 0.0641 ohm on VREFH and 0.0679 ohm on VREFL (build/layout/r2r_dac_routes.txt). Over the 84 model runs the ladder's INL with the routes differs from the INL without them by -0.002 to +0.003 LSB (0.0017 LSB at tt, nominal). The curve against the reference source resistance is not drawn yet (signoff/pending, macro).
+     - r2r_dac's TopMetal2 combs are fed along their backs by TopMetal2 strips 14 um wide to the pins on the macro's north edge. layout/bonhold.py adds each strip's squares at 0.011 ohm per square (0.141 ohm) to the comb's (0.064 ohm for VREFH, 0.068 ohm for VREFL), stops above 0.3 ohm, and writes the sums, 0.205 and 0.209 ohm, to build/layout/bonhold_routes.txt, which the model's ladder deck carries.
+     - The model prints the ladder's INL with and without the routes at every corner and sample (ladder_inl_lsb, ladder_inl_no_routes_lsb). ``make inl-vs-rref`` draws INL against the reference source resistance (doc/application.rst).
+     - In the .ci/run of commit @CI@ the routes cost @ROUTECOST@. INL reaches the 0.75 LSB limit at about @RREF@ ohm of source resistance on both references (doc/application.rst).
    * - R28
      - The 10-bit INL budget left out the references and underrated the buffer.
      - Blocks inl of bonhold10

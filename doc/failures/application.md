@@ -22,4 +22,4 @@ On the step pattern of chain_step, a sample draws up to 1.35 pC from VREFH and 2
 
 ## Runs made on a snapshot
 
-While these runs were made, the drawing of the macro changed the shared work tree: the model's route file moved to build/layout/bonhold_routes.txt, the estimated wires left cells/bonhold.spice, and the sequencer became the flow's netlist. The first run of inl_rref stopped at the missing route file. Every recorded figure therefore comes from a clone of commit 7b3a7fa in build/application/tree with this change's files, the four cells extracted as HEAD builds them and the synthesised sequencer, the circuit of the sign-off run in the README. The wake and chain_seq runs of the timing diagram were made in the shared tree before any of those changes (their decks hold the estimated wires and the synthesised sequencer). All of it is to be run again on the drawn macro with the make targets.
+The first recorded runs came from a clone of commit 7b3a7fa, with the four cells extracted, the estimated wires and the synthesised sequencer, because the shared tree changed under them while the macro was drawn. Every results file was then written again on the drawn macro (commit d39d021 and the tree that followed it, the macro extracted): `make inl-vs-rref`, `make slow-clock`, `make reference-charge`, `make timing-diagram` and `make pin-map`, each run through its own commands. On the macro the held level at ff_hot drifts as before (0.16 LSB at 20 MHz, 10.2 LSB at 0.25 MHz), the lowest rate that holds is still 7.5 MHz, and INL reaches its limit at 13.7 ohm on both references.
