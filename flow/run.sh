@@ -10,6 +10,8 @@ export NUM_CORES=${NUM_CORES:-4}
 
 # with --report, the block that make built and the macro holds is judged as it is
 if [ "${1:-}" != "--report" ]; then
+    # a parallel make above would hand the stock flow its jobserver, and the flow's stages must run in order
+    unset MAKEFLAGS MFLAGS MAKELEVEL
     rm -rf "$work"
     mkdir -p "$work"
     make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
