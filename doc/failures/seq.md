@@ -20,3 +20,9 @@ Two repairs inside the OTA were tried in scratch copies of the wake deck on the 
 | The same with an NMOS from the tail to VSS in power-down | 0.376 and 0.373 V at ff_hot | 104 uA in power-down at ff_hot, from VDD through the GP switch, the booster's pair and its mirror |
 
 The fix is outside the OTA. The sequencer's output CLAMP, the inverse of the synchroniser's second stage, drives the VOUT clamp XMPD of sdh_network in place of PD. VOUT therefore stays on VREFL until the release has passed two CLK edges, 50 to 100 ns after it, by which time the bias is up, and then rises to VCM in unity gain. With this, wake gives the lowest VOUT before READY as 0.389 V at tt, 0.398 V at ss_cold, 0.382 V at ss_hot and 0.362 V at ff_hot, and the highest as 0.822 to 0.845 V, with wake_us and ipd_ua unchanged (0.753 to 0.758 us, 6.28 uA at ff_hot). These figures come from `signoff sim signoff/bonhold.toml wake` at the four corners with ota and sdh_network extracted and r2r_dac and clkgen on their schematics.
+
+## The stock flow under a parallel make
+
+Cause: .ci/run builds the layouts with `make -j4 layout`, which now runs the stock flow before the macro's layout. The flow's make took the jobserver from the make above it and stopped at its floorplan ("No rule to make target .../2_1_floorplan.sdc", .ci/run on a clean clone of commit 5fdc972), although `bash flow/run.sh` alone and `make all` had passed.
+
+Fix: flow/run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it starts the flow. `make -j4` of the flow's DEF on a clean clone then passed, and its DEF equals the one that `make all` wrote, byte for byte.
