@@ -12,7 +12,7 @@ export HOME := $(CURDIR)/build/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all seq tables layout merged views layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet inl-vs-rref slow-clock reference-charge timing-diagram pin-map clean
+.PHONY: all seq tables layout merged views layout-png crossings pd-breakdown patterns seq-tb seq-reset test chain chain-from-pd signoff plots datasheet inl-vs-rref slow-clock reference-charge timing-diagram pin-map liberty-char liberty clean
 
 all: seq tables layout merged views
 
@@ -148,6 +148,15 @@ timing-diagram: all
 pin-map: build/layout/bonhold.gds
 	$(PYTHON) scripts/application.py pins build/layout/bonhold.gds
 	$(PYTHON) scripts/application.py document
+
+# Liberty view, outside CI: the characterisation of the extracted macro at the slow and fast corners writes
+# benches/liberty_results.json, and the Liberty files are written from it into build/views (doc/liberty.rst)
+liberty-char: all
+	$(PYTHON) scripts/characterise.py run
+
+liberty: benches/liberty_results.json scripts/write_liberty.py build/layout/bonhold.gds
+	$(PYTHON) scripts/write_liberty.py $< --out build/views --gds build/layout/bonhold.gds
+	bash scripts/read_liberty.sh build/views/bonhold_*.lib
 
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.11.2

@@ -211,6 +211,59 @@ r2r_dac and clkgen were timed on their extracted netlists before their layout ke
 
 The runs of Magic's extraction and of the merged netlists of chain_step are those of the table in doc/failures/layout.md. The chain benches and the model's buffer deck all run on the merged netlists in the sign-off.
 
+The drawn macro
+---------------
+
+Every chain bench now simulates the drawn macro's extraction, with the routed sequencer's cells extracted as well (1053 devices once the fingers are merged, against 567 in the four cells alone). chain_step was timed on it before its layout key was committed: 429 s of user CPU at tt (``/usr/bin/time signoff sim signoff/bonhold.toml chain_step --corner tt --samples 0``, the key in the working tree, other simulations sharing the machine at a load of about 5), against 344 s with the four cells extracted and estimated wires in the .ci/run of commit 67eebbb. chain_seq took 463 s of wall time in the same conditions.
+
+.ci/run on a clean clone of commit f6715ca with HOME unset took 1931 s and ended with exit 0. Two characterisation runs of the Liberty view (benches/views.toml, outside CI) shared the machine throughout, so the machine carried ten simulations at once where CI has eight. The run folders of the spec check give each bench's time, first to last file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Target at tt (s)
+     - At tt (s)
+     - Every run together (s)
+   * - model
+     - 84
+     - 20 a run
+     - 18 (every run 10 to 21)
+     - 1224
+   * - midscale
+     - 30 samples at tt
+     - 70 a run
+     - 82 to 136
+     - 3146
+   * - wake
+     - 4
+     - 250
+     - 896 (895 to 943 at the other corners)
+     - 3641
+   * - chain_step
+     - 4
+     - 300
+     - 641 (628 to 644)
+     - 2554
+   * - chain_seq
+     - 1
+     - 330
+     - 593
+     - 593
+   * - ramp16
+     - 1
+     - 400
+     - 384
+     - 384
+   * - clkgen_timing, loop, ota_ac, ota_gain, r2r_dc, r2r_delay, sdh_static, seq_flow, seq_tb, seq_reset
+     - 31
+     - about 1300 together
+     - 85, 10, 18, 2, 64, 19, 12, 1, below 1, below 1
+     - 740
+
+These figures come from the .ci/run of commit 5fdc972, which differs from f6715ca only in the build step of the fault r2r_msb_leg_length and in flow/run.sh's handling of a parallel make; its spec check took 1640 s and its whole run 2027 s. The four chain benches take 1.3 to 2.0 times their time in the .ci/run of commit 67eebbb, of which the load accounts for part; how much was not measured apart. wake at 0.9 ks is the longest single run, so the spec check cannot end before it, and ci_time is back in signoff/pending.
+
 The .ci/run of commit 67eebbb
 -----------------------------
 

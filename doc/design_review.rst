@@ -174,13 +174,13 @@ The plan of bonhold was reviewed before design work by reviewers who had only th
      - Blocks lvs of the macro
      - The sequencer of cells/bonhold.spice and of every chain bench is the flow's final DEF written as SPICE (scripts/seq_netlist.py), every component of it, fill and decap cells included, and ``make all`` runs the flow before layout/bonhold.py places its GDS. The unit count of r2r_dac is 25.
      - lvs of the macro in signoff/bonhold_core.toml; tests/test_seq_netlist.py holds that build/seq/seq.spice has exactly the components of the flow's final DEF and every instance of its final Verilog.
-     - Both pass in the .ci/run of commit @CI@: the macro's 1053 merged devices match its schematic uniquely, and the SPICE holds the 116 components of the DEF (52 logic cells and 64 fill and decap cells).
+     - Both pass in the .ci/run of commit f6715ca: the macro's 1053 merged devices match its schematic uniquely, and the SPICE holds the 116 components of the DEF (52 logic cells and 64 fill and decap cells).
    * - R27
      - Each ohm that all ladder legs share on a reference costs about 0.06 LSB of INL, and neither the capacitance-only extraction nor the model saw the reference routes.
      - Risks inl
      - r2r_dac's TopMetal2 combs are fed along their backs by TopMetal2 strips 14 um wide to the pins on the macro's north edge. layout/bonhold.py adds each strip's squares at 0.011 ohm per square (0.141 ohm) to the comb's (0.064 ohm for VREFH, 0.068 ohm for VREFL), stops above 0.3 ohm, and writes the sums, 0.205 and 0.209 ohm, to build/layout/bonhold_routes.txt, which the model's ladder deck carries.
      - The model prints the ladder's INL with and without the routes at every corner and sample (ladder_inl_lsb, ladder_inl_no_routes_lsb). ``make inl-vs-rref`` draws INL against the reference source resistance (doc/application.rst).
-     - In the .ci/run of commit @CI@ the routes cost @ROUTECOST@. INL reaches the 0.75 LSB limit at about @RREF@ ohm of source resistance on both references (doc/application.rst).
+     - In the .ci/run of commit f6715ca the routes move the ladder's INL by -0.005 to +0.010 LSB over the 84 model runs. INL reaches the 0.75 LSB limit at about 13.7 ohm of source resistance on both references (doc/application.rst).
    * - R28
      - The 10-bit INL budget left out the references and underrated the buffer.
      - Blocks inl of bonhold10

@@ -117,7 +117,7 @@ With 20 mismatch samples at every corner (the row inl), the sign-off run of .ci/
 Agreement with the transistors (ramp16)
 ---------------------------------------
 
-ramp16 runs the whole chain (ota and sdh_network extracted) on the codes 0, 17, ... 255 and the model on the same codes with the parameters of its own block runs. In the sign-off run of .ci/run on a clean clone of commit 1176582 (``signoff run signoff/bonhold.toml``), the worst difference of the held levels is 0.137 mV (agree_mv), at code 255 in branch B, and the mean -0.03 mV, the model above the chain; every other code agrees within 0.05 mV. On the layout before the spine of sdh_network was redrawn, ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` gave 0.115 mV. With the ladder deck on r2r_dac_ladder and 0.2 ohm on each reference route in the model's ladder (the chain's schematic r2r_dac has none), the same command on commit 431c62d gave 0.129 mV, mean -0.034 mV. In the sign-off run of .ci/run on a clean clone of commit 67eebbb, with the four analog cells extracted in the chain, 0.0641 and 0.0679 ohm on the reference routes of the model's ladder and the same drawn routes in the chain's r2r_dac, it is 0.114 mV, mean -0.065 mV.
+ramp16 runs the whole chain (ota and sdh_network extracted) on the codes 0, 17, ... 255 and the model on the same codes with the parameters of its own block runs. In the sign-off run of .ci/run on a clean clone of commit 1176582 (``signoff run signoff/bonhold.toml``), the worst difference of the held levels is 0.137 mV (agree_mv), at code 255 in branch B, and the mean -0.03 mV, the model above the chain; every other code agrees within 0.05 mV. On the layout before the spine of sdh_network was redrawn, ``signoff sim signoff/bonhold.toml ramp16 --corner tt --samples 0`` gave 0.115 mV. With the ladder deck on r2r_dac_ladder and 0.2 ohm on each reference route in the model's ladder (the chain's schematic r2r_dac has none), the same command on commit 431c62d gave 0.129 mV, mean -0.034 mV. In the sign-off run of .ci/run on a clean clone of commit 67eebbb, with the four analog cells extracted in the chain, 0.0641 and 0.0679 ohm on the reference routes of the model's ladder and the same drawn routes in the chain's r2r_dac, it is 0.114 mV, mean -0.065 mV. Once the macro is drawn, ramp16's chain is the macro's extraction (the wires between the blocks and the routed sequencer included) and the model reads the buffer's capacitances from the same extraction, with 0.205 and 0.209 ohm on the reference routes of both. In the .ci/run of commit f6715ca the worst difference is 0.765 mV and the mean 0.467 mV, the chain above the model, against the limit of 0.8 mV. The model's buffer deck still runs the blocks from their own extractions, without the macro's wiring between clkgen and sdh_network; whether that wiring accounts for the difference was not checked.
 
 A first cut took the charges from the holds of slots 1 to 6. The first hold follows a sample taken before the bootstrap capacitors were charged, so the charge it gave branch A at 0.6 V was wrong, and branch A missed the chain by up to 0.49 mV in mid-range. Taking the charges from slots 2 to 7 mended it.
 

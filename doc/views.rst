@@ -102,38 +102,60 @@ releases them.
 Run that checked it
 ~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/bonhold.toml chain_seq --corner tt --samples 0 --out build/views/chain_seq`` and the same
-for wake, on commit 7b3a7fa with the owner's working tree of the same day (the four cells extracted, the
-sequencer from build/seq). The post scripts were then rerun on those folders with the final model and script.
+The rows cosim_seq and cosim_wake of ``signoff run signoff/bonhold.toml`` in the .ci/run of commit f6715ca, on the
+extracted macro:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench at tt
+   * - Bench
      - Codes compared
      - Unclaimed
      - READY edges
-     - Offset
-     - Residual after the offset
+     - Offset (LSB)
+     - Branch B less A (LSB)
+     - Gain
      - cosim_disagree
-   * - chain_seq
+   * - chain_seq, tt
      - 34
      - 0
      - 0 (READY high throughout)
-     - -0.434 LSB
-     - -0.12 to +0.16 LSB
+     - -0.008
+     - -0.236
+     - 0.99946
      - 0
-   * - wake
-     - 10
-     - 2 (805.1 and 2005.1 ns)
+   * - wake, tt
+     - 8
+     - 4
      - 3
-     - -0.385 LSB
-     - -0.10 to +0.10 LSB
+     - 0.010
+     - -0.239
+     - 0.99949
      - 0
-
-Without the offset correction, 9 of chain_seq's 34 holds read one code low at tt: the held levels lie 0.27 to 0.55
-LSB below their codes. The wake bench runs at ss_cold, ss_hot and ff_hot as well. Those corners were not run for
-this check.
+   * - wake, ss_cold
+     - 8
+     - 4
+     - 3
+     - -0.441
+     - -0.188
+     - 0.99942
+     - 0
+   * - wake, ss_hot
+     - 8
+     - 4
+     - 3
+     - 0.306
+     - -0.203
+     - 0.99915
+     - 0
+   * - wake, ff_hot
+     - 8
+     - 4
+     - 3
+     - 0.470
+     - -0.281
+     - 0.99927
+     - 0
 
 tests/test_cosim.py drives the model with synthetic waveforms whose sequencer counts as rtl/seq.sv does:
 
@@ -200,10 +222,12 @@ script fails.
 Run that checked it
 ~~~~~~~~~~~~~~~~~~~
 
-The four drawn cells (build/layout, not rebuilt) and the owner's first drawing of the macro,
-build/layout/bonhold.gds (cell bonhold, 14:31 that day), were written with ``--schematic cells/CELL.spice``.
-They were judged with a scratch copy of signoff/bonhold_core.toml whose ``[library]`` adds
-``lef = ["build/views/{cell}.lef"]``: ``signoff run build/views/scratch.toml --only lef``.
+``make views`` writes the abstracts of the four drawn cells and of the macro with ``--schematic cells/CELL.spice``,
+and signoff's lef check judges them in ``signoff run signoff/bonhold_core.toml``, whose ``[library]`` names
+``lef = ["build/views/{cell}.lef"]``. In the .ci/run of commit f6715ca it passed 15 of 15 items.
+
+The first drawing of the macro was judged the same way, with a scratch copy of the configuration, before
+its lef key went in:
 
 .. list-table::
    :header-rows: 1
