@@ -2,7 +2,6 @@
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -131,10 +130,7 @@ def main(argv):
         raise blocks.BlockError("usage: bench.py inl|ramp16")
     folder, header, netlist, vdd, temp = blocks.environment()
     (inl_bench if argv[1] == "inl" else ramp16_bench)(folder, header, netlist, vdd, temp)
-    with open(folder / "cpu.txt", "w") as out:
-        for name, seconds in blocks.CPU.items():
-            out.write(f"{name} {seconds:.2f}\n")
-        out.write(f"python {time.process_time():.2f}\n")
+    blocks.write_cpu(folder)
 
 
 if __name__ == "__main__":

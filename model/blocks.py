@@ -5,6 +5,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,14 @@ PORTS = {"sdh_network": {}, "ota": {"out": "vout", "inp": "vcm"}}
 
 # user CPU seconds of each deck's ngspice run, written beside the run's figures
 CPU = {}
+
+
+def write_cpu(folder):
+    """Each deck's CPU seconds and the Python's own, to cpu.txt in the run's folder."""
+    with open(Path(folder) / "cpu.txt", "w") as out:
+        for name, seconds in CPU.items():
+            out.write(f"{name} {seconds:.2f}\n")
+        out.write(f"python {time.process_time():.2f}\n")
 
 
 class BlockError(Exception):
@@ -237,8 +246,9 @@ def subcircuit(netlist_text, name):
 def capacitances(netlist, top, corner_cap):
     """Capacitance between each pair of the buffer's nets that the charge equation follows, and from each of
     them to all other nets together (sdh.FIXED), from the extracted macro where the netlist holds it, else from
-    the drawn or schematic netlist of sdh_network and ota and the wires of the top cell. The junction and overlap capacitances of the MOSFETs are left out: they join INN
-    and the amplifier plates to the supplies and gates only, and enter through the OTA's gain alone."""
+    the drawn or schematic netlist of sdh_network and ota and the wires of the top cell. The junction and overlap
+    capacitances of the MOSFETs are left out: they join INN and the amplifier plates to the supplies and gates
+    only, and enter through the OTA's gain alone."""
     carea, cpara = cap_factor(corner_cap)
     text = Path(netlist).read_text()
     caps = {}

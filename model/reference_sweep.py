@@ -5,7 +5,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -111,10 +110,7 @@ def main(argv):
             if sweep == "both":
                 print(f"{figure_name(sweep, ohm, 'ladder_inl')} = {sdh.end_point_inl(levels):.6g}")
 
-    with open(folder / "cpu.txt", "w") as out:
-        for name, seconds in blocks.CPU.items():
-            out.write(f"{name} {seconds:.2f}\n")
-        out.write(f"python {time.process_time():.2f}\n")
+    blocks.write_cpu(folder)
 
 
 if __name__ == "__main__":
