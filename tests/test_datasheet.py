@@ -65,3 +65,26 @@ def test_garbled_value_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nsettle,tt,nan,LSB,schematic\n")
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
         datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_macro_drawn_reads_the_wake_cells(tmp_path):
+    wake = tmp_path / "spec" / "wake" / "tt"
+    wake.mkdir(parents=True)
+    (wake / "cells.spice").write_text("* The cells of bench wake\n* clkgen, extracted by Magic\n* seq\n")
+    assert not datasheet.macro_drawn(tmp_path)
+    (wake / "cells.spice").write_text("* The cells of bench wake\n* bonhold, extracted by Magic\n")
+    assert datasheet.macro_drawn(tmp_path)
+
+
+def test_macro_drawn_without_wake_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no wake folder"):
+        datasheet.macro_drawn(tmp_path)
+
+
+def test_withdrawn_row_prints_no_figure(values):
+    summary = datasheet.summarise(values, "pd_current")
+    row = {"name": "pd_current", "spec": {"about": "power-down current", "max": 5, "unit": "uA", "stretch": True},
+           "bench": "wake", "summary": summary, "status": "stretch, missed", "source": "schematic", "reason": None,
+           "item": None, "config": "bonhold", "withdrawn": True}
+    assert "8.5" not in datasheet.electrical_table([row])
+    assert "measured before the macro was drawn" in datasheet.open_rows([row])

@@ -60,7 +60,7 @@ The analog pins leave on the north edge beside sdh_network and the ota, the digi
 | IBIAS | input | 20 uA into the pin | OTA bias, shunted to VSS in power-down |
 | CLK | input | 20 MHz, 50 % | high is phase 1, low is phase 2 |
 | D0 to D7 | input | CMOS | code, may change 0 to 5 ns after each CLK edge |
-| PD | input | CMOS, high is power-down | asserted asynchronously, released through a synchroniser |
+| PD | input | CMOS, high is power-down | must be high while VDD comes up, since it is the sequencer's only reset; asserted asynchronously, released through a synchroniser |
 | READY | output | CMOS | high once VOUT is valid |
 | VOUT | output | 0.4 to 0.8 V | held output, 0.5 pF load |
 
