@@ -73,7 +73,7 @@ On a fresh machine these two commands do all the set-up:
     make chain    # routes the sequencer, draws and extracts the four analog cells and the macro, runs chain_step and chain_seq at tt
     make test     # installs the Python test packages and runs the project's own tests
 
-`make chain` was run on a fresh clone of commit ac08437 with HOME unset and gdstk not installed, before the macro was drawn: it installed gdstk, drew and extracted the four cells, built the sequencer and ran both benches in 434 s with exit 0, and `make test` then passed. It was not run again on a fresh clone since the macro, whose layout and routed sequencer it now builds first. The same build steps (`make -j4 layout` and `make all`) and `make test` ran in the .ci/run below on a clean clone with HOME unset.
+`make chain` was run on a fresh clone of commit 9a49e36 with HOME unset: it routed the sequencer with the stock flow, drew and extracted the four cells and the macro, and ran both benches on the extracted macro in 939 s with exit 0 (settle 0.060 LSB, function_typ 0.47 mV at tt), and `make test` then passed its 201 tests. gdstk was already installed there; on a fresh clone of commit ac08437, before the macro was drawn, `make chain` installed it itself. The same build steps (`make -j4 layout` and `make all`) and `make test` ran in the .ci/run below on a clean clone with HOME unset.
 
 `make signoff` runs the whole sign-off of signoff/bonhold.toml. `make layout` routes the sequencer with the stock flow (flow/) and draws the four analog cells and the macro into build/layout, `make merged` extracts them and merges Magic's parallel fingers into build/merged, and `make views` writes the LEF abstracts into build/views. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make pd-breakdown` prints the power-down current of each block and supply pin at ff_hot (from benches/pd.toml), `make chain-from-pd` runs the step pattern of chain_step at tt after a wake from PD high (doc/chain_from_power_down.rst), and `make inl-vs-rref`, `make slow-clock`, `make reference-charge`, `make timing-diagram` and `make pin-map` write the datasheet's application figures (doc/application.rst). .ci/run is what CI runs.
 
