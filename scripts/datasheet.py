@@ -553,22 +553,20 @@ def provenance(report):
     if RUN_COMMIT:
         today = datetime.date.today().isoformat()
         return f"(its report records no date or commit; the run was of commit {RUN_COMMIT}, written {today})"
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise DatasheetError(f"git rev-parse failed: {head.stderr.strip()}")
     today = datetime.date.today().isoformat()
-    return f"(its report records no date or commit; written {today} at commit {head.stdout.strip()})"
+    return f"(its report records no date or commit; written {today} at commit {head_commit()})"
 
 
-def run_commit(report):
-    """The commit that the run was made of: the report's, the one given with --commit, or the work tree's."""
-    commit = report.get("commit") or report.get("revision") or RUN_COMMIT
-    if commit:
-        return commit
+def head_commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         raise DatasheetError(f"git rev-parse failed: {head.stderr.strip()}")
     return head.stdout.strip()
+
+
+def run_commit(report):
+    """The commit that the run was made of: the report's, the one given with --commit, or the work tree's."""
+    return report.get("commit") or report.get("revision") or RUN_COMMIT or head_commit()
 
 
 def port_names(netlist):
